@@ -1,0 +1,53 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+DOGMID := $(VENV)/bin/dogmid
+CELLS := ddcc_gm
+
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all setup build netlists layouts views signoff check test pending clean
+
+all: signoff
+
+# SETUP
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+setup: $(VENV)/.done
+
+# BUILD
+build/netlist/%.spice: cells/%.py specs/%.toml src/dogmid/netlist.py src/dogmid/sizes.py $(VENV)/.done
+	$(PY) cells/$*.py specs/$*.toml $@
+
+build/gds/%.gds: specs/%.toml $(wildcard src/dogmid/layout/*.py) src/dogmid/sizes.py $(VENV)/.done
+	$(DOGMID) draw $* -o $@
+
+netlists: $(NETLISTS)
+layouts: $(GDS)
+build: netlists layouts
+
+# Committed views are copied from the build, never written by it, so that signoff's rebuilt check can fail.
+views: netlists
+	for cell in $(CELLS); do cp build/netlist/$$cell.spice cells/$$cell.spice; done
+
+# SIGNOFF
+signoff: build
+	signoff run signoff/ddcc.toml
+
+test: setup
+	$(PY) -m pytest -q
+
+check: test build
+	signoff run signoff/ddcc.toml
+	signoff run signoff/tsense.toml
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,21 @@
+KIT = "sky130_fd_pr__"
+
+
+def number(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+def mos(device):
+    """One instance a finger, so that mismatch is drawn finger by finger as in the layout."""
+    return [f"X{device.name}_{finger} {device.drain} {device.gate} {device.source} {device.body} {KIT}{device.model} "
+            f"w={number(device.w)} l={number(device.l)}" for finger in range(1, device.fingers + 1)]
+
+
+def resistor(part):
+    ends = [part.ends[0], *(f"{part.name}_{index}" for index in range(1, part.segments)), part.ends[1]]
+    return [f"X{part.name}_{index + 1} {ends[index]} {ends[index + 1]} {part.body} {KIT}{part.model} l={number(part.segment_length)}"
+            for index in range(part.segments)]
+
+
+def subckt(name, ports, lines, header):
+    return "\n".join([*(f"* {line}" for line in header), f".subckt {name} {' '.join(ports)}", *lines, f".ends {name}", ""])

@@ -1,0 +1,3 @@
+cell = "ddcc_gm"
+ports = ["Y1", "Y2"
+[quad]
