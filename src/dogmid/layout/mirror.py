@@ -1,0 +1,102 @@
+from dataclasses import dataclass, field
+
+from dogmid.layout import centroid, guard, mos, route
+from dogmid.layout.route import union
+from dogmid.layout.tech import snap
+
+# RULES
+TRACK_PITCH = 0.5  # met2 drain tracks over the diffusion: 0.26 pad and more than m2.2
+TRACK_MARGIN = 0.3  # first track above the diffusion's lower edge
+BAR_GAP = 0.3  # stripe end to source bar, more than m1.2
+BAR = 0.34  # source bar height
+ROW_GAP = 0.6  # gate bar of one row to the source bar of the next
+DUMMY_GAP = 0.5  # diffusion of a row to its end dummies, more than difftap.3
+EXIT = 1.2  # drain tracks and gate exits reach this far past the ring's met1
+
+
+@dataclass
+class SinkArray:
+    ring: guard.Ring
+    box: tuple  # every shape of the array
+    tracks: dict = field(default_factory=dict)  # net: met2 boxes that leave the ring on the left
+    gates: list = field(default_factory=list)  # met2 exits of the gate bars on the right
+    rows: list = field(default_factory=list)  # unit names of each row, dummies included
+
+
+def _unit_pattern(names):
+    """Stripe roles of a row of two-finger units sharing their sources: S D S D S ..."""
+    return "S" + "DS" * len(names)
+
+
+def sink_array(cell, devices, rows, dummies, at=(0.0, 0.0), ring_net="VSS"):
+    """Sinks that share gate and source, with one drain a device, in common centroid rows inside a p ring.
+
+    Each unit is two fingers around one drain stripe. Every drain net gets a met2 track over each row,
+    and the tracks leave the ring on the left; the gate bars leave on the right on met2.
+    """
+    first = devices[0]
+    names = [device.name for device in devices]
+    drains = {device.name: device.drain for device in devices}
+    if len({(device.w, device.l, device.fingers) for device in devices}) != 1:
+        raise ValueError("sinks of one array must have one size")
+    if first.fingers % 2:
+        raise ValueError("a sink's fingers must pair into units of two")
+    placed = centroid.pattern(names, first.fingers // 2, rows)
+    nets = list(dict.fromkeys(drains[name] for name in names))
+    if TRACK_MARGIN + len(nets) * TRACK_PITCH > first.w:
+        raise ValueError(f"{len(nets)} drain tracks do not fit over w={first.w}")
+
+    x0, y = at
+    built, bars, gate_bars = [], [], []
+    for units in placed:
+        # DUMMIES AND SINKS
+        x, ends = x0, []
+        for _ in range(dummies):
+            ends.append(mos.nfet(cell, first.w, first.l, 1, at=(x, y), dummy=True))
+            x = ends[-1].diff[2] + DUMMY_GAP
+        device = mos.nfet(cell, first.w, first.l, 2 * len(units), at=(x, y), pattern=_unit_pattern(units))
+        x = device.diff[2] + DUMMY_GAP
+        for _ in range(dummies):
+            ends.append(mos.nfet(cell, first.w, first.l, 1, at=(x, y), dummy=True))
+            x = ends[-1].diff[2] + DUMMY_GAP
+        row = [centroid.DUMMY] * dummies + list(units) + [centroid.DUMMY] * dummies
+        # One implant over the row closes the gaps between the dummies' implants and the sinks'.
+        route.rect(cell, "nsdm", route.grow(union(*(part.diff for part in [device, *ends])), mos.IMPLANT_ENCLOSURE))
+
+        # SOURCE BAR
+        ties = device.source + [stripe for end in ends for stripe in end.stripes]
+        low = min(stripe[1] for stripe in ties)
+        bar = route.rect(cell, "met1", (x0, low - BAR_GAP - BAR, x - DUMMY_GAP, low - BAR_GAP))
+        bars.append(bar)
+        for stripe in ties:
+            route.rect(cell, "met1", union(stripe, (stripe[0], bar[1], stripe[2], stripe[3])))
+
+        # DRAIN TRACKS
+        levels = {net: device.diff[1] + TRACK_MARGIN + index * TRACK_PITCH for index, net in enumerate(nets)}
+        for stripe, unit in zip(device.drain, units):
+            route.via(cell, "met1", "met2", at=(route.center(stripe)[0], levels[drains[unit]]), long="x")
+        gate_bars.append(device.gate)
+        built.append((device, ends, levels, row))
+        top = max(part.box[3] for part in [device, *ends])
+        y = snap(top + ROW_GAP + (y - bar[1]))
+    inside = union(*(part.box for device, ends, _, _ in built for part in [device, *ends]), *bars)
+    ring = guard.ring(cell, "p", inside, net=ring_net)
+    left = ring.tap[0] - EXIT
+    right = ring.tap[2] + EXIT
+
+    # SOURCE BARS TO THE RING
+    for bar in bars:
+        route.rect(cell, "met1", (ring.tap[0], bar[1], ring.tap[2], bar[3]))
+
+    # EXITS
+    result = SinkArray(ring=ring, box=ring.outer, rows=[row for *_, row in built])
+    half = route.CUTS["via"].size / 2 + route.CUTS["via"].above_enclosure[0]
+    for device, _, levels, _ in built:
+        for net, level in levels.items():
+            track = (left, level - half, device.drain[-1][2], level + half)
+            result.tracks.setdefault(net, []).append(route.rect(cell, "met2", track))
+    for gate in gate_bars:
+        pad = route.via(cell, "met1", "met2", box=(gate[2] - 1.0, gate[1], gate[2], gate[3]))["met2"]
+        result.gates.append(route.rect(cell, "met2", (pad[0], pad[1], right, pad[3])))
+    result.box = union(ring.outer, *(box for boxes in result.tracks.values() for box in boxes), *result.gates)
+    return result

@@ -1,0 +1,198 @@
+from dataclasses import dataclass
+
+import gdstk
+
+from dogmid.layout import route
+from dogmid.layout.route import CUTS, at_least, cut_array, grow, rows, union, with_area
+from dogmid.layout.tech import snap
+
+# RULES
+# Values from libs.tech/klayout/drc/sky130A_mr.drc and the drc section of
+# libs.tech/magic/sky130A.tech, in um.
+W_RANGE = (0.42, 10.0)  # diff/tap.2; largest width we draw per finger
+L_RANGE = (0.15, 20.0)  # poly.1a; nfet_01v8 and pfet_01v8 model bins
+LICON = 0.17  # licon.1
+LICON_SPACE = 0.17  # licon.2
+CONTACT_GATE = 0.055  # licon.11, diffusion contact to gate
+DIFF_LICON = 0.06  # licon.5c, diffusion enclosure of its contact in one direction
+POLY_ENDCAP = 0.13  # poly.8
+POLY_LICON_SIDE = 0.05  # licon.8
+POLY_LICON_END = 0.08  # licon.8a
+LI_LICON_END = 0.08  # li.5
+NPC_ENCLOSURE = 0.10  # npc grown round poly contacts as Magic writes it
+NPC_WIDTH = 0.27  # npc.1
+IMPLANT_ENCLOSURE = 0.125  # nsd.5a, psd.5a
+IMPLANT_WIDTH = 0.38  # nsdm.2, psdm.2
+NWELL_DIFF_ENCLOSURE = 0.18  # diff/tap.8
+NWELL_WIDTH = 0.84  # nwell.1
+# Diffusion edge to the poly contact row. It is more than licon.14 (0.19) and
+# licon.9 (0.235 to p diffusion) so that the gate met1 bar keeps m1.2 to the
+# ends of the source and drain stripes.
+GATE_GAP = 0.30
+
+SD_WIDTH = 2 * CONTACT_GATE + LICON  # diffusion between two gates
+SD_END = CONTACT_GATE + LICON + DIFF_LICON  # diffusion beyond the outer gates, over poly.7 (0.25)
+
+KINDS = {
+    "nfet": {"model": "sky130_fd_pr__nfet_01v8", "implant": "nsdm", "well": False},
+    "pfet": {"model": "sky130_fd_pr__pfet_01v8", "implant": "psdm", "well": True},
+}
+
+
+@dataclass
+class Device:
+    kind: str
+    w: float
+    l: float
+    nf: int
+    pattern: str  # role of each source and drain stripe from left to right
+    side: str  # side of the diffusion that holds the gate bar, top or bottom
+    stripes: list  # met1 box of each source and drain stripe, left to right
+    gate: tuple  # met1 box of the gate bar
+    diff: tuple
+    box: tuple  # diffusion, poly, npc, li and met1
+    outer: tuple  # everything, implant and nwell included
+
+    @property
+    def model(self):
+        return KINDS[self.kind]["model"]
+
+    @property
+    def source(self):
+        return [s for s, role in zip(self.stripes, self.pattern) if role == "S"]
+
+    @property
+    def drain(self):
+        return [s for s, role in zip(self.stripes, self.pattern) if role == "D"]
+
+
+def _check(kind, w, l, nf, pattern):
+    if kind not in KINDS:
+        raise ValueError(f"kind must be one of {sorted(KINDS)}")
+    if not (W_RANGE[0] - 1e-9 <= w <= W_RANGE[1] + 1e-9) or snap(w) != round(w, 6):
+        raise ValueError(f"w={w} is off the grid or outside {W_RANGE} um")
+    if not (L_RANGE[0] - 1e-9 <= l <= L_RANGE[1] + 1e-9) or snap(l) != round(l, 6):
+        raise ValueError(f"l={l} is off the grid or outside {L_RANGE} um")
+    if nf < 1:
+        raise ValueError("nf must be at least 1")
+    if len(pattern) != nf + 1 or set(pattern) - set("SD"):
+        raise ValueError(f"pattern needs {nf + 1} letters S or D, not {pattern!r}")
+
+
+def _shapes(kind, w, l, nf, dummy):
+    """Layer and box of every shape with the diffusion's lower left at the origin, gate bar above."""
+    shapes = []
+    pitch = l + SD_WIDTH
+    gates = [snap(SD_END + i * pitch) for i in range(nf)]
+    diff = (0.0, 0.0, snap(2 * SD_END + nf * l + (nf - 1) * SD_WIDTH), w)
+    shapes.append(("diff", diff))
+
+    # SOURCE AND DRAIN STRIPES
+    mcon = CUTS["mcon"]
+    centres = [snap(g - CONTACT_GATE - LICON / 2) for g in gates]
+    centres.append(snap(gates[-1] + l + CONTACT_GATE + LICON / 2))
+    stripes = []
+    for x in centres:
+        ys = rows(DIFF_LICON, w - DIFF_LICON, LICON, LICON_SPACE)
+        for y in ys:
+            shapes.append(("licon", (snap(x - LICON / 2), y, snap(x + LICON / 2), snap(y + LICON))))
+        li = (snap(x - LICON / 2), snap(ys[0] - LI_LICON_END), snap(x + LICON / 2), snap(ys[-1] + LICON + LI_LICON_END))
+        li = with_area(li, route.METALS["li"].area)
+        shapes.append(("li", li))
+        cuts = cut_array(li, mcon.size, mcon.space)
+        shapes += [("mcon", c) for c in cuts]
+        metal = grow(union(*cuts), mcon.above_enclosure[0], mcon.above_enclosure[1])
+        stripes.append(with_area(metal, route.METALS["met1"].area))
+
+    # GATE
+    row_y = snap(w + GATE_GAP)
+    span = (gates[0], snap(gates[-1] + l))
+    licon_x = rows(span[0] + POLY_LICON_END, span[1] - POLY_LICON_END, LICON, LICON_SPACE)
+    if not licon_x:
+        licon_x = [snap((span[0] + span[1] - LICON) / 2)]
+    licons = [(x, row_y, snap(x + LICON), snap(row_y + LICON)) for x in licon_x]
+    shapes += [("licon", c) for c in licons]
+    row = union(*licons)
+    strap = union(grow(row, POLY_LICON_END, POLY_LICON_SIDE), (span[0], row[1] - POLY_LICON_SIDE, span[1], row[3] + POLY_LICON_SIDE))
+    shapes.append(("poly", strap))
+    for g in gates:
+        shapes.append(("poly", (g, -POLY_ENDCAP, snap(g + l), strap[3])))
+    shapes.append(("npc", at_least(grow(row, NPC_ENCLOSURE), NPC_WIDTH)))
+    li = with_area(grow(row, LI_LICON_END, 0), route.METALS["li"].area, "x")
+    shapes.append(("li", li))
+    cuts = cut_array(li, mcon.size, mcon.space)
+    shapes += [("mcon", c) for c in cuts]
+    gate = with_area(grow(union(*cuts), mcon.above_enclosure[1], mcon.above_enclosure[0]), route.METALS["met1"].area, "x")
+
+    # DUMMY TIES
+    # Every stripe runs up into a gate bar as wide as the device.
+    if dummy:
+        gate = union(gate, (stripes[0][0], gate[1], stripes[-1][2], gate[3]))
+        stripes = [(s[0], s[1], s[2], gate[3]) for s in stripes]
+    shapes += [("met1", s) for s in stripes]
+    shapes.append(("met1", gate))
+
+    # IMPLANT AND WELL
+    shapes.append((KINDS[kind]["implant"], at_least(grow(diff, IMPLANT_ENCLOSURE), IMPLANT_WIDTH)))
+    if KINDS[kind]["well"]:
+        shapes.append(("nwell", at_least(grow(diff, NWELL_DIFF_ENCLOSURE), NWELL_WIDTH)))
+    return shapes, diff, stripes, gate
+
+
+def _place(box, w, at, flip):
+    x0, y0, x1, y1 = box
+    if flip:
+        y0, y1 = w - y1, w - y0
+    return (snap(x0 + at[0]), snap(y0 + at[1]), snap(x1 + at[0]), snap(y1 + at[1]))
+
+
+def mos(cell, kind, w, l, nf=1, at=(0.0, 0.0), pattern=None, gate="top", dummy=False):
+    """Draw an nfet or pfet of nf fingers sharing diffusion into cell.
+
+    at is the lower left corner of the diffusion. pattern gives the role of each
+    source and drain stripe, S or D, left to right (default S D S ...). The gate
+    bar lies above the diffusion (gate="top") or below it ("bottom"). A dummy
+    ties gate, source and drain together on met1; its stripes all count as source.
+    The body is left to the caller.
+    """
+    if pattern is None:
+        pattern = "".join("SD"[i % 2] for i in range(nf + 1))
+    if dummy:
+        pattern = "S" * (nf + 1)
+    if gate not in ("top", "bottom"):
+        raise ValueError("gate must be 'top' or 'bottom'")
+    _check(kind, w, l, nf, pattern)
+    shapes, diff, stripes, bar = _shapes(kind, snap(w), snap(l), nf, dummy)
+    flip = gate == "bottom"
+    w = snap(w)
+    placed = [(name, _place(box, w, at, flip)) for name, box in shapes]
+    for name, box in placed:
+        route.rect(cell, name, box)
+    core = union(*(box for name, box in placed if name not in ("nsdm", "psdm", "nwell")))
+    return Device(
+        kind=kind,
+        w=snap(w),
+        l=snap(l),
+        nf=nf,
+        pattern=pattern,
+        side=gate,
+        stripes=[_place(s, w, at, flip) for s in stripes],
+        gate=_place(bar, w, at, flip),
+        diff=_place(diff, w, at, flip),
+        box=core,
+        outer=union(*(box for _, box in placed)),
+    )
+
+
+def nfet(cell, w, l, nf=1, **options):
+    return mos(cell, "nfet", w, l, nf, **options)
+
+
+def pfet(cell, w, l, nf=1, **options):
+    return mos(cell, "pfet", w, l, nf, **options)
+
+
+def mos_cell(name, kind, w, l, nf=1, **options):
+    """New cell holding one device with the diffusion's lower left at the origin."""
+    cell = gdstk.Cell(name)
+    return cell, mos(cell, kind, w, l, nf, **options)

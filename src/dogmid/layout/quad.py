@@ -1,0 +1,109 @@
+from dataclasses import dataclass, field
+
+from dogmid.layout import centroid, mos, route, well
+from dogmid.layout.route import union
+from dogmid.layout.tech import snap
+
+# RULES
+BAR_GAP = 0.3  # stripe end to source bar, more than m1.2
+BAR = 0.34  # source bar height
+DUMMY_GAP = 0.5  # diffusion to the end dummies
+LINE = 0.4  # met3 line width
+LINE_PITCH = 1.2  # met3 lines over a column: a 0.73 pad beside a 0.4 line keeps m3.2
+
+
+@dataclass
+class Quad:
+    well: well.DeepWell
+    box: tuple
+    lines: dict = field(default_factory=dict)  # (device name, terminal): met3 line boxes
+    rows: list = field(default_factory=list)  # device name of each island, row by row
+
+
+def _island_device(cell, device, count, dummies, origin):
+    """One island's share of a device: count fingers, end dummies, source bar. Returns the parts."""
+    x, y = origin
+    parts = []
+    for _ in range(dummies):
+        parts.append(mos.nfet(cell, device.w, device.l, 1, at=(x, y), dummy=True))
+        x = parts[-1].diff[2] + DUMMY_GAP
+    main = mos.nfet(cell, device.w, device.l, count, at=(x, y))
+    x = main.diff[2] + DUMMY_GAP
+    for _ in range(dummies):
+        parts.append(mos.nfet(cell, device.w, device.l, 1, at=(x, y), dummy=True))
+        x = parts[-1].diff[2] + DUMMY_GAP
+    route.rect(cell, "nsdm", route.grow(union(*(part.diff for part in [main, *parts])), mos.IMPLANT_ENCLOSURE))
+    ties = main.source + [stripe for part in parts for stripe in part.stripes]
+    low = min(stripe[1] for stripe in ties)
+    bar = route.rect(cell, "met1", (origin[0], low - BAR_GAP - BAR, x - DUMMY_GAP, low - BAR_GAP))
+    for stripe in ties:
+        route.rect(cell, "met1", union(stripe, (stripe[0], bar[1], stripe[2], stripe[3])))
+    return main, parts, bar
+
+
+def _footprint(device, count, dummies):
+    """Size of one island's devices, drawn once in a scratch cell."""
+    import gdstk
+
+    scratch = gdstk.Cell("footprint")
+    main, parts, bar = _island_device(scratch, device, count, dummies, (0.0, 0.0))
+    box = union(main.box, bar, *(part.box for part in parts))
+    return box, main
+
+
+def quad(cell, devices, dummies, origin=(0.0, 0.0), well_net="VDD", reach=1.0):
+    """Four matched devices, two islands each, in one deep n-well, in common centroid.
+
+    Each island is an isolated p-well whose ring is the device's source, so the body follows the source.
+    Over every column run six met3 lines, gate, drain and source of the column's two devices. Gate and
+    drain lines end reach above the nwell, source lines reach below it.
+    """
+    names = [device.name for device in devices]
+    by_name = {device.name: device for device in devices}
+    rows = centroid.islands(names)
+    count = devices[0].fingers // 2
+    box, _ = _footprint(devices[0], count, dummies)
+    clear = (snap(max(route.width(box), 6 * LINE_PITCH)), snap(route.height(box)))
+    nets = [by_name[name].source for row in rows for name in row]
+    deep = well.deep_well(cell, clear, nets, len(names), net=well_net, origin=origin)
+    result = Quad(deep, deep.nwell, rows=rows)
+    reach = (snap(deep.nwell[1] - reach), snap(deep.nwell[3] + reach))
+
+    for index, island in enumerate(deep.islands):
+        row, column = divmod(index, len(names))
+        device = by_name[rows[row][column]]
+        offset = (snap(island.clear[0] - box[0] + (route.width(island.clear) - route.width(box)) / 2), snap(island.clear[1] - box[1]))
+        main, parts, bar = _island_device(cell, device, count, dummies, offset)
+
+        # SOURCE TO THE RING
+        ring = island.ring
+        route.rect(cell, "met1", (ring.tap[0], bar[1], ring.tap[2], bar[3]))
+
+        # DRAIN TRACK
+        level = route.center(main.diff)[1]
+        pads = [route.via(cell, "met1", "met2", at=(route.center(stripe)[0], level), long="x")["met2"] for stripe in main.drain]
+        track = route.rect(cell, "met2", union(*pads))
+
+        # MET3 LINES
+        middle = route.center(main.diff)[0]
+        first = middle - 2.5 * LINE_PITCH
+        for slot, terminal in enumerate(("gate", "drain", "source")):
+            x = snap(first + (3 * row + slot) * LINE_PITCH)
+            if terminal == "gate":
+                if not main.gate[0] + 0.2 < x < main.gate[2] - 0.2:
+                    raise ValueError("the gate bar is too short for the met3 lines")
+                y = route.center(main.gate)[1]
+                route.via(cell, "met1", "met3", at=(x, y), long="x")
+                line = (x - LINE / 2, y - LINE / 2, x + LINE / 2, reach[1])
+            elif terminal == "drain":
+                y = route.center(track)[1]
+                route.rect(cell, "met2", union(track, (x - 0.2, track[1], x + 0.2, track[3])))
+                route.via(cell, "met2", "met3", at=(x, y), long="x")
+                line = (x - LINE / 2, y - LINE / 2, x + LINE / 2, reach[1])
+            else:
+                y = route.center(bar)[1]
+                route.via(cell, "met1", "met3", at=(x, y), long="x")
+                line = (x - LINE / 2, reach[0], x + LINE / 2, y + LINE / 2)
+            result.lines.setdefault((device.name, terminal), []).append(route.rect(cell, "met3", line))
+    result.box = union(deep.nwell, *(line for lines in result.lines.values() for line in lines))
+    return result

@@ -1,0 +1,171 @@
+from dataclasses import dataclass, field
+
+from dogmid.layout import guard, route
+from dogmid.layout.route import grow, rect, union
+from dogmid.layout.tech import snap
+
+# RULES
+# Values from the uhrpoly rules, cifinput and cifoutput of libs.tech/magic/sky130A.tech
+# and libs.tech/klayout/drc/sky130A_mr.drc, in um.
+DEVICE = "sky130_fd_pr__res_xhigh_po_2p85"
+WIDTH = 2.85  # device rsubcircuit ... w>2.84 w<2.86
+SHEET = 2000.0  # ohm per square, rsheet of res_xhigh_po__base
+HEAD = 2.08  # poly beyond POLYRES; with CONTACT_OVERLAP the xpc extends 2.16 (licon.1c + li.5)
+CONTACT_OVERLAP = 0.08  # POLYRES runs this far into the head, up to the contact slots
+SPACE = 0.21  # precision resistor to precision resistor (poly.2)
+URPM_ENCLOSURE = 0.2  # cifoutput URPM: grow 200
+URPM_WIDTH = 1.27  # urpm.1a
+PSDM_ENCLOSURE = 0.11  # cifoutput basePSDM: grow 110
+NPC_ENCLOSURE = 0.095  # cifoutput NPC: grow 95
+SLOT = (2.0, 0.19)  # licon.1b, licon.1c
+SLOT_BORDER = 0.08  # cifoutput slots border (licon.8a)
+SLOT_SPACE = 0.52  # cifoutput slots spacing
+IMPLANT_SPACE = 0.38  # nsdm.2, psdm.2 spacing
+TO_DIFF = 0.48  # poly resistor to diffusion (poly.9)
+# A tap must also keep its psdm IMPLANT_SPACE from the resistor's psdm.
+TO_TAP = max(TO_DIFF, snap(PSDM_ENCLOSURE + IMPLANT_SPACE + guard.IMPLANT_ENCLOSURE))
+JUMPER = 0.5  # met1 jumper width beyond the heads
+
+DUMMY = "dummy"
+LAYERS = ("met1", "met2")
+
+
+@dataclass
+class Segment:
+    name: str
+    poly: tuple
+    heads: tuple  # (bottom, top) xpc boxes: head poly plus CONTACT_OVERLAP, all covered by li
+
+
+@dataclass
+class Resistor:
+    name: str
+    segments: list = field(default_factory=list)
+    terminals: list = field(default_factory=list)  # (layer, box) at the first and last segment
+
+    @property
+    def length(self):
+        return sum(route.height(s.poly) - 2 * HEAD for s in self.segments)
+
+    @property
+    def squares(self):
+        return self.length / WIDTH
+
+    def spice(self, start, end, bulk, prefix=None):
+        """One instance a segment, in series from start to end."""
+        prefix = prefix or self.name
+        nodes = [start] + [f"{prefix}_{i}" for i in range(1, len(self.segments))] + [end]
+        return [
+            f"X{prefix}_{i} {nodes[i]} {nodes[i + 1]} {bulk} {DEVICE} w={WIDTH} l={snap(route.height(s.poly) - 2 * HEAD)}"
+            for i, s in enumerate(self.segments)
+        ]
+
+
+@dataclass
+class Array:
+    resistors: dict
+    dummies: list  # met1 box of each dummy, both heads joined
+    box: tuple  # every shape, implants included
+    guard: tuple  # box to give guard.ring: its tap then keeps TO_TAP from the poly
+
+
+# SEGMENT
+
+
+def segment(cell, name, x, y, length):
+    """One body of length along y with contact heads; lower left corner of the poly at (x, y)."""
+    poly = rect(cell, "poly", (x, y, x + WIDTH, y + 2 * HEAD + length))
+    body = rect(cell, "poly_res", (x, y + HEAD, x + WIDTH, y + HEAD + length))
+    heads = (
+        (x, y, x + WIDTH, body[1] + CONTACT_OVERLAP),
+        (x, body[3] - CONTACT_OVERLAP, x + WIDTH, poly[3]),
+    )
+    for head, outer in zip(heads, (poly[1], poly[3])):
+        low = outer + SLOT_BORDER if outer == poly[1] else body[3]
+        high = body[1] if outer == poly[1] else outer - SLOT_BORDER
+        xs = route.rows(x, x + WIDTH, SLOT[0], 0)[0]
+        for ys in route.rows(low, high, SLOT[1], SLOT_SPACE):
+            rect(cell, "licon", (xs, ys, xs + SLOT[0], ys + SLOT[1]))
+        rect(cell, "li", head)
+    return Segment(name, poly, heads)
+
+
+# ARRAY
+
+
+def _length(squares, segments):
+    length = snap(squares * WIDTH / segments)
+    if abs(length * segments - squares * WIDTH) > 1e-6:
+        raise ValueError(f"{squares} squares do not split into {segments} segments on the grid")
+    return length
+
+
+def array(cell, pattern, length, origin=(0.0, 0.0)):
+    """Segments side by side in the order of pattern, each name joined in series.
+
+    Consecutive segments of one name are joined at alternate ends, starting at the top.
+    With two names, at each end one name jumps on met1 beyond the heads and the other on
+    met2 over the heads, and the two swap at the other end so that both see the same wiring.
+    A dummy gets both heads on met1 joined over its body, for the caller to tie to a net:
+    Magic extracts a floating dummy as a resistor that LVS cannot match.
+    """
+    names = [n for n in dict.fromkeys(pattern) if n != DUMMY]
+    if len(names) > len(LAYERS):
+        raise ValueError(f"at most {len(LAYERS)} interleaved resistors, not {len(names)}")
+    x, y = origin
+    pitch = snap(WIDTH + SPACE)
+    segments = [segment(cell, n, snap(x + i * pitch), y, length) for i, n in enumerate(pattern)]
+    poly = union(*(s.poly for s in segments))
+    resistors = {n: Resistor(n, [s for s in segments if s.name == n]) for n in names}
+    metals = []
+
+    def layer(name, end):
+        return LAYERS[(names.index(name) + end) % len(names)]
+
+    def contact(head, metal):
+        return route.via(cell, "li", metal, box=head)[metal]
+
+    for r in resistors.values():
+        for i, (a, b) in enumerate(zip(r.segments, r.segments[1:])):
+            end = 1 - i % 2
+            metal = layer(r.name, end)
+            if metal == "met2":
+                jumper = union(contact(a.heads[end], "met2"), contact(b.heads[end], "met2"))
+            else:
+                space = route.METALS["met1"].space
+                edge = poly[3] + space if end else poly[1] - space
+                far = edge + JUMPER if end else edge - JUMPER
+                for s in (a, b):
+                    contact(s.heads[end], "met1")
+                    metals.append(rect(cell, "met1", union(s.heads[end], (s.poly[0], min(edge, far), s.poly[2], max(edge, far)))))
+                jumper = (a.poly[0], min(edge, far), b.poly[2], max(edge, far))
+            metals.append(rect(cell, metal, jumper))
+        first_end = 0
+        last_end = len(r.segments) % 2
+        for s, end in ((r.segments[0], first_end), (r.segments[-1], last_end)):
+            r.terminals.append(("met2", contact(s.heads[end], "met2")))
+    dummies = []
+    for s in segments:
+        if s.name == DUMMY:
+            for head in s.heads:
+                contact(head, "met1")
+            dummies.append(rect(cell, "met1", (s.poly[0], s.heads[0][1], s.poly[2], s.heads[1][3])))
+    implants = [
+        rect(cell, "urpm", route.at_least(grow(poly, URPM_ENCLOSURE), URPM_WIDTH)),
+        rect(cell, "psdm", grow(poly, PSDM_ENCLOSURE)),
+        rect(cell, "npc", grow(poly, NPC_ENCLOSURE)),
+    ]
+    box = union(poly, *implants, *metals)
+    keep = union(grow(poly, TO_TAP - guard.TAP_SPACE), *metals)
+    return Array(resistors, dummies, box, keep)
+
+
+def single(cell, squares, segments, name="R", origin=(0.0, 0.0)):
+    """A resistor of squares in segments joined in series, with no dummies."""
+    return array(cell, [name] * segments, _length(squares, segments), origin)
+
+
+def interleaved(cell, squares, segments, names=("A", "B"), origin=(0.0, 0.0)):
+    """Two resistors of squares each, segments alternating A B A B, one dummy at each end."""
+    pattern = [DUMMY] + [n for _ in range(segments) for n in names] + [DUMMY]
+    return array(cell, pattern, _length(squares, segments), origin)

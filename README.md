@@ -1,0 +1,46 @@
+# dogmid
+
+dogmid goes from a specification file to sized, laid-out and signed-off analog blocks on SKY130. The first block is the DDCC+ (differential difference current conveyor) of "A New CMOS Structure for the Differential Difference Current Conveyor" by Ibrahim and Kuntman, at one 1.8 V supply. The proving block is a PTAT temperature sensor front end built around it.
+
+The DDCC+ obeys V(X) = V(Y1) - V(Y2) + V(Y3) and I(Z) = +I(X), with its signals held about VREF = 1.1 V. We build it from the kit's nfet_01v8, pfet_01v8, res_xhigh_po_2p85 and cap_mim_m3_1 only, drawn with our own gdstk primitives.
+
+## What is built
+
+| cell | what it is | state |
+|---|---|---|
+| `ddcc_gm` | linearised transconductor: input quad M1 to M4 in isolated p-wells, sinks MB1 to MB4, two degeneration resistors | schematic and layout, judged by drc, lvs and pex |
+| `ddcc` | the DDCC+ | not built |
+| `tsense` | the sensor front end | not built |
+
+What is not built or not met stands on `signoff/pending`, each item with its reason. No release is cut while it holds a row.
+
+## Ports of ddcc_gm
+
+| port | description |
+|---|---|
+| Y1, Y2, Y3 | gates of M1, M2, M3 |
+| X | gate of M4, fed back from the X follower |
+| P | drains of M1 and M3 |
+| N | drains of M2 and M4 |
+| VBN | gate bias of the four sinks |
+| VDD | tie of the deep n-well |
+| VSS | ground and substrate |
+
+## Commands
+
+On a fresh machine of the `chip` kind, from a clone of this repository:
+
+    make            # sets up .venv, builds every layout and netlist, runs signoff run signoff/ddcc.toml
+    make check      # the tests: pytest, the build, and signoff on both configurations
+
+`.ci/run` installs what these need and calls `make check`.
+
+Other steps are `make build` (netlists and GDS into `build/`), `make views` (copies the built netlists to their committed paths in `cells/`) and `make pending`. `dogmid draw CELL` writes `build/gds/CELL.gds` from `specs/CELL.toml`.
+
+## Sign-off
+
+The project needs the machine's `signoff` command, which judges what we build: DRC in the kit's KLayout deck and Magic's full rules, LVS through Magic and netgen, extraction, and the specification's rows over corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`. The specification is the locked `signoff/ddcc.limits.toml` and `signoff/tsense.limits.toml`, copies of the shared lock that `signoff run` compares.
+
+## Packages
+
+Python 3.11 with gdstk, numpy and pytest from PyPI, installed into `.venv` by `make setup`. The EDA tools (ngspice, Magic, netgen, KLayout) and the SKY130 kit under `PDK_ROOT` come with the machine.
