@@ -34,7 +34,7 @@ First review of the plan
      - The offset budget left out the fold PMOS sources.
      - binding row offset
      - Contributor table with 1.26 mV one sigma and the sizes that give it.
-     - Not built yet. The offset bench and the sizing report's table do not exist yet. The sinks in ``ddcc_gm`` are drawn at the planned area.
+     - Not built yet. The offset bench and the sizing report's table do not exist yet. The sinks in ``ddcc_gm`` are now 800 um2 each and R_D is 80 squares (second review, cases 1 and 4), so the table must be redone, as ``doc/studies/gm_cell.md`` shows.
    * - R5
      - A voltage source on X opens the loop, so the Z and X resistance benches measured at an uncontrolled bias.
      - binding row z_resistance
@@ -63,10 +63,55 @@ First review of the plan
    * - R10
      - Forty squares of xhigh_po_0p69 mismatch by 1.5% a pair, so many parts exceed 1% gain error.
      - binding requirement on silicon
-     - R_D is drawn in res_xhigh_po_2p85 and the two resistors are interleaved.
+     - R_D is drawn in res_xhigh_po_2p85 and the two resistors are interleaved. R_D is now 80 squares for case 1 of the second review.
      - Built in ``ddcc_gm``: signoff's LVS of ``ddcc_gm`` holds the device type. The mismatch run of the gain bench does not exist yet.
    * - R11
      - At 125 C the Q8 emitter sat below the input window, and the zero-TC mix moves with the resistor corner.
      - stretch row sensor_error
      - VB = 0.45 V and every segment is the zero-TC pair.
      - Not built yet. The tsense bench and the study note do not exist yet.
+
+Second review of the plan
+-------------------------
+
+The second review found six cases by reading the plan, without simulation. We ran the shortest simulation that shows each case where its part exists. The runs are named in ``doc/studies/gm_cell.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - case
+     - failing case
+     - held for the plan
+     - fix
+     - test or run that covers it
+   * - 1
+     - With Y1 at 1.4 V and Y2 and Y3 at 0.8 V, each pair sees 0.6 V and is fully steered, so the loop loses X.
+     - yes. The plan's pair keeps 17% of its transconductance at tt and under 2% at ff (``gm_pair.sp``).
+     - R_D of 80 squares, so I_B R_D is about 0.8 V. The built cell keeps at least 69% at every corner and at 0.8 IBIAS (``gm_case1.sp``).
+     - The study runs. The gain bench with this input combination does not exist yet and is on ``signoff/pending``.
+   * - 2
+     - With X near the top at 1.62 V, MXP loses current that MZP still gives, so Z sources a false current.
+     - not simulated, the mirrors do not exist.
+     - Rule for the mirrors: MZP's drain is held at MXP's drain voltage, and the tracking bench also runs with X at VREF - 0.3 V and VREF + 0.3 V.
+     - Not built yet. On ``signoff/pending``.
+   * - 3
+     - Mismatch of the 40 uA class A copies is far above the 20 nA that 2% at 1 uA allows.
+     - not simulated, the copies do not exist.
+     - Rule: a calibration current at Z nulls the quiescent error, and the 200-sample tracking run holds 2%.
+     - Not built yet. On ``signoff/pending``.
+   * - 4
+     - Current sources at gm/ID near 4 /V do not fit the headroom at ss, -40 C and 1.62 V.
+     - yes for the input sinks. The plan's sink keeps 85% of its current at the 0.8 V input at ss_cold (``gm_sink.sp``).
+     - Sinks of 8 fingers of 5/20 um at gm/ID 12.8, which keep 99.4% there (``sink_choice.py``). The fold sources take the same rule when they are sized.
+     - The study runs. The fold sources are not built yet and are on ``signoff/pending``.
+   * - 5
+     - An expected curve that holds the part's own resistor corner hides a wrong trim code.
+     - not simulated, the sensor does not exist.
+     - Rule: one typical-corner target curve, used both to trim at 27 C and to invert.
+     - Not built yet. On ``signoff/pending``.
+   * - 6
+     - DDCC offset alone puts most sensors outside the error limit, and the sensor row runs without mismatch.
+     - not simulated, the sensor does not exist.
+     - Rule: switches that exchange Q1 and Q8, half the difference of the two Z currents, and a mismatch run of the sensor.
+     - Not built yet. On ``signoff/pending``.

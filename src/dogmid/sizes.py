@@ -146,8 +146,10 @@ def _check(cell, where):
         raise SizeError(f"{where} [quad]: 'islands' must be 2, one island a device in each of two mirrored rows")
     if cell.quad[0].fingers % cell.quad_islands:
         raise SizeError(f"{where} [quad]: {cell.quad[0].fingers} fingers do not split into {cell.quad_islands} islands")
-    if cell.sinks[0].fingers % (2 * cell.sink_rows):
-        raise SizeError(f"{where} [sinks]: {cell.sinks[0].fingers} fingers do not split evenly over {cell.sink_rows} mirrored rows")
+    if cell.sink_rows < 1 or cell.sinks[0].fingers % (2 * cell.sink_rows):
+        raise SizeError(f"{where} [sinks]: {cell.sinks[0].fingers} fingers do not split evenly over {cell.sink_rows} rows")
+    if (cell.sinks[0].fingers // (2 * cell.sink_rows)) % 2 and cell.sink_rows % 2:
+        raise SizeError(f"{where} [sinks]: an odd count of units a row needs an even number of rows to mirror")
     nets = {net for device in cell.devices() for net in (device.drain, device.gate, device.source)}
     nets |= {end for resistor in cell.resistors for end in resistor.ends}
     if missing := [port for port in cell.ports if port not in nets | {"VDD", "VSS"}]:

@@ -4,20 +4,29 @@ DUMMY = "dummy"
 def pattern(names, units, rows):
     """Rows of unit names in common centroid.
 
-    Each row is a palindrome, so every device's centroid in x is the row's centre, and each device has the
-    same number of units in every row, so its centroid in y is the array's centre. Each row starts one
-    device later than the row below, so that no device always sits beside the dummies.
+    With an even count of units a device in each row, every row is a palindrome, so every device's centroid
+    in x is the row's centre. With an odd count the rows come in pairs and the upper row of a pair mirrors
+    the lower, which needs an even number of rows. Each device has the same number of units in every row,
+    so its centroid in y is the array's centre. Each row or pair starts one device later than the one below,
+    so that no device always sits beside the dummies.
     """
     names = list(names)
     if not names:
         raise ValueError("no devices to place")
-    if units % rows or (units // rows) % 2:
-        raise ValueError(f"{units} units a device do not split into {rows} rows of an even count")
+    per_row = units // rows if rows > 0 else 0
+    if rows < 1 or units % rows or (per_row % 2 and rows % 2):
+        raise ValueError(f"{units} units a device do not split into {rows} rows of an even count or mirrored pairs of rows")
     placed = []
     for row in range(rows):
-        order = names[row % len(names):] + names[:row % len(names)]
-        half = order * (units // rows // 2)
-        placed.append(half + half[::-1])
+        if per_row % 2:
+            shift = (row // 2) % len(names)
+            order = names[shift:] + names[:shift]
+            line = order * per_row
+            placed.append(line if row % 2 == 0 else line[::-1])
+        else:
+            order = names[row % len(names):] + names[:row % len(names)]
+            half = order * (per_row // 2)
+            placed.append(half + half[::-1])
     return placed
 
 

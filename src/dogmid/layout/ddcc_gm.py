@@ -5,8 +5,9 @@ from dogmid.layout.route import union
 from dogmid.layout.tech import snap
 
 # FLOORPLAN
-# From the bottom: the sinks, the degeneration resistors, the input quad in its deep n-well.
-# The source nets S1 to S4 rise on met3 trunks at the left; gate and drain buses lie above the quad.
+# The sinks lie at the bottom. Above them the degeneration resistors stand at the left and the input
+# quad in its deep n-well at the right. The source nets S1 to S4 rise on met3 trunks at the left, and
+# the gate and drain buses lie above both upper blocks.
 TRUNK_PITCH = 1.2
 TRUNK = 0.4
 LEVEL_PITCH = 0.8  # met2 levels in a routing channel
@@ -49,18 +50,21 @@ def draw(sizes):
     inputs = quad.quad(quad_cell, sizes.quad, sizes.quad_dummies)
 
     # STACKING
+    # The resistors stand at the left and the quad at the right, over one channel above the sinks. The
+    # resistor end levels lie in the upper half of the channel and the quad source buses in the lower
+    # half, because the buses run under the resistors to the trunks at the left.
     sink_box = sinks.box
-    width = max(route.width(sink_box), route.width(pair_ring.outer), route.width(inputs.box))
     left_edge = sink_box[0]
     terminals = [(part.name, index, box) for part in sizes.resistors
                  for index, (_, box) in enumerate(pair.resistors[part.name].terminals)]
-    low_channel = snap(len(terminals) * LEVEL_PITCH + 2 * CHANNEL_MARGIN)
-    resistor_dx = snap(left_edge + (width - route.width(pair_ring.outer)) / 2 - pair_ring.outer[0])
-    resistor_dy = snap(sink_box[3] + low_channel - pair_ring.outer[1])
+    channel = snap((len(terminals) + len(nets)) * LEVEL_PITCH + 2 * CHANNEL_MARGIN)
+    resistor_dx = snap(left_edge - pair_ring.outer[0])
+    resistor_dy = snap(sink_box[3] + channel - pair_ring.outer[1])
     resistor_box = shift(pair_ring.outer, resistor_dx, resistor_dy)
-    source_channel = snap(len(nets) * LEVEL_PITCH + 2 * CHANNEL_MARGIN)
-    quad_dx = snap(left_edge + (width - route.width(inputs.box)) / 2 - inputs.box[0])
-    quad_dy = snap(resistor_box[3] + source_channel - inputs.well.guard[1] + BLOCK_GAP)
+    source_top = snap(resistor_box[1] - CHANNEL_MARGIN - len(terminals) * LEVEL_PITCH + CHANNEL_MARGIN / 2)
+    source_low = min(line[1] for device in sizes.quad for line in inputs.lines[(device.name, "source")])
+    quad_dx = snap(resistor_box[2] + BLOCK_GAP - inputs.well.guard[0])
+    quad_dy = snap(source_top - source_low)
     place(top, sink_cell, 0, 0)
     place(top, resistor_cell, resistor_dx, resistor_dy)
     place(top, quad_cell, quad_dx, quad_dy)
@@ -70,7 +74,7 @@ def draw(sizes):
     quad_lines = {key: [shift(line, quad_dx, quad_dy) for line in lines] for key, lines in inputs.lines.items()}
     source_bottom = min(line[1] for device in sizes.quad for line in quad_lines[(device.name, "source")])
     bus_y = {net: snap(source_bottom - CHANNEL_MARGIN / 2 - index * LEVEL_PITCH) for index, net in enumerate(nets)}
-    trunk_top = max(bus_y.values()) + LEVEL
+    trunk_top = max(*bus_y.values(), resistor_box[1] - CHANNEL_MARGIN) + LEVEL
     trunk_bottom = min(box[1] for boxes in sinks.tracks.values() for box in boxes)
 
     def trunk_tap(net, y, reach):
@@ -110,7 +114,8 @@ def draw(sizes):
     for device in sizes.quad:
         above.setdefault(device.gate, []).extend(quad_lines[(device.name, "gate")])
         above.setdefault(device.drain, []).extend(quad_lines[(device.name, "drain")])
-    base = max(line[3] for lines in quad_lines.values() for line in lines)
+    # The buses cross over the resistors to the ports at the left, so they start above both blocks.
+    base = max(resistor_box[3], *(line[3] for lines in quad_lines.values() for line in lines))
     port_x = min(trunk_x.values()) - TRUNK
     buses = {}
     for index, (net, lines) in enumerate(above.items()):
@@ -136,9 +141,11 @@ def draw(sizes):
     # The sink ring's implant ends closer to the outer ring's than psdm.1 allows, so fill the gap.
     inner = sinks.ring.outer
     route.rect(top, "psdm", (inner[0], ring.tap[1], inner[2], inner[1]))
-    for inner in (sinks.ring, pair_ring):
-        box = inner.tap if inner is sinks.ring else shift(inner.tap, resistor_dx, resistor_dy)
-        route.rect(top, "met1", (box[2] - inner.width, box[1], ring.tap[2], box[1] + inner.width))
+    box = sinks.ring.tap
+    route.rect(top, "met1", (box[2] - sinks.ring.width, box[1], ring.tap[2], box[1] + sinks.ring.width))
+    # The quad stands right of the resistors, so their ring joins the outer ring at the left.
+    box = shift(pair_ring.tap, resistor_dx, resistor_dy)
+    route.rect(top, "met1", (ring.tap[0], box[1], box[0] + pair_ring.width, box[1] + pair_ring.width))
 
     # PORTS
     for net in sizes.ports:

@@ -26,6 +26,18 @@ What is not built or not met stands on `signoff/pending`, each item with its rea
 | VDD | tie of the deep n-well |
 | VSS | ground and substrate |
 
+## Sizes of ddcc_gm
+
+The sizes live in `specs/ddcc_gm.toml`, and both the schematic and the layout are drawn from that file.
+
+| devices | what | size |
+|---|---|---|
+| M1 to M4 | input quad, each in its own isolated p-well | 16 fingers of W/L = 5/1 um, 80 um2 a device |
+| MB1 to MB4 | 5 uA sinks, common centroid in 4 rows | 8 fingers of W/L = 5/20 um, 800 um2 a device |
+| RA, RB | degeneration R_D, interleaved | 80 squares of res_xhigh_po_2p85 in 8 segments |
+
+The sinks and R_D differ from the plan's, for cases 1 and 4 of the second review. `doc/studies/gm_cell.md` gives the runs behind them, from the decks in `benches/study/`, and `doc/design_review.rst` keeps both reviews' cases.
+
 ## Commands
 
 On a fresh machine of the `chip` kind, from a clone of this repository:
