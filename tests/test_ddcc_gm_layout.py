@@ -4,7 +4,7 @@ import gdstk
 import pytest
 
 from dogmid import sizes
-from dogmid.layout import ddcc_gm
+from dogmid.layout import centroid, ddcc_gm, mirror, quad
 from dogmid.layout.tech import LAYERS
 
 SPECS = Path(__file__).resolve().parent.parent / "specs"
@@ -35,3 +35,18 @@ def test_blocks_do_not_overlap(top):
             (a0, a1), (b0, b1) = boxes[first], boxes[second]
             apart = a1[0] <= b0[0] or b1[0] <= a0[0] or a1[1] <= b0[1] or b1[1] <= a0[1]
             assert apart, (first, second)
+
+
+@pytest.mark.parametrize("block", ["sinks", "quad"])
+def test_drawn_rows_are_common_centroid_with_end_dummies(block):
+    cell = sizes.load(SPECS / "ddcc_gm.toml")
+    if block == "sinks":
+        rows = mirror.sink_array(gdstk.Cell(block), cell.sinks, cell.sink_rows, cell.sink_dummies).rows
+        assert all(row[0] == row[-1] == centroid.DUMMY for row in rows)
+        names = [device.name for device in cell.sinks]
+    else:
+        rows = quad.quad(gdstk.Cell(block), cell.quad, cell.quad_dummies).rows
+        names = [device.name for device in cell.quad]
+    middle = centroid.centre(rows)
+    for name in names:
+        assert centroid.centroid(rows, name) == pytest.approx(middle), name

@@ -18,6 +18,7 @@ def run(capsys, *argv):
     ("sizes_unknown_device.toml", "unknown device 'nfet_nokit'"),
     ("sizes_odd_fingers.toml", "do not split"),
     ("sizes_unmirrored_rows.toml", "needs an even number of rows"),
+    ("sizes_zero_rows.toml", "'rows' must be positive"),
     ("no_such_file.toml", "no such sizes file"),
 ])
 def test_bad_sizes_stop_with_one_clear_error(capsys, tmp_path, case, message):

@@ -1,4 +1,4 @@
-* gm cell parts: input devices, sinks, pairs and the four-input cell
+* gm cell parts: input devices, sinks and pairs
 
 * INPUT DEVICES
 
@@ -165,10 +165,6 @@ xf14_1 d g m14_1 s sky130_fd_pr__nfet_01v8 w=5 l=15
 xf14_2 m14_1 g s s sky130_fd_pr__nfet_01v8 w=5 l=15
 .ends
 
-.subckt sinkideal d g s
-gi d s g s 1u
-.ends
-
 * PAIRS
 * One degenerated pair with its own sinks. The sink gates come in on vbn, the sources go out on sa and sb.
 
@@ -180,14 +176,6 @@ xsk1 sa vbn 0 sink4
 xsk2 sb vbn 0 sink4
 .ends
 
-.subckt pair_in80x1_sink8 p n yp yn vbn sa sb squares=40
-xin1 p yp sa in80x1
-xin2 n yn sb in80x1
-xrd sa sb 0 sky130_fd_pr__res_xhigh_po_2p85 l={squares*2.85}
-xsk1 sa vbn 0 sink8
-xsk2 sb vbn 0 sink8
-.ends
-
 .subckt pair_in80x1_sink10 p n yp yn vbn sa sb squares=40
 xin1 p yp sa in80x1
 xin2 n yn sb in80x1
@@ -196,215 +184,10 @@ xsk1 sa vbn 0 sink10
 xsk2 sb vbn 0 sink10
 .ends
 
-.subckt pair_in80x1_sink12 p n yp yn vbn sa sb squares=40
-xin1 p yp sa in80x1
-xin2 n yn sb in80x1
-xrd sa sb 0 sky130_fd_pr__res_xhigh_po_2p85 l={squares*2.85}
-xsk1 sa vbn 0 sink12
-xsk2 sb vbn 0 sink12
-.ends
-
-.subckt pair_in80x1_sink14 p n yp yn vbn sa sb squares=40
-xin1 p yp sa in80x1
-xin2 n yn sb in80x1
-xrd sa sb 0 sky130_fd_pr__res_xhigh_po_2p85 l={squares*2.85}
-xsk1 sa vbn 0 sink14
-xsk2 sb vbn 0 sink14
-.ends
-
-.subckt pair_in80x1_sinkideal p n yp yn vbn sa sb squares=40
-xin1 p yp sa in80x1
-xin2 n yn sb in80x1
-xrd sa sb 0 sky130_fd_pr__res_xhigh_po_2p85 l={squares*2.85}
-xsk1 sa vbn 0 sinkideal
-xsk2 sb vbn 0 sinkideal
-.ends
-
 .subckt pair_in40x2_sink4 p n yp yn vbn sa sb squares=40
 xin1 p yp sa in40x2
 xin2 n yn sb in40x2
 xrd sa sb 0 sky130_fd_pr__res_xhigh_po_2p85 l={squares*2.85}
 xsk1 sa vbn 0 sink4
 xsk2 sb vbn 0 sink4
-.ends
-
-.subckt pair_in40x2_sink8 p n yp yn vbn sa sb squares=40
-xin1 p yp sa in40x2
-xin2 n yn sb in40x2
-xrd sa sb 0 sky130_fd_pr__res_xhigh_po_2p85 l={squares*2.85}
-xsk1 sa vbn 0 sink8
-xsk2 sb vbn 0 sink8
-.ends
-
-.subckt pair_in40x2_sink10 p n yp yn vbn sa sb squares=40
-xin1 p yp sa in40x2
-xin2 n yn sb in40x2
-xrd sa sb 0 sky130_fd_pr__res_xhigh_po_2p85 l={squares*2.85}
-xsk1 sa vbn 0 sink10
-xsk2 sb vbn 0 sink10
-.ends
-
-.subckt pair_in40x2_sink12 p n yp yn vbn sa sb squares=40
-xin1 p yp sa in40x2
-xin2 n yn sb in40x2
-xrd sa sb 0 sky130_fd_pr__res_xhigh_po_2p85 l={squares*2.85}
-xsk1 sa vbn 0 sink12
-xsk2 sb vbn 0 sink12
-.ends
-
-.subckt pair_in40x2_sink14 p n yp yn vbn sa sb squares=40
-xin1 p yp sa in40x2
-xin2 n yn sb in40x2
-xrd sa sb 0 sky130_fd_pr__res_xhigh_po_2p85 l={squares*2.85}
-xsk1 sa vbn 0 sink14
-xsk2 sb vbn 0 sink14
-.ends
-
-.subckt pair_in40x2_sinkideal p n yp yn vbn sa sb squares=40
-xin1 p yp sa in40x2
-xin2 n yn sb in40x2
-xrd sa sb 0 sky130_fd_pr__res_xhigh_po_2p85 l={squares*2.85}
-xsk1 sa vbn 0 sinkideal
-xsk2 sb vbn 0 sinkideal
-.ends
-
-.subckt pair_in160x05_sink4 p n yp yn vbn sa sb squares=40
-xin1 p yp sa in160x05
-xin2 n yn sb in160x05
-xrd sa sb 0 sky130_fd_pr__res_xhigh_po_2p85 l={squares*2.85}
-xsk1 sa vbn 0 sink4
-xsk2 sb vbn 0 sink4
-.ends
-
-.subckt pair_in160x05_sink8 p n yp yn vbn sa sb squares=40
-xin1 p yp sa in160x05
-xin2 n yn sb in160x05
-xrd sa sb 0 sky130_fd_pr__res_xhigh_po_2p85 l={squares*2.85}
-xsk1 sa vbn 0 sink8
-xsk2 sb vbn 0 sink8
-.ends
-
-.subckt pair_in160x05_sink10 p n yp yn vbn sa sb squares=40
-xin1 p yp sa in160x05
-xin2 n yn sb in160x05
-xrd sa sb 0 sky130_fd_pr__res_xhigh_po_2p85 l={squares*2.85}
-xsk1 sa vbn 0 sink10
-xsk2 sb vbn 0 sink10
-.ends
-
-.subckt pair_in160x05_sink12 p n yp yn vbn sa sb squares=40
-xin1 p yp sa in160x05
-xin2 n yn sb in160x05
-xrd sa sb 0 sky130_fd_pr__res_xhigh_po_2p85 l={squares*2.85}
-xsk1 sa vbn 0 sink12
-xsk2 sb vbn 0 sink12
-.ends
-
-.subckt pair_in160x05_sink14 p n yp yn vbn sa sb squares=40
-xin1 p yp sa in160x05
-xin2 n yn sb in160x05
-xrd sa sb 0 sky130_fd_pr__res_xhigh_po_2p85 l={squares*2.85}
-xsk1 sa vbn 0 sink14
-xsk2 sb vbn 0 sink14
-.ends
-
-.subckt pair_in160x05_sinkideal p n yp yn vbn sa sb squares=40
-xin1 p yp sa in160x05
-xin2 n yn sb in160x05
-xrd sa sb 0 sky130_fd_pr__res_xhigh_po_2p85 l={squares*2.85}
-xsk1 sa vbn 0 sinkideal
-xsk2 sb vbn 0 sinkideal
-.ends
-
-* CELLS
-* Pair A takes Y1 and Y2, pair B takes Y3 and X. M1 and M3 drain to P, M2 and M4 to N.
-
-.subckt cell_in80x1_sink4 p n y1 y2 y3 x vbn s1 s2 s3 s4 squares=40
-xpa p n y1 y2 vbn s1 s2 pair_in80x1_sink4 squares={squares}
-xpb p n y3 x vbn s3 s4 pair_in80x1_sink4 squares={squares}
-.ends
-
-.subckt cell_in80x1_sink8 p n y1 y2 y3 x vbn s1 s2 s3 s4 squares=40
-xpa p n y1 y2 vbn s1 s2 pair_in80x1_sink8 squares={squares}
-xpb p n y3 x vbn s3 s4 pair_in80x1_sink8 squares={squares}
-.ends
-
-.subckt cell_in80x1_sink10 p n y1 y2 y3 x vbn s1 s2 s3 s4 squares=40
-xpa p n y1 y2 vbn s1 s2 pair_in80x1_sink10 squares={squares}
-xpb p n y3 x vbn s3 s4 pair_in80x1_sink10 squares={squares}
-.ends
-
-.subckt cell_in80x1_sink12 p n y1 y2 y3 x vbn s1 s2 s3 s4 squares=40
-xpa p n y1 y2 vbn s1 s2 pair_in80x1_sink12 squares={squares}
-xpb p n y3 x vbn s3 s4 pair_in80x1_sink12 squares={squares}
-.ends
-
-.subckt cell_in80x1_sink14 p n y1 y2 y3 x vbn s1 s2 s3 s4 squares=40
-xpa p n y1 y2 vbn s1 s2 pair_in80x1_sink14 squares={squares}
-xpb p n y3 x vbn s3 s4 pair_in80x1_sink14 squares={squares}
-.ends
-
-.subckt cell_in80x1_sinkideal p n y1 y2 y3 x vbn s1 s2 s3 s4 squares=40
-xpa p n y1 y2 vbn s1 s2 pair_in80x1_sinkideal squares={squares}
-xpb p n y3 x vbn s3 s4 pair_in80x1_sinkideal squares={squares}
-.ends
-
-.subckt cell_in40x2_sink4 p n y1 y2 y3 x vbn s1 s2 s3 s4 squares=40
-xpa p n y1 y2 vbn s1 s2 pair_in40x2_sink4 squares={squares}
-xpb p n y3 x vbn s3 s4 pair_in40x2_sink4 squares={squares}
-.ends
-
-.subckt cell_in40x2_sink8 p n y1 y2 y3 x vbn s1 s2 s3 s4 squares=40
-xpa p n y1 y2 vbn s1 s2 pair_in40x2_sink8 squares={squares}
-xpb p n y3 x vbn s3 s4 pair_in40x2_sink8 squares={squares}
-.ends
-
-.subckt cell_in40x2_sink10 p n y1 y2 y3 x vbn s1 s2 s3 s4 squares=40
-xpa p n y1 y2 vbn s1 s2 pair_in40x2_sink10 squares={squares}
-xpb p n y3 x vbn s3 s4 pair_in40x2_sink10 squares={squares}
-.ends
-
-.subckt cell_in40x2_sink12 p n y1 y2 y3 x vbn s1 s2 s3 s4 squares=40
-xpa p n y1 y2 vbn s1 s2 pair_in40x2_sink12 squares={squares}
-xpb p n y3 x vbn s3 s4 pair_in40x2_sink12 squares={squares}
-.ends
-
-.subckt cell_in40x2_sink14 p n y1 y2 y3 x vbn s1 s2 s3 s4 squares=40
-xpa p n y1 y2 vbn s1 s2 pair_in40x2_sink14 squares={squares}
-xpb p n y3 x vbn s3 s4 pair_in40x2_sink14 squares={squares}
-.ends
-
-.subckt cell_in40x2_sinkideal p n y1 y2 y3 x vbn s1 s2 s3 s4 squares=40
-xpa p n y1 y2 vbn s1 s2 pair_in40x2_sinkideal squares={squares}
-xpb p n y3 x vbn s3 s4 pair_in40x2_sinkideal squares={squares}
-.ends
-
-.subckt cell_in160x05_sink4 p n y1 y2 y3 x vbn s1 s2 s3 s4 squares=40
-xpa p n y1 y2 vbn s1 s2 pair_in160x05_sink4 squares={squares}
-xpb p n y3 x vbn s3 s4 pair_in160x05_sink4 squares={squares}
-.ends
-
-.subckt cell_in160x05_sink8 p n y1 y2 y3 x vbn s1 s2 s3 s4 squares=40
-xpa p n y1 y2 vbn s1 s2 pair_in160x05_sink8 squares={squares}
-xpb p n y3 x vbn s3 s4 pair_in160x05_sink8 squares={squares}
-.ends
-
-.subckt cell_in160x05_sink10 p n y1 y2 y3 x vbn s1 s2 s3 s4 squares=40
-xpa p n y1 y2 vbn s1 s2 pair_in160x05_sink10 squares={squares}
-xpb p n y3 x vbn s3 s4 pair_in160x05_sink10 squares={squares}
-.ends
-
-.subckt cell_in160x05_sink12 p n y1 y2 y3 x vbn s1 s2 s3 s4 squares=40
-xpa p n y1 y2 vbn s1 s2 pair_in160x05_sink12 squares={squares}
-xpb p n y3 x vbn s3 s4 pair_in160x05_sink12 squares={squares}
-.ends
-
-.subckt cell_in160x05_sink14 p n y1 y2 y3 x vbn s1 s2 s3 s4 squares=40
-xpa p n y1 y2 vbn s1 s2 pair_in160x05_sink14 squares={squares}
-xpb p n y3 x vbn s3 s4 pair_in160x05_sink14 squares={squares}
-.ends
-
-.subckt cell_in160x05_sinkideal p n y1 y2 y3 x vbn s1 s2 s3 s4 squares=40
-xpa p n y1 y2 vbn s1 s2 pair_in160x05_sinkideal squares={squares}
-xpb p n y3 x vbn s3 s4 pair_in160x05_sinkideal squares={squares}
 .ends

@@ -146,7 +146,7 @@ def _check(cell, where):
         raise SizeError(f"{where} [quad]: 'islands' must be 2, one island a device in each of two mirrored rows")
     if cell.quad[0].fingers % cell.quad_islands:
         raise SizeError(f"{where} [quad]: {cell.quad[0].fingers} fingers do not split into {cell.quad_islands} islands")
-    if cell.sink_rows < 1 or cell.sinks[0].fingers % (2 * cell.sink_rows):
+    if cell.sinks[0].fingers % (2 * cell.sink_rows):
         raise SizeError(f"{where} [sinks]: {cell.sinks[0].fingers} fingers do not split evenly over {cell.sink_rows} rows")
     if (cell.sinks[0].fingers // (2 * cell.sink_rows)) % 2 and cell.sink_rows % 2:
         raise SizeError(f"{where} [sinks]: an odd count of units a row needs an even number of rows to mirror")

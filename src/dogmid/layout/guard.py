@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import gdstk
 
 from dogmid.layout import route
+from dogmid.layout.mos import IMPLANT_ENCLOSURE, IMPLANT_WIDTH, LICON, LICON_SPACE, NWELL_WIDTH
 from dogmid.layout.route import CUTS, grow, rect
 from dogmid.layout.tech import LAYERS
 
@@ -10,14 +11,9 @@ from dogmid.layout.tech import LAYERS
 # Values from libs.tech/klayout/drc/sky130A_mr.drc and the drc section of
 # libs.tech/magic/sky130A.tech, in um.
 TAP_SPACE = 0.27  # difftap.3, diff or tap to tap
-LICON = 0.17  # licon.1
-LICON_SPACE = 0.17  # licon.2
 TAP_LICON_SIDE = 0.04  # licon.5a, held for tap too
 TAP_LICON_END = 0.12  # licon.7, in one direction
-IMPLANT_ENCLOSURE = 0.125  # nsd.5a, psd.5a
-IMPLANT_WIDTH = 0.38  # nsdm.2, psdm.2
 NWELL_TAP_ENCLOSURE = 0.18  # diff/tap.10
-NWELL_WIDTH = 0.84  # nwell.1
 MIN_WIDTH = 0.25  # licon with TAP_LICON_SIDE each side, met1 over mcon with 0.03 each side
 RING_WIDTH = 0.34
 

@@ -7,10 +7,7 @@ from dogmid.layout.tech import snap
 # RULES
 TRACK_PITCH = 0.5  # met2 drain tracks over the diffusion: 0.26 pad and more than m2.2
 TRACK_MARGIN = 0.3  # first track above the diffusion's lower edge
-BAR_GAP = 0.3  # stripe end to source bar, more than m1.2
-BAR = 0.34  # source bar height
 ROW_GAP = 0.6  # gate bar of one row to the source bar of the next
-DUMMY_GAP = 0.5  # diffusion of a row to its end dummies, more than difftap.3
 EXIT = 1.2  # drain tracks and gate exits reach this far past the ring's met1
 
 
@@ -50,26 +47,9 @@ def sink_array(cell, devices, rows, dummies, at=(0.0, 0.0), ring_net="VSS"):
     built, bars, gate_bars = [], [], []
     for units in placed:
         # DUMMIES AND SINKS
-        x, ends = x0, []
-        for _ in range(dummies):
-            ends.append(mos.nfet(cell, first.w, first.l, 1, at=(x, y), dummy=True))
-            x = ends[-1].diff[2] + DUMMY_GAP
-        device = mos.nfet(cell, first.w, first.l, 2 * len(units), at=(x, y), pattern=_unit_pattern(units))
-        x = device.diff[2] + DUMMY_GAP
-        for _ in range(dummies):
-            ends.append(mos.nfet(cell, first.w, first.l, 1, at=(x, y), dummy=True))
-            x = ends[-1].diff[2] + DUMMY_GAP
-        row = [centroid.DUMMY] * dummies + list(units) + [centroid.DUMMY] * dummies
-        # One implant over the row closes the gaps between the dummies' implants and the sinks'.
-        route.rect(cell, "nsdm", route.grow(union(*(part.diff for part in [device, *ends])), mos.IMPLANT_ENCLOSURE))
-
-        # SOURCE BAR
-        ties = device.source + [stripe for end in ends for stripe in end.stripes]
-        low = min(stripe[1] for stripe in ties)
-        bar = route.rect(cell, "met1", (x0, low - BAR_GAP - BAR, x - DUMMY_GAP, low - BAR_GAP))
+        device, ends, bar = mos.row(cell, first.w, first.l, 2 * len(units), dummies, at=(x0, y), pattern=_unit_pattern(units))
         bars.append(bar)
-        for stripe in ties:
-            route.rect(cell, "met1", union(stripe, (stripe[0], bar[1], stripe[2], stripe[3])))
+        row = [centroid.DUMMY] * dummies + list(units) + [centroid.DUMMY] * dummies
 
         # DRAIN TRACKS
         levels = {net: device.diff[1] + TRACK_MARGIN + index * TRACK_PITCH for index, net in enumerate(nets)}

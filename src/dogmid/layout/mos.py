@@ -1,7 +1,5 @@
 from dataclasses import dataclass
 
-import gdstk
-
 from dogmid.layout import route
 from dogmid.layout.route import CUTS, at_least, cut_array, grow, rows, union, with_area
 from dogmid.layout.tech import snap
@@ -29,6 +27,9 @@ NWELL_WIDTH = 0.84  # nwell.1
 # licon.9 (0.235 to p diffusion) so that the gate met1 bar keeps m1.2 to the
 # ends of the source and drain stripes.
 GATE_GAP = 0.30
+BAR_GAP = 0.3  # stripe end to a row's source bar, more than m1.2
+BAR = 0.34  # source bar height
+DUMMY_GAP = 0.5  # diffusion of a row to its end dummies, more than difftap.3
 
 SD_WIDTH = 2 * CONTACT_GATE + LICON  # diffusion between two gates
 SD_END = CONTACT_GATE + LICON + DIFF_LICON  # diffusion beyond the outer gates, over poly.7 (0.25)
@@ -192,7 +193,26 @@ def pfet(cell, w, l, nf=1, **options):
     return mos(cell, "pfet", w, l, nf, **options)
 
 
-def mos_cell(name, kind, w, l, nf=1, **options):
-    """New cell holding one device with the diffusion's lower left at the origin."""
-    cell = gdstk.Cell(name)
-    return cell, mos(cell, kind, w, l, nf, **options)
+def row(cell, w, l, fingers, dummies, at=(0.0, 0.0), pattern=None):
+    """An nfet of fingers between end dummies, under one implant, its sources tied to a met1 bar below.
+
+    Returns the device, the dummies and the bar.
+    """
+    x, y = at
+    ends = []
+    for _ in range(dummies):
+        ends.append(nfet(cell, w, l, 1, at=(x, y), dummy=True))
+        x = ends[-1].diff[2] + DUMMY_GAP
+    main = nfet(cell, w, l, fingers, at=(x, y), pattern=pattern)
+    x = main.diff[2] + DUMMY_GAP
+    for _ in range(dummies):
+        ends.append(nfet(cell, w, l, 1, at=(x, y), dummy=True))
+        x = ends[-1].diff[2] + DUMMY_GAP
+    # One implant over the row closes the gaps between the dummies' implants and the device's.
+    route.rect(cell, "nsdm", grow(union(*(part.diff for part in [main, *ends])), IMPLANT_ENCLOSURE))
+    ties = main.source + [stripe for end in ends for stripe in end.stripes]
+    low = min(stripe[1] for stripe in ties)
+    bar = route.rect(cell, "met1", (at[0], low - BAR_GAP - BAR, x - DUMMY_GAP, low - BAR_GAP))
+    for stripe in ties:
+        route.rect(cell, "met1", union(stripe, (stripe[0], bar[1], stripe[2], stripe[3])))
+    return main, ends, bar

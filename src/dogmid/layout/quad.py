@@ -1,13 +1,12 @@
 from dataclasses import dataclass, field
 
+import gdstk
+
 from dogmid.layout import centroid, mos, route, well
 from dogmid.layout.route import union
 from dogmid.layout.tech import snap
 
 # RULES
-BAR_GAP = 0.3  # stripe end to source bar, more than m1.2
-BAR = 0.34  # source bar height
-DUMMY_GAP = 0.5  # diffusion to the end dummies
 LINE = 0.4  # met3 line width
 LINE_PITCH = 1.2  # met3 lines over a column: a 0.73 pad beside a 0.4 line keeps m3.2
 
@@ -20,35 +19,10 @@ class Quad:
     rows: list = field(default_factory=list)  # device name of each island, row by row
 
 
-def _island_device(cell, device, count, dummies, origin):
-    """One island's share of a device: count fingers, end dummies, source bar. Returns the parts."""
-    x, y = origin
-    parts = []
-    for _ in range(dummies):
-        parts.append(mos.nfet(cell, device.w, device.l, 1, at=(x, y), dummy=True))
-        x = parts[-1].diff[2] + DUMMY_GAP
-    main = mos.nfet(cell, device.w, device.l, count, at=(x, y))
-    x = main.diff[2] + DUMMY_GAP
-    for _ in range(dummies):
-        parts.append(mos.nfet(cell, device.w, device.l, 1, at=(x, y), dummy=True))
-        x = parts[-1].diff[2] + DUMMY_GAP
-    route.rect(cell, "nsdm", route.grow(union(*(part.diff for part in [main, *parts])), mos.IMPLANT_ENCLOSURE))
-    ties = main.source + [stripe for part in parts for stripe in part.stripes]
-    low = min(stripe[1] for stripe in ties)
-    bar = route.rect(cell, "met1", (origin[0], low - BAR_GAP - BAR, x - DUMMY_GAP, low - BAR_GAP))
-    for stripe in ties:
-        route.rect(cell, "met1", union(stripe, (stripe[0], bar[1], stripe[2], stripe[3])))
-    return main, parts, bar
-
-
 def _footprint(device, count, dummies):
     """Size of one island's devices, drawn once in a scratch cell."""
-    import gdstk
-
-    scratch = gdstk.Cell("footprint")
-    main, parts, bar = _island_device(scratch, device, count, dummies, (0.0, 0.0))
-    box = union(main.box, bar, *(part.box for part in parts))
-    return box, main
+    main, parts, bar = mos.row(gdstk.Cell("footprint"), device.w, device.l, count, dummies)
+    return union(main.box, bar, *(part.box for part in parts))
 
 
 def quad(cell, devices, dummies, origin=(0.0, 0.0), well_net="VDD", reach=1.0):
@@ -62,7 +36,7 @@ def quad(cell, devices, dummies, origin=(0.0, 0.0), well_net="VDD", reach=1.0):
     by_name = {device.name: device for device in devices}
     rows = centroid.islands(names)
     count = devices[0].fingers // 2
-    box, _ = _footprint(devices[0], count, dummies)
+    box = _footprint(devices[0], count, dummies)
     clear = (snap(max(route.width(box), 6 * LINE_PITCH)), snap(route.height(box)))
     nets = [by_name[name].source for row in rows for name in row]
     deep = well.deep_well(cell, clear, nets, len(names), net=well_net, origin=origin)
@@ -73,7 +47,7 @@ def quad(cell, devices, dummies, origin=(0.0, 0.0), well_net="VDD", reach=1.0):
         row, column = divmod(index, len(names))
         device = by_name[rows[row][column]]
         offset = (snap(island.clear[0] - box[0] + (route.width(island.clear) - route.width(box)) / 2), snap(island.clear[1] - box[1]))
-        main, parts, bar = _island_device(cell, device, count, dummies, offset)
+        main, parts, bar = mos.row(cell, device.w, device.l, count, dummies, at=offset)
 
         # SOURCE TO THE RING
         ring = island.ring

@@ -7,9 +7,7 @@ from dogmid.layout.tech import snap
 # RULES
 # Values from the uhrpoly rules, cifinput and cifoutput of libs.tech/magic/sky130A.tech
 # and libs.tech/klayout/drc/sky130A_mr.drc, in um.
-DEVICE = "sky130_fd_pr__res_xhigh_po_2p85"
 WIDTH = 2.85  # device rsubcircuit ... w>2.84 w<2.86
-SHEET = 2000.0  # ohm per square, rsheet of res_xhigh_po__base
 HEAD = 2.08  # poly beyond POLYRES; with CONTACT_OVERLAP the xpc extends 2.16 (licon.1c + li.5)
 CONTACT_OVERLAP = 0.08  # POLYRES runs this far into the head, up to the contact slots
 SPACE = 0.21  # precision resistor to precision resistor (poly.2)
@@ -42,23 +40,6 @@ class Resistor:
     name: str
     segments: list = field(default_factory=list)
     terminals: list = field(default_factory=list)  # (layer, box) at the first and last segment
-
-    @property
-    def length(self):
-        return sum(route.height(s.poly) - 2 * HEAD for s in self.segments)
-
-    @property
-    def squares(self):
-        return self.length / WIDTH
-
-    def spice(self, start, end, bulk, prefix=None):
-        """One instance a segment, in series from start to end."""
-        prefix = prefix or self.name
-        nodes = [start] + [f"{prefix}_{i}" for i in range(1, len(self.segments))] + [end]
-        return [
-            f"X{prefix}_{i} {nodes[i]} {nodes[i + 1]} {bulk} {DEVICE} w={WIDTH} l={snap(route.height(s.poly) - 2 * HEAD)}"
-            for i, s in enumerate(self.segments)
-        ]
 
 
 @dataclass
@@ -158,11 +139,6 @@ def array(cell, pattern, length, origin=(0.0, 0.0)):
     box = union(poly, *implants, *metals)
     keep = union(grow(poly, TO_TAP - guard.TAP_SPACE), *metals)
     return Array(resistors, dummies, box, keep)
-
-
-def single(cell, squares, segments, name="R", origin=(0.0, 0.0)):
-    """A resistor of squares in segments joined in series, with no dummies."""
-    return array(cell, [name] * segments, _length(squares, segments), origin)
 
 
 def interleaved(cell, squares, segments, names=("A", "B"), origin=(0.0, 0.0)):

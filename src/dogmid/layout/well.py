@@ -1,17 +1,15 @@
 from dataclasses import dataclass
 
 from dogmid.layout import guard, route
-from dogmid.layout.route import grow, rect, union
+from dogmid.layout.route import grow, rect
 from dogmid.layout.tech import GRID, snap
 
 # RULES
 # Values from libs.tech/klayout/drc/sky130A_mr.drc and the drc section of
 # libs.tech/magic/sky130A.tech, in um.
 DNWELL_WIDTH = 3.0  # dnwell.2
-DNWELL_SPACE = 6.3  # dnwell.3
 NWELL_OUTSIDE = 0.4  # nwell.5a, nwell over the deep n-well edge outside
 NWELL_INSIDE = 1.03  # nwell.6, deep n-well enclosure of a hole in the nwell
-NWELL_TO_DNWELL = 4.5  # nwell.7, other nwell to the deep n-well
 NWELL_WIDTH = guard.NWELL_WIDTH  # nwell.1
 PTAP_TO_NWELL = 0.13  # diff/tap.11, p tap to nwell
 MAGIC_PWELL_GROW = 0.13  # cifinput "layer pwell TAP,DIFF": grow 130
@@ -31,7 +29,6 @@ class Island:
     net: str
     clear: tuple  # box inside the ring, free for devices
     ring: guard.Ring  # ring.tap is the outer edge of its met1 band
-    hole: tuple  # the p-well: no nwell here
 
 
 @dataclass(frozen=True)
@@ -41,7 +38,6 @@ class DeepWell:
     tap: guard.Ring  # n tap ring inside the nwell ring, on the well's net
     islands: list  # row by row from the lower left
     guard: tuple  # box to give guard.ring for a p tap ring outside, PTAP_TO_NWELL clear of the nwell
-    keepout: tuple  # no other nwell inside this box (nwell.7); other deep n-wells keep DNWELL_SPACE
 
 
 def _band(outer, inner):
@@ -92,6 +88,5 @@ def deep_well(cell, clear, nets, columns, net="VDD", origin=(0.0, 0.0), strip=ST
     islands = []
     for name, box in zip(nets, holes):
         inside = grow(box, -HOLE_MARGIN)
-        islands.append(Island(name, inside, guard.ring(cell, "p", inside, net=name), box))
-    keepout = grow(dnwell, NWELL_TO_DNWELL)
-    return DeepWell(dnwell, outer, tap, islands, grow(outer, PTAP_TO_NWELL - guard.TAP_SPACE), keepout)
+        islands.append(Island(name, inside, guard.ring(cell, "p", inside, net=name)))
+    return DeepWell(dnwell, outer, tap, islands, grow(outer, PTAP_TO_NWELL - guard.TAP_SPACE))

@@ -26,9 +26,9 @@ The two extra corners are the ones the review names. ff_hot gives the lowest R_D
 
 With Y1 = 1.4 V and Y2 = Y3 = 0.8 V, X must settle at 1.4 V, and each pair then carries 0.6 V of differential input. We judge the pair by its incremental transconductance there, as a fraction of its value at zero input. A fraction near zero means the pair is fully steered and the loop has lost X.
 
-`gm_pair.sp` sweeps one pair at a time. Pair a is the plan's (80/1 input, 40 squares, gm/ID 4 sink) and pair f is the built one (80 squares, long sink).
+`gm_pair.sp` sweeps one pair at a time. Pair a is the plan's (80/1 input, 40 squares, gm/ID 4 sink). Pair f has the built R_D of 80 squares with the 35/31 um sink `sink10` of `gm_parts.sp`, which is larger than the built sink. The built cell itself is run in `gm_case1.sp` below.
 
-| corner | IBIAS | plan, 40 squares | built, 80 squares |
+| corner | IBIAS | pair a, 40 squares | pair f, 80 squares |
 |---|---|---|---|
 | tt | 1.0 | 0.17 | 0.94 |
 | tt | 0.8 | 0.024 | 0.86 |
