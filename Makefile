@@ -7,7 +7,7 @@ CELLS := ddcc_gm
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup build netlists layouts views signoff check test pending clean
+.PHONY: all setup build netlists layouts views lut signoff check test pending clean
 
 all: signoff
 
@@ -34,6 +34,10 @@ build: netlists layouts
 # Committed views are copied from the build, never written by it, so that signoff's rebuilt check can fail.
 views: netlists
 	for cell in $(CELLS); do cp build/netlist/$$cell.spice cells/$$cell.spice; done
+
+# DEVICE TABLES
+lut: setup
+	$(DOGMID) lut nfet_01v8 pfet_01v8 --corners tt,ss,ff
 
 # SIGNOFF
 signoff: build

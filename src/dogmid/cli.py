@@ -3,7 +3,7 @@ import importlib
 import sys
 from pathlib import Path
 
-from . import sizes
+from . import lut, sizes
 from .layout import tech
 
 CELLS = {"ddcc_gm": "dogmid.layout.ddcc_gm"}
@@ -30,6 +30,14 @@ def draw(args):
     print(f"dogmid: wrote {output}")
 
 
+def tables(args):
+    if args.jobs is not None and args.jobs < 1:
+        raise UsageError("--jobs must be 1 or more")
+    corners = [name.strip() for name in args.corners.split(",") if name.strip()]
+    lut.sweep(args.device, corners, kit=args.kit, limits=args.limits, output=args.output, temp=args.temp,
+              jobs=args.jobs, report=lambda line: print(line, flush=True))
+
+
 def parser():
     top = argparse.ArgumentParser(prog="dogmid", description="Sized, drawn and signed-off SKY130 blocks from a specification.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -39,6 +47,16 @@ def parser():
     one.add_argument("--kit", default="sky130A", help="process kit under PDK_ROOT")
     one.add_argument("-o", "--output", help="GDS path (default build/gds/CELL.gds)")
     one.set_defaults(run=draw)
+
+    one = commands.add_parser("lut", help="sweep devices into gm/ID tables in build/lut, one ngspice run a corner")
+    one.add_argument("device", nargs="+", help=f"devices: {', '.join(lut.DEVICES)}")
+    one.add_argument("--corners", default="tt,ss,ff", help="comma-separated corners (default tt,ss,ff)")
+    one.add_argument("--temp", type=float, help="temperature in C for every corner (default: each locked corner's own)")
+    one.add_argument("--kit", default="sky130A", help="process kit under PDK_ROOT")
+    one.add_argument("--limits", default="signoff/ddcc.limits.toml", help="locked limits that give each corner's temperature")
+    one.add_argument("--jobs", type=int, help="corners run at once (default: one a core)")
+    one.add_argument("-o", "--output", default="build/lut", help="table folder (default build/lut)")
+    one.set_defaults(run=tables)
     return top
 
 
@@ -46,7 +64,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         args.run(args)
-    except (UsageError, sizes.SizeError) as error:
+    except (UsageError, sizes.SizeError, lut.LutError) as error:
         print(f"dogmid: {error}", file=sys.stderr)
         return 2
     return 0

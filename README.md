@@ -47,7 +47,40 @@ On a fresh machine of the `chip` kind, from a clone of this repository:
 
 `.ci/run` installs what these need and calls `make check`.
 
-Other steps are `make build` (netlists and GDS into `build/`), `make views` (copies the built netlists to their committed paths in `cells/`) and `make pending`. `dogmid draw CELL` writes `build/gds/CELL.gds` from `specs/CELL.toml`.
+Other steps are `make build` (netlists and GDS into `build/`), `make views` (copies the built netlists to their committed paths in `cells/`), `make lut` (the device tables) and `make pending`. `dogmid draw CELL` writes `build/gds/CELL.gds` from `specs/CELL.toml`.
+
+## Device tables
+
+Sizing by gm/ID reads tables of the kit's devices, which one command makes:
+
+    dogmid lut nfet_01v8 pfet_01v8 --corners tt,ss,ff
+
+Each corner is one ngspice process with one thread, in its own folder under `build/lut/run/`, so the models load once a corner. The corners run side by side, one a core, and the command prints each corner's progress. A locked corner of `signoff/ddcc.limits.toml` runs at its own temperature (tt at 27 C, ss at 125 C, ff at -40 C), another section of the kit at 27 C, and `--temp` sets one temperature for all of them and adds it to the file name, as in `nfet_01v8_tt_90C.npz`.
+
+Every length is an instance of the same deck, at a finger width of 5 um, since the models are binned by width.
+
+| axis | values |
+|---|---|
+| L | 0.15, 0.25, 0.5, 1, 2, 4, 8 and 20 um |
+| VGS | 0 to 1.8 V in 10 mV steps |
+| VDS | 25 mV to 1.8 V in 25 mV steps |
+| VSB | 0, 0.2, 0.4 and 0.6 V |
+
+Voltages are in the device's own frame, so a PMOS table has positive VGS, VDS and VSB too. Each table, `build/lut/DEVICE_CORNER.npz`, holds id, gm, gds, gmb, cgg, cgs and cgd per um of width, vth, and ft = gm/(2 pi cgg), with the axes, the corner, its temperature and the kit version read from the kit's `nodeinfo.json`. Tables are never committed. The command writes them only when every corner has finished, and an unknown device or corner, an unreadable kit or a failed ngspice run stops it with one error and no table.
+
+`dogmid.lut.Table` answers the questions that sizing asks. It interpolates along VGS, VDS and VSB, linearly or in the logarithm for quantities that rise exponentially, and only at a swept length. A point outside the swept range is an error, never an extrapolation.
+
+| call | answer |
+|---|---|
+| `Table.load(path)` | the table, or an error that names a missing, garbled or truncated file |
+| `at(quantity, l, vgs, vds, vsb)` | one quantity at one bias |
+| `bias(gm_id, l, vds, vsb)` | VGS and every quantity where gm/ID equals `gm_id` |
+| `current_density(gm_id, l, vds, vsb)` | ID per um of width, in A/um |
+| `intrinsic_gain(...)`, `transit_frequency(...)`, `gate_voltage(...)` | gm/gds, ft and VGS at that gm/ID |
+
+The kit's pfet_01v8 has a small hump in gm/ID near threshold at some corners (ff at -40 C among them), so one gm/ID can occur at two gate voltages. `bias` takes the higher one, which is the branch that sizing works on.
+
+The tests compare each table at three points a device and corner, and at one gm/ID bias, with a separate ngspice operating-point run of a single device, within 5%. `doc/benchmarks.md` gives the time of the command and of a single model load a length.
 
 ## Sign-off
 
