@@ -291,11 +291,17 @@ def test_missing_limits_stop(capsys, tmp_path):
     assert code == 2 and "cannot read the locked corners" in error
 
 
-def test_garbled_limits_stop(capsys, tmp_path):
-    limits = tmp_path / "garbled.toml"
-    limits.write_text("[[corner]\nname = ")
+@pytest.mark.parametrize("text,message", [
+    ("[[corner]\nname = ", "not readable TOML"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\n', "a corner without a name, process and temp"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = "warm"\n', "a corner without a name, process and temp"),
+    ('[[row]]\nname = "offset"\n', "locks no corners"),
+])
+def test_garbled_limits_stop(capsys, tmp_path, text, message):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
     code, error = run(capsys, "lut", "nfet_01v8", "--limits", str(limits), "-o", str(tmp_path / "out"))
-    assert code == 2 and "not readable TOML" in error
+    assert code == 2 and message in error
 
 
 def test_unset_pdk_root_stops(capsys, tmp_path, monkeypatch):
@@ -319,6 +325,14 @@ def test_unreadable_model_library_stops(capsys, tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path / "pdk")))
     code, error = run(capsys, "lut", "nfet_01v8", "--corners", "tt", "--limits", str(LIMITS), "-o", str(tmp_path / "out"))
     assert code == 2 and "cannot read the kit's model library" in error
+
+
+def test_kit_with_a_garbled_version_stops(capsys, tmp_path, monkeypatch):
+    root = fake_kit(tmp_path / "pdk", ".lib tt\n.endl tt\n")
+    (root / "sky130A" / ".config" / "nodeinfo.json").write_text('{"build": {"open_pdks": ')
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    code, error = run(capsys, "lut", "nfet_01v8", "--corners", "tt", "--limits", str(LIMITS), "-o", str(tmp_path / "out"))
+    assert code == 2 and "kit version" in error
 
 
 def test_kit_without_a_version_stops(capsys, tmp_path, monkeypatch):

@@ -24,8 +24,7 @@ def currents(folder, device, count):
     """The drain current of each length in a run, stacked over body biases."""
     blocks = []
     for step in range(len(lut.VSB)):
-        vectors = spice.read_raw(folder / f"vsb{step}.raw")
-        vectors = {name[2:-1] if name[:3] in ("i(@", "v(@") else name: values for name, values in vectors.items()}
+        vectors = lut.read_step(folder / f"vsb{step}.raw")
         blocks.append([vectors[lut.saved_vector(device, index, "id")] for index in range(count)])
     return np.array(blocks)
 

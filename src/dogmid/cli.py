@@ -31,8 +31,6 @@ def draw(args):
 
 
 def tables(args):
-    if args.jobs is not None and args.jobs < 1:
-        raise UsageError("--jobs must be 1 or more")
     corners = [name.strip() for name in args.corners.split(",") if name.strip()]
     lut.sweep(args.device, corners, kit=args.kit, limits=args.limits, output=args.output, temp=args.temp,
               jobs=args.jobs, report=lambda line: print(line, flush=True))

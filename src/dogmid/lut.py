@@ -182,6 +182,16 @@ def deck(devices, corner, lib, lengths=LENGTHS):
 
 
 # TABLES FROM A RUN
+def read_step(path):
+    """The vectors of one body-bias step, under the names that saved_vector gives."""
+    try:
+        vectors = spice.read_raw(path)
+    except spice.SpiceError as error:
+        raise LutError(str(error)) from None
+    # ngspice wraps a saved device current or voltage as i(@...) or v(@...) in the raw file.
+    return {name[2:-1] if name[:3] in ("i(@", "v(@") else name: values for name, values in vectors.items()}
+
+
 def close(values, expected, what, path):
     if values.shape != expected.shape or not np.allclose(values, expected, atol=1e-6, rtol=0):
         raise LutError(f"{path}: the {what} axis is not the sweep's grid")
@@ -195,12 +205,7 @@ def tables(devices, corner, folder, version):
             for device in devices}
     for step in range(len(VSB)):
         path = Path(folder) / f"vsb{step}.raw"
-        try:
-            vectors = spice.read_raw(path)
-        except spice.SpiceError as error:
-            raise LutError(str(error)) from None
-        # ngspice wraps a saved device current or voltage as i(@...) or v(@...) in the raw file.
-        vectors = {name[2:-1] if name[:3] in ("i(@", "v(@") else name: values for name, values in vectors.items()}
+        vectors = read_step(path)
         try:
             close(vectors["v(v-sweep)"], np.tile(vgs, len(vds)), "VGS", path)
             close(vectors["v(d)"], np.repeat(vds, len(vgs)), "VDS", path)

@@ -80,7 +80,7 @@ Voltages are in the device's own frame, so a PMOS table has positive VGS, VDS an
 
 The kit's pfet_01v8 has a small hump in gm/ID near threshold at some corners (ff at -40 C among them), so one gm/ID can occur at two gate voltages. `bias` takes the higher one, which is the branch that sizing works on.
 
-The tests compare each table at three points a device and corner, and at one gm/ID bias, with a separate ngspice operating-point run of a single device, within 5%. `doc/benchmarks.md` gives the time of the command and of a single model load a length.
+The tests compare each table at three points a device and corner, and at one gm/ID bias, with a separate ngspice operating-point run of a single device, within 5%. `doc/benchmarks.md` gives the time of the command, and of the same sweep with one model load a length.
 
 ## Sign-off
 
