@@ -2,7 +2,8 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 DOGMID := $(VENV)/bin/dogmid
-CELLS := ddcc_gm
+# One module a cell in src/dogmid/cells, as `dogmid cells` lists them.
+CELLS := $(filter-out __init__,$(basename $(notdir $(wildcard src/dogmid/cells/*.py))))
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -21,10 +22,12 @@ $(VENV)/.done: pyproject.toml
 setup: $(VENV)/.done
 
 # BUILD
-build/netlist/%.spice: cells/%.py specs/%.toml src/dogmid/netlist.py src/dogmid/sizes.py $(VENV)/.done
-	$(PY) cells/$*.py specs/$*.toml $@
+SOURCES := $(wildcard src/dogmid/*.py src/dogmid/layout/*.py) $(VENV)/.done
 
-build/gds/%.gds: specs/%.toml $(wildcard src/dogmid/layout/*.py) src/dogmid/sizes.py $(VENV)/.done
+build/netlist/%.spice: specs/%.toml src/dogmid/cells/%.py $(SOURCES)
+	$(DOGMID) netlist $* -o $@
+
+build/gds/%.gds: specs/%.toml src/dogmid/cells/%.py $(SOURCES)
 	$(DOGMID) draw $* -o $@
 
 netlists: $(NETLISTS)

@@ -34,7 +34,7 @@ First review of the plan
      - The offset budget left out the fold PMOS sources.
      - binding row offset
      - Contributor table with 1.26 mV one sigma and the sizes that give it.
-     - Not built yet. The offset bench and the sizing report's table do not exist yet. The sinks in ``ddcc_gm`` are now 800 um2 each and R_D is 80 squares (second review, cases 1 and 4), so the table must be redone, as ``doc/studies/gm_cell.md`` shows.
+     - Not built yet. The offset bench and the sizing report's table do not exist yet. The sinks in ``ddcc_gm`` are now 800 um2 each and R_D is 80 squares (second review, cases 1 and 4), so the table must be redone, as ``doc/studies/gm_cell.md`` shows. There the gm cell alone gives 1.60 mV one sigma by hand, counting the kit's size factor of about 1.08 on the threshold mismatch of the quad's 5/1 um fingers, and 1.38 mV in a 30-sample run (``gm_cell_mc.py``).
    * - R5
      - A voltage source on X opens the loop, so the Z and X resistance benches measured at an uncontrolled bias.
      - binding row z_resistance
@@ -71,6 +71,8 @@ First review of the plan
      - VB = 0.45 V and every segment is the zero-TC pair.
      - Not built yet. The tsense bench and the study note do not exist yet.
 
+``signoff/pending`` no longer lists planted faults for a short in the Z cascode, a cut spacing or a swap of Y1 and Y2, because they would test only signoff's own LVS and DRC, on which signoff has been tried.
+
 Second review of the plan
 -------------------------
 
@@ -88,7 +90,7 @@ The second review found six cases by reading the plan, without simulation. We ra
    * - 1
      - With Y1 at 1.4 V and Y2 and Y3 at 0.8 V, each pair sees 0.6 V and is fully steered, so the loop loses X.
      - yes. The plan's pair keeps 17% of its transconductance at tt and under 2% at ff (``gm_pair.sp``).
-     - R_D of 80 squares, so I_B R_D is about 0.8 V. The built cell keeps at least 69% at every corner and at 0.8 IBIAS (``gm_case1.sp``).
+     - R_D of 80 squares, so I_B R_D is about 0.8 V. The built cell keeps at least 69% at every corner and at 0.8 IBIAS (``gm_case1.sp``). That figure holds R_D flat over temperature, as ngspice does, and its worst point is ff with low resistors at -40 C. With the model card's tc1 and tc2 applied by scaling each segment's length, the cell keeps 0.44 at ff with low resistors at 125 C and 0.64 at the kit's ss at 125 C, both at 0.8 IBIAS (``gm_tempco.py``). The study's ss and ff carry high and low resistors, and the kit's sections carry typical ones.
      - The study runs. The gain bench with this input combination does not exist yet and is on ``signoff/pending``.
    * - 2
      - With X near the top at 1.62 V, MXP loses current that MZP still gives, so Z sources a false current.
@@ -103,7 +105,7 @@ The second review found six cases by reading the plan, without simulation. We ra
    * - 4
      - Current sources at gm/ID near 4 /V do not fit the headroom at ss, -40 C and 1.62 V.
      - yes for the input sinks. The plan's sink keeps 85% of its current at the 0.8 V input at ss_cold (``gm_sink.sp``).
-     - Sinks of 8 fingers of 5/20 um at gm/ID 12.8, which keep 99.4% there (``sink_choice.py``). The fold sources take the same rule when they are sized.
+     - Sinks of 8 fingers of 5/20 um at gm/ID 12.8 (``sink_choice.py``). Their 99.4% there is a knee figure against the saturation line through 0.5 and 0.7 V. Each sink carries 97.2% of IBIAS there, a loss common to the four sinks that costs no offset. The fold sources take the same rule when they are sized.
      - The study runs. The fold sources are not built yet and are on ``signoff/pending``.
    * - 5
      - An expected curve that holds the part's own resistor corner hides a wrong trim code.

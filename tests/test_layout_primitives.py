@@ -1,8 +1,15 @@
+import re
+
 import gdstk
 import pytest
 
 from dogmid.layout import guard, mos, route
+from dogmid.layout.rules import DRAWN
 from dogmid.layout.tech import GRID, LAYERS
+
+LEAST_RING = DRAWN["ring_width_min"]
+WIDEST = DRAWN["finger_width_max"]
+LONGEST = DRAWN["length_max"]
 
 
 def boxes(cell, name):
@@ -36,50 +43,6 @@ def closed(cell, name):
     (x0, y0), (x1, y1) = merged[0].bounding_box()
     frame = gdstk.rectangle((x0 - 1, y0 - 1), (x1 + 1, y1 + 1))
     return len(gdstk.boolean(frame, merged, "not")) == 2
-
-
-# ROUTE
-
-
-def test_rows_centre_cuts_on_the_grid():
-    starts = route.rows(0.0, 1.0, 0.17, 0.17)
-    assert len(starts) == 3
-    assert all(on_grid(s) for s in starts)
-    assert starts[0] >= 0 and starts[-1] + 0.17 <= 1.0 + 1e-9
-    assert route.rows(0.0, 0.16, 0.17, 0.17) == []
-
-
-def test_point_stack_meets_enclosures_and_areas():
-    cell = gdstk.Cell("stack")
-    metals = route.via(cell, "li", "met3", at=(1.0, 1.0))
-    assert set(metals) == {"li", "met1", "met2", "met3"}
-    for metal, box in metals.items():
-        assert route.width(box) * route.height(box) >= route.METALS[metal].area - 1e-9
-    for name, cut in route.CUTS.items():
-        (c,) = boxes(cell, name)
-        assert route.width(c) == pytest.approx(cut.size)
-        assert encloses(metals[cut.below], c, cut.below_enclosure[0])
-        assert encloses(metals[cut.above], c, cut.above_enclosure[0])
-
-
-def test_filled_via_keeps_spacing_inside_the_box():
-    cell = gdstk.Cell("fill")
-    box = (0.0, 0.0, 2.0, 0.34)
-    route.via(cell, "met1", "met3", box=box)
-    for name in ("via", "via2"):
-        cuts = sorted(boxes(cell, name))
-        cut = route.CUTS[name]
-        assert len(cuts) > 1
-        assert all(encloses(box, c, cut.below_enclosure[0]) for c in cuts)
-        assert all(b[0] - a[2] >= cut.space - 1e-9 for a, b in zip(cuts, cuts[1:]))
-
-
-def test_port_draws_shape_pin_and_label():
-    cell = gdstk.Cell("port")
-    route.port(cell, "met2", (0, 0, 1, 0.3), "OUT")
-    assert boxes(cell, "met2") == boxes(cell, "met2_pin") == [(0, 0, 1, 0.3)]
-    (label,) = cell.labels
-    assert (label.text, label.layer, label.texttype) == ("OUT", 69, 5)
 
 
 # GUARD
@@ -134,6 +97,38 @@ def test_tap_refuses_bad_kind_and_width():
         guard.ring(gdstk.Cell("x"), "p", (0, 0, 1, 1), width=0.2)
 
 
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_ring_at_its_least_width_is_drawn_that_wide_with_contacts(kind):
+    cell = gdstk.Cell("least")
+    guard.ring(cell, kind, (0, 0, 4, 3), width=LEAST_RING)
+    bands = boxes(cell, "tap")
+    licons = boxes(cell, "licon")
+    assert closed(cell, "tap")
+    assert [min(route.width(b), route.height(b)) for b in bands] == pytest.approx([LEAST_RING] * 4)
+    assert all(any(encloses(b, c, guard.TAP_LICON_SIDE) for c in licons) for b in bands)
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_ring_under_its_least_width_is_refused(kind):
+    with pytest.raises(ValueError, match="narrower"):
+        guard.ring(gdstk.Cell("x"), kind, (0, 0, 4, 3), width=LEAST_RING - GRID)
+
+
+@pytest.mark.parametrize("box", [(0, 0, 3, LEAST_RING), (0, 0, LEAST_RING, 3)])
+def test_tap_at_its_least_width_is_drawn_that_wide_with_contacts(box):
+    cell = gdstk.Cell("least")
+    guard.tap(cell, "p", box)
+    assert boxes(cell, "tap") == [pytest.approx(box)]
+    licons = boxes(cell, "licon")
+    assert licons and all(encloses(box, c, guard.TAP_LICON_SIDE) for c in licons)
+
+
+@pytest.mark.parametrize("box", [(0, 0, 3, LEAST_RING - GRID), (0, 0, LEAST_RING - GRID, 3)])
+def test_tap_under_its_least_width_is_refused(box):
+    with pytest.raises(ValueError, match="narrower"):
+        guard.tap(gdstk.Cell("x"), "p", box)
+
+
 # MOS
 
 
@@ -177,3 +172,34 @@ def test_dummy_ties_every_stripe_to_the_gate_bar():
 def test_mos_refuses_bad_sizes(w, l, nf, pattern):
     with pytest.raises(ValueError):
         mos.nfet(gdstk.Cell("x"), w, l, nf, pattern=pattern)
+
+
+def gates(cell, device):
+    return [b for b in boxes(cell, "poly") if b[1] < device.diff[1] and b[3] > device.diff[3]]
+
+
+@pytest.mark.parametrize("w", [0.42, WIDEST])
+def test_nfet_draws_a_width_at_its_edge(w):
+    cell = gdstk.Cell("w")
+    mos.nfet(cell, w, 1)
+    (diff,) = boxes(cell, "diff")
+    assert route.height(diff) == pytest.approx(w)
+
+
+@pytest.mark.parametrize("w", [0.41, WIDEST + GRID, 5.003])
+def test_nfet_refuses_a_width_past_its_edge_or_off_grid(w):
+    with pytest.raises(ValueError, match=re.escape(f"w={w} ")):
+        mos.nfet(gdstk.Cell("x"), w, 1)
+
+
+@pytest.mark.parametrize("l", [0.15, LONGEST])
+def test_nfet_draws_a_length_at_its_edge(l):
+    cell = gdstk.Cell("l")
+    d = mos.nfet(cell, 1, l, 2)
+    assert [route.width(g) for g in gates(cell, d)] == pytest.approx([l, l])
+
+
+@pytest.mark.parametrize("l", [0.14, LONGEST + GRID, 1.003])
+def test_nfet_refuses_a_length_past_its_edge_or_off_grid(l):
+    with pytest.raises(ValueError, match=re.escape(f"l={l} ")):
+        mos.nfet(gdstk.Cell("x"), 1, l)

@@ -35,6 +35,7 @@ foreach scale 1.0 0.8 1.2
   alter vy2 dc = 1.1
   alter vy3 dc = 1.1
   dc vx 1.0 1.2 0.002
+  * I(P) - I(N) with both currents into the cell, so the slope is negative
   let idiff = i(vn)-i(vp)
   let slope = deriv(idiff)
   meas dc g0 find slope at=1.1

@@ -14,7 +14,7 @@ def deck():
     lines += [f"xdiode{index} vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20" for index in range(1, 9)]
     lines += [""]
     for index in range(1, SAMPLES + 1):
-        # A gain of 1e9 ohm on I(N) - I(P) stands in for the fold and the X follower.
+        # A gain of 1e9 ohm on I(P) - I(N), currents into the cell, stands in for the fold and the X follower.
         lines += [f"vp{index} p{index} 0 1.5", f"vn{index} n{index} 0 1.5",
                   f"bx{index} x{index} 0 v = 1.1+1e9*(i(vn{index})-i(vp{index}))",
                   f"xgm{index} y y y x{index} p{index} n{index} vbn vdd 0 ddcc_gm"]

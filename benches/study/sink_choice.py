@@ -4,7 +4,7 @@ import pathlib
 # CANDIDATES
 # name: finger width, finger length, fingers, all in parallel as the sink array draws them
 CANDIDATES = {
-    "built": (4.0, 8.0, 8),
+    "first_build": (4.0, 8.0, 8),
     "w5l20x8": (5.0, 20.0, 8),
     "w5l20x16": (5.0, 20.0, 16),
     "w2p5l20x8": (2.5, 20.0, 8),
@@ -58,7 +58,9 @@ def deck(candidates, mismatch, pairs):
                       "let gsat = (ihigh-ilow)/0.2", "let rel = isk/(ilow+gsat*(v(dr)-0.5))",
                       "meas dc knee when rel=0.99 cross=1",
                       "meas dc d021 find rel at=0.21", "meas dc d024 find rel at=0.24",
-                      f'echo "{name}: knee 1% = $&knee  I/Isat at 0.21 V = $&d021  at 0.24 V = $&d024"']
+                      "meas dc i021 find isk at=0.21", f"let share021 = i021/{CURRENT}",
+                      f'echo "{name}: knee 1% = $&knee  I/Isat at 0.21 V = $&d021  at 0.24 V = $&d024'
+                      '  I/IBIAS at 0.21 V = $&share021"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

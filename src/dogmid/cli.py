@@ -1,33 +1,48 @@
 import argparse
-import importlib
 import sys
 from pathlib import Path
 
-from . import lut, sizes
+from . import cells, lut, sizes
 from .layout import tech
-
-CELLS = {"ddcc_gm": "dogmid.layout.ddcc_gm"}
 
 
 class UsageError(Exception):
     pass
 
 
+def _cell(args):
+    if args.cell not in cells.names():
+        raise UsageError(f"unknown cell '{args.cell}'; cells: {', '.join(cells.names())}")
+    module = cells.module(args.cell)
+    path = Path(args.sizes or f"specs/{args.cell}.toml")
+    cell = module.load(path)
+    if cell.cell != args.cell:
+        raise UsageError(f"{path} holds cell '{cell.cell}', not '{args.cell}'")
+    return module, cell, path
+
+
+def _write(output, write):
+    output.parent.mkdir(parents=True, exist_ok=True)
+    partial = output.with_name(output.name + ".part")
+    write(partial)
+    partial.replace(output)
+    print(f"dogmid: wrote {output}")
+
+
 def draw(args):
-    if args.cell not in CELLS:
-        raise UsageError(f"unknown cell '{args.cell}'; cells: {', '.join(sorted(CELLS))}")
     try:
         tech.kit_path(args.kit)
     except RuntimeError as error:
         raise UsageError(str(error)) from None
-    cell = sizes.load(args.sizes or f"specs/{args.cell}.toml")
-    library = importlib.import_module(CELLS[args.cell]).draw(cell)
-    output = Path(args.output or f"build/gds/{args.cell}.gds")
-    output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_suffix(".gds.part")
-    library.write_gds(str(partial))
-    partial.replace(output)
-    print(f"dogmid: wrote {output}")
+    module, cell, _ = _cell(args)
+    library = module.layout(cell)
+    _write(Path(args.output or f"build/gds/{args.cell}.gds"), lambda path: library.write_gds(str(path)))
+
+
+def schematic(args):
+    module, cell, path = _cell(args)
+    text = module.schematic(cell, path.as_posix())
+    _write(Path(args.output or f"build/netlist/{args.cell}.spice"), lambda target: target.write_text(text))
 
 
 def tables(args):
@@ -39,12 +54,21 @@ def tables(args):
 def parser():
     top = argparse.ArgumentParser(prog="dogmid", description="Sized, drawn and signed-off SKY130 blocks from a specification.")
     commands = top.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("cells", help="list the cells that dogmid builds")
+    one.set_defaults(run=lambda args: print(" ".join(cells.names())))
+
     one = commands.add_parser("draw", help="draw a cell's layout into build/gds")
     one.add_argument("cell")
     one.add_argument("--sizes", help="sizes file (default specs/CELL.toml)")
     one.add_argument("--kit", default="sky130A", help="process kit under PDK_ROOT")
     one.add_argument("-o", "--output", help="GDS path (default build/gds/CELL.gds)")
     one.set_defaults(run=draw)
+
+    one = commands.add_parser("netlist", help="write a cell's schematic into build/netlist")
+    one.add_argument("cell")
+    one.add_argument("--sizes", help="sizes file (default specs/CELL.toml)")
+    one.add_argument("-o", "--output", help="SPICE path (default build/netlist/CELL.spice)")
+    one.set_defaults(run=schematic)
 
     one = commands.add_parser("lut", help="sweep devices into gm/ID tables in build/lut, one ngspice run a corner")
     one.add_argument("device", nargs="+", help=f"devices: {', '.join(lut.DEVICES)}")

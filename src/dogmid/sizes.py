@@ -1,9 +1,15 @@
 import tomllib
-from dataclasses import dataclass
+from collections import Counter
+from dataclasses import dataclass, field
 from pathlib import Path
 
-MODELS = {"nfet_01v8", "pfet_01v8", "res_xhigh_po_2p85"}
-RESISTOR_WIDTH = {"res_xhigh_po_2p85": 2.85}
+from dogmid.layout.rules import DRAWN, finger_width_error, length_error, segment_length_error
+
+MOS_MODELS = {"nfet_01v8", "pfet_01v8"}
+RESISTOR_MODELS = {"res_xhigh_po_2p85": DRAWN["xhigh_po_width"]}
+MOS_NETS = ("drain", "gate", "source", "body")
+RESISTOR_NETS = ("ends", "body")
+SUPPLIES = ("VDD", "VSS")
 
 
 class SizeError(ValueError):
@@ -22,6 +28,9 @@ class Mos:
     source: str
     body: str
 
+    def nets(self):
+        return {"drain": self.drain, "gate": self.gate, "source": self.source, "body": self.body}
+
 
 @dataclass(frozen=True)
 class Resistor:
@@ -34,30 +43,46 @@ class Resistor:
 
     @property
     def width(self):
-        return RESISTOR_WIDTH[self.model]
+        return RESISTOR_MODELS[self.model]
 
     @property
     def segment_length(self):
         return round(self.squares * self.width / self.segments, 4)
 
+    def nets(self):
+        return {"end 1": self.ends[0], "end 2": self.ends[1], "body": self.body}
+
 
 @dataclass(frozen=True)
-class GmCell:
+class Group:
     name: str
+    model: str
+    devices: tuple
+    options: dict = field(default_factory=dict)
+
+    @property
+    def kind(self):
+        return "mos" if self.model in MOS_MODELS else "resistor"
+
+
+@dataclass(frozen=True)
+class Sizes:
+    cell: str
     ports: tuple
-    quad: tuple
-    quad_islands: int
-    quad_dummies: int
-    sinks: tuple
-    sink_rows: int
-    sink_dummies: int
-    resistors: tuple
+    groups: dict
+    path: str
 
     def devices(self):
-        return self.quad + self.sinks
+        return [device for group in self.groups.values() for device in group.devices]
+
+    def __getitem__(self, name):
+        return self.groups[name]
 
 
-def _field(table, key, kind, where):
+# FIELDS
+
+
+def _value(table, key, kind, where):
     if key not in table:
         raise SizeError(f"{where}: '{key}' is missing")
     value = table[key]
@@ -70,35 +95,92 @@ def _field(table, key, kind, where):
     return value
 
 
-def _model(table, where):
-    model = _field(table, "model", str, where)
-    if model not in MODELS:
-        raise SizeError(f"{where}: unknown device '{model}'; known: {', '.join(sorted(MODELS))}")
+def _net(value, key, where):
+    if not isinstance(value, str) or not value.strip() or value != value.strip():
+        raise SizeError(f"{where}: '{key}' must name a net, not {value!r}")
+    return value
+
+
+def _model(table, where, allowed):
+    model = _value(table, "model", str, where)
+    known = MOS_MODELS | set(RESISTOR_MODELS)
+    if model not in known:
+        raise SizeError(f"{where}: unknown device '{model}'; known: {', '.join(sorted(known))}")
+    if model not in allowed:
+        raise SizeError(f"{where}: '{model}' cannot be drawn in this group; it takes {', '.join(sorted(allowed))}")
     return model
 
 
-def _mos_group(table, where, shared):
-    model = _model(table, where)
-    w, l = _field(table, "w", float, where), _field(table, "l", float, where)
-    fingers = _field(table, "fingers", int, where)
+def _options(table, where, schema, generic):
+    unknown = sorted(set(table) - set(generic) - set(schema) - {"model", "devices"})
+    if unknown:
+        raise SizeError(f"{where}: unknown keys {unknown}")
+    return {key: _value(table, key, kind, where) for key, kind in schema.items()}
+
+
+# GROUPS
+
+
+def _mos_group(name, table, where, schema):
+    model = table["model"]
+    w, l = _value(table, "w", float, where), _value(table, "l", float, where)
+    for error in (finger_width_error(w), length_error(l)):
+        if error:
+            raise SizeError(f"{where}: {error}")
+    fingers = _value(table, "fingers", int, where)
+    options = _options(table, where, schema, ("w", "l", "fingers", *MOS_NETS))
     devices = []
-    for index, entry in enumerate(_field(table, "devices", list, where)):
+    for index, entry in enumerate(_value(table, "devices", list, where)):
         here = f"{where}.devices[{index}]"
         if not isinstance(entry, dict):
             raise SizeError(f"{here}: must be a table")
-        nets = {key: entry.get(key, shared.get(key)) for key in ("drain", "gate", "source")}
-        for key, net in nets.items():
-            if not isinstance(net, str) or not net:
+        if unknown := sorted(set(entry) - {"name", *MOS_NETS}):
+            raise SizeError(f"{here}: unknown keys {unknown}")
+        nets = {}
+        for key in MOS_NETS:
+            value = entry.get(key, table.get(key))
+            if value is None and key == "body":
+                value = nets["source"]
+            if value is None:
                 raise SizeError(f"{here}: '{key}' net is missing")
-        body = shared.get("body") or nets["source"]
-        devices.append(Mos(_field(entry, "name", str, here), model, w, l, fingers, nets["drain"], nets["gate"], nets["source"], body))
-    if not devices:
-        raise SizeError(f"{where}: no devices")
-    return tuple(devices)
+            nets[key] = _net(value, key, here)
+        devices.append(Mos(_value(entry, "name", str, here), model, w, l, fingers, **nets))
+    return Group(name, model, tuple(devices), options)
 
 
-def load(path):
-    """Read a cell's sizes. Every fault stops here with one message that names the file and the key."""
+def _resistor_group(name, table, where, schema):
+    model = table["model"]
+    squares = _value(table, "squares", float, where)
+    segments = _value(table, "segments", int, where)
+    if error := segment_length_error(squares, segments, RESISTOR_MODELS[model]):
+        raise SizeError(f"{where}: {error}")
+    options = _options(table, where, schema, ("squares", "segments", *RESISTOR_NETS))
+    body = _net(_value(table, "body", str, where), "body", where)
+    devices = []
+    for index, entry in enumerate(_value(table, "devices", list, where)):
+        here = f"{where}.devices[{index}]"
+        if not isinstance(entry, dict):
+            raise SizeError(f"{here}: must be a table")
+        if unknown := sorted(set(entry) - {"name", "ends"}):
+            raise SizeError(f"{here}: unknown keys {unknown}")
+        ends = entry.get("ends")
+        if not (isinstance(ends, list) and len(ends) == 2):
+            raise SizeError(f"{here}: 'ends' must name two nets")
+        ends = tuple(_net(end, "ends", here) for end in ends)
+        if ends[0] == ends[1]:
+            raise SizeError(f"{here}: both ends are on {ends[0]}")
+        devices.append(Resistor(_value(entry, "name", str, here), model, squares, segments, ends, body))
+    return Group(name, model, tuple(devices), options)
+
+
+# FILE
+
+
+def load(path, groups):
+    """Read a sizes file whose groups are given as {name: (models, {option: type})}.
+
+    Every fault stops here with one message that names the file and the key.
+    """
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -107,50 +189,45 @@ def load(path):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SizeError(f"{path}: not readable TOML: {error}") from None
     where = str(path)
-    name = _field(data, "cell", str, where)
-    ports = tuple(_field(data, "ports", list, where))
-    quad_table = _field(data, "quad", dict, f"{where} [quad]")
-    sink_table = _field(data, "sinks", dict, f"{where} [sinks]")
-    resistor_table = _field(data, "degeneration", dict, f"{where} [degeneration]")
-    quad = _mos_group(quad_table, f"{where} [quad]", {})
-    sinks = _mos_group(sink_table, f"{where} [sinks]", {
-        "gate": _field(sink_table, "gate", str, f"{where} [sinks]"),
-        "source": _field(sink_table, "source", str, f"{where} [sinks]"),
-        "body": _field(sink_table, "source", str, f"{where} [sinks]"),
-    })
-    here = f"{where} [degeneration]"
-    model = _model(resistor_table, here)
-    squares = _field(resistor_table, "squares", float, here)
-    segments = _field(resistor_table, "segments", int, here)
-    resistors = []
-    for index, entry in enumerate(_field(resistor_table, "resistors", list, here)):
-        ends = entry.get("ends") if isinstance(entry, dict) else None
-        if not (isinstance(ends, list) and len(ends) == 2 and all(isinstance(end, str) and end for end in ends)):
-            raise SizeError(f"{here}.resistors[{index}]: 'ends' must name two nets")
-        resistors.append(Resistor(_field(entry, "name", str, f"{here}.resistors[{index}]"), model, squares, segments, tuple(ends), "VSS"))
-    cell = GmCell(name, ports, quad, _field(quad_table, "islands", int, f"{where} [quad]"),
-                  _field(quad_table, "dummies", int, f"{where} [quad]"), sinks,
-                  _field(sink_table, "rows", int, f"{where} [sinks]"), _field(sink_table, "dummies", int, f"{where} [sinks]"),
-                  tuple(resistors))
-    _check(cell, where)
-    return cell
+    cell = _value(data, "cell", str, where)
+    if cell != path.stem:
+        raise SizeError(f"{where}: cell '{cell}' differs from the file's name '{path.stem}'")
+    ports = _value(data, "ports", list, where)
+    if not ports:
+        raise SizeError(f"{where}: 'ports' is empty")
+    ports = tuple(_net(port, "ports", where) for port in ports)
+    if unknown := sorted(set(data) - {"cell", "ports"} - set(groups)):
+        raise SizeError(f"{where}: unknown groups {unknown}; this cell has {', '.join(groups)}")
+    read = {}
+    for name, (models, schema) in groups.items():
+        here = f"{where} [{name}]"
+        table = _value(data, name, dict, here)
+        model = _model(table, here, models)
+        if model in MOS_MODELS:
+            group = _mos_group(name, table, here, schema)
+        else:
+            group = _resistor_group(name, table, here, schema)
+        if not group.devices:
+            raise SizeError(f"{here}: no devices")
+        read[name] = group
+    sizes = Sizes(cell, ports, read, where)
+    _check(sizes)
+    return sizes
 
 
-def _check(cell, where):
-    names = [device.name for device in cell.devices()] + [resistor.name for resistor in cell.resistors]
-    if len(set(names)) != len(names):
-        raise SizeError(f"{where}: device names repeat: {names}")
-    if len(set(cell.ports)) != len(cell.ports):
-        raise SizeError(f"{where}: ports repeat: {list(cell.ports)}")
-    if cell.quad_islands != 2:
-        raise SizeError(f"{where} [quad]: 'islands' must be 2, one island a device in each of two mirrored rows")
-    if cell.quad[0].fingers % cell.quad_islands:
-        raise SizeError(f"{where} [quad]: {cell.quad[0].fingers} fingers do not split into {cell.quad_islands} islands")
-    if cell.sinks[0].fingers % (2 * cell.sink_rows):
-        raise SizeError(f"{where} [sinks]: {cell.sinks[0].fingers} fingers do not split evenly over {cell.sink_rows} rows")
-    if (cell.sinks[0].fingers // (2 * cell.sink_rows)) % 2 and cell.sink_rows % 2:
-        raise SizeError(f"{where} [sinks]: an odd count of units a row needs an even number of rows to mirror")
-    nets = {net for device in cell.devices() for net in (device.drain, device.gate, device.source)}
-    nets |= {end for resistor in cell.resistors for end in resistor.ends}
-    if missing := [port for port in cell.ports if port not in nets | {"VDD", "VSS"}]:
+def _check(sizes):
+    where = sizes.path
+    names = [device.name for device in sizes.devices()]
+    if repeated := sorted(name for name, count in Counter(names).items() if count > 1):
+        raise SizeError(f"{where}: device names repeat: {repeated}")
+    if repeated := sorted(port for port, count in Counter(sizes.ports).items() if count > 1):
+        raise SizeError(f"{where}: ports repeat: {repeated}")
+    terminals = {}
+    for device in sizes.devices():
+        for terminal, net in device.nets().items():
+            terminals.setdefault(net, []).append(f"{device.name} {terminal}")
+    for net, where_used in sorted(terminals.items()):
+        if len({used.split()[0] for used in where_used}) == 1 and net not in sizes.ports:
+            raise SizeError(f"{where}: net '{net}' reaches only {', '.join(where_used)} and is no port")
+    if missing := [port for port in sizes.ports if port not in terminals and port not in SUPPLIES]:
         raise SizeError(f"{where}: ports {missing} reach no device")

@@ -5,17 +5,16 @@ import gdstk
 from dogmid.layout import route
 from dogmid.layout.mos import IMPLANT_ENCLOSURE, IMPLANT_WIDTH, LICON, LICON_SPACE, NWELL_WIDTH
 from dogmid.layout.route import CUTS, grow, rect
+from dogmid.layout.rules import DRAWN, RULES
 from dogmid.layout.tech import LAYERS
 
 # RULES
-# Values from libs.tech/klayout/drc/sky130A_mr.drc and the drc section of
-# libs.tech/magic/sky130A.tech, in um.
-TAP_SPACE = 0.27  # difftap.3, diff or tap to tap
-TAP_LICON_SIDE = 0.04  # licon.5a, held for tap too
-TAP_LICON_END = 0.12  # licon.7, in one direction
-NWELL_TAP_ENCLOSURE = 0.18  # diff/tap.10
-MIN_WIDTH = 0.25  # licon with TAP_LICON_SIDE each side, met1 over mcon with 0.03 each side
-RING_WIDTH = 0.34
+TAP_SPACE = RULES["difftap.3"]
+TAP_LICON_SIDE = RULES["licon.5a"]  # held for tap on every side
+TAP_LICON_END = RULES["licon.7"]
+NWELL_TAP_ENCLOSURE = RULES["difftap.10"]
+MIN_WIDTH = DRAWN["ring_width_min"]
+RING_WIDTH = DRAWN["ring_width"]
 
 IMPLANT = {"p": "psdm", "n": "nsdm"}
 

@@ -15,7 +15,7 @@ EXIT = 1.2  # drain tracks and gate exits reach this far past the ring's met1
 class SinkArray:
     ring: guard.Ring
     box: tuple  # every shape of the array
-    tracks: dict = field(default_factory=dict)  # net: met2 boxes that leave the ring on the left
+    tracks: dict = field(default_factory=dict)  # net: met2 boxes that leave the ring on the right
     gates: list = field(default_factory=list)  # met2 exits of the gate bars on the right
     rows: list = field(default_factory=list)  # unit names of each row, dummies included
 
@@ -25,11 +25,12 @@ def _unit_pattern(names):
     return "S" + "DS" * len(names)
 
 
-def sink_array(cell, devices, rows, dummies, at=(0.0, 0.0), ring_net="VSS"):
+def sink_array(cell, devices, rows, dummy_l, at=(0.0, 0.0), ring_net="VSS"):
     """Sinks that share gate and source, with one drain a device, in common centroid rows inside a p ring.
 
-    Each unit is two fingers around one drain stripe. Every drain net gets a met2 track over each row,
-    and the tracks leave the ring on the left; the gate bars leave on the right on met2.
+    Each unit is two fingers around one drain stripe, and each row holds its units between two dummy
+    fingers on one diffusion. Every drain net gets a met2 track over the whole of each row, so that
+    each drain sees the same metal over it, and the tracks and the gate bars leave the ring on the right.
     """
     first = devices[0]
     names = [device.name for device in devices]
@@ -44,38 +45,38 @@ def sink_array(cell, devices, rows, dummies, at=(0.0, 0.0), ring_net="VSS"):
         raise ValueError(f"{len(nets)} drain tracks do not fit over w={first.w}")
 
     x0, y = at
-    built, bars, gate_bars = [], [], []
+    built = []
     for units in placed:
-        # DUMMIES AND SINKS
-        device, ends, bar = mos.row(cell, first.w, first.l, 2 * len(units), dummies, at=(x0, y), pattern=_unit_pattern(units))
-        bars.append(bar)
-        row = [centroid.DUMMY] * dummies + list(units) + [centroid.DUMMY] * dummies
-
-        # DRAIN TRACKS
-        levels = {net: device.diff[1] + TRACK_MARGIN + index * TRACK_PITCH for index, net in enumerate(nets)}
+        device, outer, bar = mos.tied_row(cell, first.w, first.l, 2 * len(units), dummy_l, at=(x0, y), pattern=_unit_pattern(units))
+        levels = {net: snap(device.diff[1] + TRACK_MARGIN + index * TRACK_PITCH) for index, net in enumerate(nets)}
         for stripe, unit in zip(device.drain, units):
             route.via(cell, "met1", "met2", at=(route.center(stripe)[0], levels[drains[unit]]), long="x")
-        gate_bars.append(device.gate)
-        built.append((device, ends, levels, row))
-        top = max(part.box[3] for part in [device, *ends])
+        built.append((device, outer, bar, levels, [centroid.DUMMY, *units, centroid.DUMMY]))
+        top = max(device.box[3], *(stripe[3] for stripe in outer))
         y = snap(top + ROW_GAP + (y - bar[1]))
-    inside = union(*(part.box for device, ends, _, _ in built for part in [device, *ends]), *bars)
+    inside = union(*(part for device, outer, bar, _, _ in built for part in (device.box, bar, *outer)))
     ring = guard.ring(cell, "p", inside, net=ring_net)
-    left = ring.tap[0] - EXIT
     right = ring.tap[2] + EXIT
 
     # SOURCE BARS TO THE RING
-    for bar in bars:
+    # A p tap under each source bar, run into the ring, keeps every row within the latch-up
+    # distance of a tap (LU.2).
+    # The lowest strip's tap runs down into the ring, whose implant would otherwise end just short of its own.
+    for index, (_, _, bar, _, _) in enumerate(built):
         route.rect(cell, "met1", (ring.tap[0], bar[1], ring.tap[2], bar[3]))
+        strip = guard.tap(cell, "p", (ring.tap[0] + ring.width, bar[1], ring.tap[2] - ring.width, bar[3]))
+        if index == 0:
+            route.rect(cell, "tap", (ring.tap[0] + ring.width, ring.tap[1] + ring.width, ring.tap[2] - ring.width, bar[3]))
+            route.rect(cell, "psdm", (strip[0], ring.tap[1], strip[2], bar[3]))
 
     # EXITS
     result = SinkArray(ring=ring, box=ring.outer, rows=[row for *_, row in built])
     half = route.CUTS["via"].size / 2 + route.CUTS["via"].above_enclosure[0]
-    for device, _, levels, _ in built:
+    for device, outer, _, levels, _ in built:
         for net, level in levels.items():
-            track = (left, level - half, device.drain[-1][2], level + half)
+            track = (outer[0][0], level - half, right, level + half)
             result.tracks.setdefault(net, []).append(route.rect(cell, "met2", track))
-    for gate in gate_bars:
+        gate = device.gate
         pad = route.via(cell, "met1", "met2", box=(gate[2] - 1.0, gate[1], gate[2], gate[3]))["met2"]
         result.gates.append(route.rect(cell, "met2", (pad[0], pad[1], right, pad[3])))
     result.box = union(ring.outer, *(box for boxes in result.tracks.values() for box in boxes), *result.gates)

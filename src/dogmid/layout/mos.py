@@ -1,28 +1,27 @@
 from dataclasses import dataclass
 
 from dogmid.layout import route
+from dogmid.layout.rules import DRAWN, RULES, finger_width_error, length_error
 from dogmid.layout.route import CUTS, at_least, cut_array, grow, rows, union, with_area
 from dogmid.layout.tech import snap
 
 # RULES
-# Values from libs.tech/klayout/drc/sky130A_mr.drc and the drc section of
-# libs.tech/magic/sky130A.tech, in um.
-W_RANGE = (0.42, 10.0)  # diff/tap.2; largest width we draw per finger
-L_RANGE = (0.15, 20.0)  # poly.1a; nfet_01v8 and pfet_01v8 model bins
-LICON = 0.17  # licon.1
-LICON_SPACE = 0.17  # licon.2
-CONTACT_GATE = 0.055  # licon.11, diffusion contact to gate
-DIFF_LICON = 0.06  # licon.5c, diffusion enclosure of its contact in one direction
-POLY_ENDCAP = 0.13  # poly.8
-POLY_LICON_SIDE = 0.05  # licon.8
-POLY_LICON_END = 0.08  # licon.8a
-LI_LICON_END = 0.08  # li.5
+W_RANGE = (RULES["difftap.2"], DRAWN["finger_width_max"])
+L_RANGE = (RULES["poly.1a"], DRAWN["length_max"])
+LICON = RULES["licon.1"]
+LICON_SPACE = RULES["licon.2"]
+CONTACT_GATE = RULES["licon.11"]
+DIFF_LICON = RULES["licon.5c"]
+POLY_ENDCAP = RULES["poly.8"]
+POLY_LICON_SIDE = RULES["licon.8"]
+POLY_LICON_END = RULES["licon.8a"]
+LI_LICON_END = RULES["li.5"]
 NPC_ENCLOSURE = 0.10  # npc grown round poly contacts as Magic writes it
-NPC_WIDTH = 0.27  # npc.1
-IMPLANT_ENCLOSURE = 0.125  # nsd.5a, psd.5a
-IMPLANT_WIDTH = 0.38  # nsdm.2, psdm.2
-NWELL_DIFF_ENCLOSURE = 0.18  # diff/tap.8
-NWELL_WIDTH = 0.84  # nwell.1
+NPC_WIDTH = RULES["npc.1"]
+IMPLANT_ENCLOSURE = RULES["nsd.5a"]
+IMPLANT_WIDTH = RULES["nsdm.2"]
+NWELL_DIFF_ENCLOSURE = RULES["difftap.8"]
+NWELL_WIDTH = RULES["nwell.1"]
 # Diffusion edge to the poly contact row. It is more than licon.14 (0.19) and
 # licon.9 (0.235 to p diffusion) so that the gate met1 bar keeps m1.2 to the
 # ends of the source and drain stripes.
@@ -70,14 +69,29 @@ class Device:
 def _check(kind, w, l, nf, pattern):
     if kind not in KINDS:
         raise ValueError(f"kind must be one of {sorted(KINDS)}")
-    if not (W_RANGE[0] - 1e-9 <= w <= W_RANGE[1] + 1e-9) or snap(w) != round(w, 6):
-        raise ValueError(f"w={w} is off the grid or outside {W_RANGE} um")
-    if not (L_RANGE[0] - 1e-9 <= l <= L_RANGE[1] + 1e-9) or snap(l) != round(l, 6):
-        raise ValueError(f"l={l} is off the grid or outside {L_RANGE} um")
+    for error in (finger_width_error(w), length_error(l)):
+        if error:
+            raise ValueError(error)
     if nf < 1:
         raise ValueError("nf must be at least 1")
     if len(pattern) != nf + 1 or set(pattern) - set("SD"):
         raise ValueError(f"pattern needs {nf + 1} letters S or D, not {pattern!r}")
+
+
+def _stripe(x, w):
+    """Contacts, li, mcon and met1 of one source or drain stripe centred at x over a diffusion of width w."""
+    mcon = CUTS["mcon"]
+    shapes = []
+    ys = rows(DIFF_LICON, w - DIFF_LICON, LICON, LICON_SPACE)
+    for y in ys:
+        shapes.append(("licon", (snap(x - LICON / 2), y, snap(x + LICON / 2), snap(y + LICON))))
+    li = (snap(x - LICON / 2), snap(ys[0] - LI_LICON_END), snap(x + LICON / 2), snap(ys[-1] + LICON + LI_LICON_END))
+    li = with_area(li, route.METALS["li"].area)
+    shapes.append(("li", li))
+    cuts = cut_array(li, mcon.size, mcon.space)
+    shapes += [("mcon", c) for c in cuts]
+    metal = grow(union(*cuts), mcon.above_enclosure[0], mcon.above_enclosure[1])
+    return shapes, with_area(metal, route.METALS["met1"].area)
 
 
 def _shapes(kind, w, l, nf, dummy):
@@ -94,16 +108,9 @@ def _shapes(kind, w, l, nf, dummy):
     centres.append(snap(gates[-1] + l + CONTACT_GATE + LICON / 2))
     stripes = []
     for x in centres:
-        ys = rows(DIFF_LICON, w - DIFF_LICON, LICON, LICON_SPACE)
-        for y in ys:
-            shapes.append(("licon", (snap(x - LICON / 2), y, snap(x + LICON / 2), snap(y + LICON))))
-        li = (snap(x - LICON / 2), snap(ys[0] - LI_LICON_END), snap(x + LICON / 2), snap(ys[-1] + LICON + LI_LICON_END))
-        li = with_area(li, route.METALS["li"].area)
-        shapes.append(("li", li))
-        cuts = cut_array(li, mcon.size, mcon.space)
-        shapes += [("mcon", c) for c in cuts]
-        metal = grow(union(*cuts), mcon.above_enclosure[0], mcon.above_enclosure[1])
-        stripes.append(with_area(metal, route.METALS["met1"].area))
+        parts, metal = _stripe(x, w)
+        shapes += parts
+        stripes.append(metal)
 
     # GATE
     row_y = snap(w + GATE_GAP)
@@ -216,3 +223,62 @@ def row(cell, w, l, fingers, dummies, at=(0.0, 0.0), pattern=None):
     for stripe in ties:
         route.rect(cell, "met1", union(stripe, (stripe[0], bar[1], stripe[2], stripe[3])))
     return main, ends, bar
+
+
+def _tied_gate(cell, w, l, x, y):
+    """A dummy finger of length l at x over a diffusion at y, contacted above it on its own.
+
+    Returns the met1 pad of its gate contact.
+    """
+    mcon = CUTS["mcon"]
+    if l < LICON + 2 * POLY_LICON_END - 1e-9:
+        raise ValueError(f"a dummy finger of l={l} is too short for its own gate contact")
+    licon = route.centred((x + l / 2, y + w + GATE_GAP + LICON / 2), LICON, LICON)
+    route.rect(cell, "licon", licon)
+    route.rect(cell, "poly", (x, y - POLY_ENDCAP, snap(x + l), snap(licon[3] + POLY_LICON_SIDE)))
+    route.rect(cell, "npc", at_least(grow(licon, NPC_ENCLOSURE), NPC_WIDTH))
+    li = route.rect(cell, "li", with_area(grow(licon, LI_LICON_END, 0), route.METALS["li"].area, "x"))
+    cuts = cut_array(li, mcon.size, mcon.space)
+    for cut in cuts:
+        route.rect(cell, "mcon", cut)
+    pad = grow(union(*cuts), mcon.above_enclosure[1], mcon.above_enclosure[0])
+    return route.rect(cell, "met1", with_area(pad, route.METALS["met1"].area, "x"))
+
+
+def tied_row(cell, w, l, fingers, dummy_l, at=(0.0, 0.0), pattern=None):
+    """An nfet of fingers with one dummy finger of dummy_l at each end of the same diffusion.
+
+    Each dummy's gate is contacted on its own and tied on met1 to the outer stripe beside it, and
+    the outer stripes and the device's sources run down to a met1 bar below the row, far enough from
+    the diffusion for a tap to lie under it. The dummies
+    are off devices with every terminal on the bar's net, so extraction leaves them out.
+    Returns the device, the two outer stripes and the bar.
+    """
+    x, y = at
+    outer_width = snap(SD_END + dummy_l + SD_WIDTH - SD_END)
+    main = nfet(cell, w, l, fingers, at=(snap(x + outer_width), y), pattern=pattern)
+    outer = []
+    for side in (-1, 1):
+        edge = main.diff[0] if side < 0 else main.diff[2]
+        inner_gap = SD_WIDTH - SD_END  # first gate of the device lies SD_END inside its diffusion
+        gate = snap(edge - inner_gap - dummy_l) if side < 0 else snap(edge + inner_gap)
+        far = snap(gate - SD_END) if side < 0 else snap(gate + dummy_l + SD_END)
+        route.rect(cell, "diff", (min(far, edge), y, max(far, edge), snap(y + w)))
+        centre = snap(gate - CONTACT_GATE - LICON / 2) if side < 0 else snap(gate + dummy_l + CONTACT_GATE + LICON / 2)
+        parts, stripe = _stripe(centre, w)
+        for name, box in parts:
+            route.rect(cell, name, (box[0], snap(box[1] + y), box[2], snap(box[3] + y)))
+        stripe = (stripe[0], snap(stripe[1] + y), stripe[2], snap(stripe[3] + y))
+        pad = _tied_gate(cell, w, dummy_l, gate, y)
+        tie = union(stripe, (stripe[0], pad[1], stripe[2], pad[3]))
+        route.rect(cell, "met1", union((min(tie[0], pad[0]), pad[1], max(tie[2], pad[2]), pad[3])))
+        outer.append(route.rect(cell, "met1", tie))
+    left, right = outer[0][0] - SD_END, outer[1][2] + SD_END
+    diff = (snap(min(left, main.diff[0])), y, snap(max(right, main.diff[2])), snap(y + w))
+    route.rect(cell, "nsdm", at_least(grow(diff, IMPLANT_ENCLOSURE), IMPLANT_WIDTH))
+    ties = main.source + outer
+    high = min(min(stripe[1] for stripe in ties) - BAR_GAP, diff[1] - RULES["difftap.3"])
+    bar = route.rect(cell, "met1", (diff[0], high - BAR, diff[2], high))
+    for stripe in ties:
+        route.rect(cell, "met1", union(stripe, (stripe[0], bar[1], stripe[2], stripe[3])))
+    return main, outer, bar

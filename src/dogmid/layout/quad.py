@@ -25,6 +25,28 @@ def _footprint(device, count, dummies):
     return union(main.box, bar, *(part.box for part in parts))
 
 
+def _line_slots(main):
+    """x of the six met3 lines over an island's device, gate, drain and source of each row in turn."""
+    first = route.center(main.diff)[0] - 2.5 * LINE_PITCH
+    return [snap(first + slot * LINE_PITCH) for slot in range(6)]
+
+
+def island_clear(box):
+    """Room inside an island's ring: the devices' box, widened where the six lines need more."""
+    return (snap(max(route.width(box), 6 * LINE_PITCH)), snap(route.height(box)))
+
+
+def line_error(device, count, dummies):
+    """Why the gate lines of both rows cannot land on the gate bar of an island of count fingers, or None."""
+    main, _, _ = mos.row(gdstk.Cell("footprint"), device.w, device.l, count, dummies)
+    slots = _line_slots(main)
+    gates = (slots[0], slots[3])
+    if not all(main.gate[0] + LINE / 2 < x < main.gate[2] - LINE / 2 for x in gates):
+        span = snap(main.gate[2] - main.gate[0])
+        return f"an island of {count} fingers has a {span} um gate bar, too short for both rows' gate lines"
+    return None
+
+
 def quad(cell, devices, dummies, origin=(0.0, 0.0), well_net="VDD", reach=1.0):
     """Four matched devices, two islands each, in one deep n-well, in common centroid.
 
@@ -36,8 +58,10 @@ def quad(cell, devices, dummies, origin=(0.0, 0.0), well_net="VDD", reach=1.0):
     by_name = {device.name: device for device in devices}
     rows = centroid.islands(names)
     count = devices[0].fingers // 2
+    if error := line_error(devices[0], count, dummies):
+        raise ValueError(error)
     box = _footprint(devices[0], count, dummies)
-    clear = (snap(max(route.width(box), 6 * LINE_PITCH)), snap(route.height(box)))
+    clear = island_clear(box)
     nets = [by_name[name].source for row in rows for name in row]
     deep = well.deep_well(cell, clear, nets, len(names), net=well_net, origin=origin)
     result = Quad(deep, deep.nwell, rows=rows)
@@ -59,13 +83,10 @@ def quad(cell, devices, dummies, origin=(0.0, 0.0), well_net="VDD", reach=1.0):
         track = route.rect(cell, "met2", union(*pads))
 
         # MET3 LINES
-        middle = route.center(main.diff)[0]
-        first = middle - 2.5 * LINE_PITCH
+        slots = _line_slots(main)
         for slot, terminal in enumerate(("gate", "drain", "source")):
-            x = snap(first + (3 * row + slot) * LINE_PITCH)
+            x = slots[3 * row + slot]
             if terminal == "gate":
-                if not main.gate[0] + 0.2 < x < main.gate[2] - 0.2:
-                    raise ValueError("the gate bar is too short for the met3 lines")
                 y = route.center(main.gate)[1]
                 route.via(cell, "met1", "met3", at=(x, y), long="x")
                 line = (x - LINE / 2, y - LINE / 2, x + LINE / 2, reach[1])

@@ -1,25 +1,26 @@
 from dataclasses import dataclass, field
 
-from dogmid.layout import guard, route
+from dogmid.layout import centroid, guard, route
 from dogmid.layout.route import grow, rect, union
+from dogmid.layout.rules import DRAWN, RULES
 from dogmid.layout.tech import snap
 
 # RULES
 # Values from the uhrpoly rules, cifinput and cifoutput of libs.tech/magic/sky130A.tech
 # and libs.tech/klayout/drc/sky130A_mr.drc, in um.
-WIDTH = 2.85  # device rsubcircuit ... w>2.84 w<2.86
+WIDTH = DRAWN["xhigh_po_width"]  # device rsubcircuit ... w>2.84 w<2.86
 HEAD = 2.08  # poly beyond POLYRES; with CONTACT_OVERLAP the xpc extends 2.16 (licon.1c + li.5)
 CONTACT_OVERLAP = 0.08  # POLYRES runs this far into the head, up to the contact slots
-SPACE = 0.21  # precision resistor to precision resistor (poly.2)
+SPACE = RULES["poly.2"]  # precision resistor to precision resistor
 URPM_ENCLOSURE = 0.2  # cifoutput URPM: grow 200
-URPM_WIDTH = 1.27  # urpm.1a
+URPM_WIDTH = RULES["urpm.1a"]
 PSDM_ENCLOSURE = 0.11  # cifoutput basePSDM: grow 110
 NPC_ENCLOSURE = 0.095  # cifoutput NPC: grow 95
-SLOT = (2.0, 0.19)  # licon.1b, licon.1c
-SLOT_BORDER = 0.08  # cifoutput slots border (licon.8a)
+SLOT = (RULES["licon.1b"], RULES["licon.1c"])
+SLOT_BORDER = RULES["licon.8a"]  # cifoutput slots border
 SLOT_SPACE = 0.52  # cifoutput slots spacing
-IMPLANT_SPACE = 0.38  # nsdm.2, psdm.2 spacing
-TO_DIFF = 0.48  # poly resistor to diffusion (poly.9)
+IMPLANT_SPACE = RULES["nsdm.2"]  # psdm spacing too
+TO_DIFF = RULES["poly.9"]
 # A tap must also keep its psdm IMPLANT_SPACE from the resistor's psdm.
 TO_TAP = max(TO_DIFF, snap(PSDM_ENCLOSURE + IMPLANT_SPACE + guard.IMPLANT_ENCLOSURE))
 JUMPER = 0.5  # met1 jumper width beyond the heads
@@ -81,10 +82,34 @@ def _length(squares, segments):
     return length
 
 
-def array(cell, pattern, length, origin=(0.0, 0.0)):
+def _ends(count, start):
+    """Head joined after each segment of a chain of count, and the heads of its two terminals."""
+    joins = [1 - start if index % 2 == 0 else start for index in range(count - 1)]
+    return joins, (start, start if count % 2 == 0 else 1 - start)
+
+
+def wireable(pattern, start=0):
+    """True when no met2 jumper of one resistor runs over a terminal of another."""
+    names = [n for n in dict.fromkeys(pattern) if n != DUMMY]
+    spots = {name: [index for index, item in enumerate(pattern) if item == name] for name in names}
+    for name in names:
+        joins, _ = _ends(len(spots[name]), start)
+        for index, end in enumerate(joins):
+            if LAYERS[(names.index(name) + end) % len(names)] != "met2":
+                continue
+            low, high = spots[name][index], spots[name][index + 1]
+            for other in names:
+                terminals = zip((spots[other][0], spots[other][-1]), _ends(len(spots[other]), start)[1])
+                if other != name and any(low < spot < high and head == end for spot, head in terminals):
+                    return False
+    return True
+
+
+def array(cell, pattern, length, origin=(0.0, 0.0), start=0):
     """Segments side by side in the order of pattern, each name joined in series.
 
-    Consecutive segments of one name are joined at alternate ends, starting at the top.
+    Each chain's terminals lie at the bottom heads (start=0) or the top heads (start=1), and
+    consecutive segments of one name are joined at alternate ends.
     With two names, at each end one name jumps on met1 beyond the heads and the other on
     met2 over the heads, and the two swap at the other end so that both see the same wiring.
     A dummy gets both heads on met1 joined over its body, for the caller to tie to a net:
@@ -93,6 +118,8 @@ def array(cell, pattern, length, origin=(0.0, 0.0)):
     names = [n for n in dict.fromkeys(pattern) if n != DUMMY]
     if len(names) > len(LAYERS):
         raise ValueError(f"at most {len(LAYERS)} interleaved resistors, not {len(names)}")
+    if not wireable(pattern, start):
+        raise ValueError(f"a met2 jumper would run over a terminal in {pattern}")
     x, y = origin
     pitch = snap(WIDTH + SPACE)
     segments = [segment(cell, n, snap(x + i * pitch), y, length) for i, n in enumerate(pattern)]
@@ -107,8 +134,8 @@ def array(cell, pattern, length, origin=(0.0, 0.0)):
         return route.via(cell, "li", metal, box=head)[metal]
 
     for r in resistors.values():
-        for i, (a, b) in enumerate(zip(r.segments, r.segments[1:])):
-            end = 1 - i % 2
+        joins, terminals = _ends(len(r.segments), start)
+        for (a, b), end in zip(zip(r.segments, r.segments[1:]), joins):
             metal = layer(r.name, end)
             if metal == "met2":
                 jumper = union(contact(a.heads[end], "met2"), contact(b.heads[end], "met2"))
@@ -121,9 +148,7 @@ def array(cell, pattern, length, origin=(0.0, 0.0)):
                     metals.append(rect(cell, "met1", union(s.heads[end], (s.poly[0], min(edge, far), s.poly[2], max(edge, far)))))
                 jumper = (a.poly[0], min(edge, far), b.poly[2], max(edge, far))
             metals.append(rect(cell, metal, jumper))
-        first_end = 0
-        last_end = len(r.segments) % 2
-        for s, end in ((r.segments[0], first_end), (r.segments[-1], last_end)):
+        for s, end in zip((r.segments[0], r.segments[-1]), terminals):
             r.terminals.append(("met2", contact(s.heads[end], "met2")))
     dummies = []
     for s in segments:
@@ -141,7 +166,8 @@ def array(cell, pattern, length, origin=(0.0, 0.0)):
     return Array(resistors, dummies, box, keep)
 
 
-def interleaved(cell, squares, segments, names=("A", "B"), origin=(0.0, 0.0)):
-    """Two resistors of squares each, segments alternating A B A B, one dummy at each end."""
-    pattern = [DUMMY] + [n for _ in range(segments) for n in names] + [DUMMY]
-    return array(cell, pattern, _length(squares, segments), origin)
+def interleaved(cell, squares, segments, names=("A", "B"), origin=(0.0, 0.0), start=0):
+    """Two resistors of squares each in an order of equal centroid and spread, one dummy at each end."""
+    order = centroid.interleave(names, segments, lambda order: wireable(order, start))
+    pattern = [DUMMY, *order, DUMMY]
+    return array(cell, pattern, _length(squares, segments), origin, start)

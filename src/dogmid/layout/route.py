@@ -3,10 +3,10 @@ from dataclasses import dataclass
 
 import gdstk
 
+from dogmid.layout.rules import RULES
 from dogmid.layout.tech import GRID, LAYERS, snap
 
 # RULES
-# Values from libs.tech/klayout/drc/sky130A_mr.drc, in um.
 
 
 @dataclass(frozen=True)
@@ -28,19 +28,16 @@ class Cut:
 
 
 METALS = {
-    "li": Metal(width=0.17, space=0.17, area=0.0561),  # li.1, li.3, li.6
-    "met1": Metal(width=0.14, space=0.14, area=0.083),  # m1.1, m1.2, m1.6
-    "met2": Metal(width=0.14, space=0.14, area=0.0676),  # m2.1, m2.2, m2.6
-    "met3": Metal(width=0.30, space=0.30, area=0.240),  # m3.1, m3.2, m3.6
+    "li": Metal(RULES["li.1"], RULES["li.3"], RULES["li.6"]),
+    "met1": Metal(RULES["m1.1"], RULES["m1.2"], RULES["m1.6"]),
+    "met2": Metal(RULES["m2.1"], RULES["m2.2"], RULES["m2.6"]),
+    "met3": Metal(RULES["m3.1"], RULES["m3.2"], RULES["m3.6"]),
 }
 
 CUTS = {
-    # ct.1, ct.2, ct.4; m1.4, m1.5
-    "mcon": Cut(0.17, 0.19, "li", "met1", (0.0, 0.0), (0.03, 0.06)),
-    # via.1a, via.2, via.4a, via.5a; m2.4, m2.5
-    "via": Cut(0.15, 0.17, "met1", "met2", (0.055, 0.085), (0.055, 0.085)),
-    # via2.1a, via2.2, via2.4, via2.5; m3.4
-    "via2": Cut(0.20, 0.20, "met2", "met3", (0.04, 0.085), (0.065, 0.065)),
+    "mcon": Cut(RULES["ct.1"], RULES["ct.2"], "li", "met1", (0.0, 0.0), (RULES["m1.4"], RULES["m1.5"])),
+    "via": Cut(RULES["via.1a"], RULES["via.2"], "met1", "met2", (RULES["via.4a"], RULES["via.5a"]), (RULES["m2.4"], RULES["m2.5"])),
+    "via2": Cut(RULES["via2.1a"], RULES["via2.2"], "met2", "met3", (RULES["via2.4"], RULES["via2.5"]), (RULES["m3.4"], RULES["m3.4"])),
 }
 
 STACK = ["li", "met1", "met2", "met3"]

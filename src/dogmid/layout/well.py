@@ -2,16 +2,15 @@ from dataclasses import dataclass
 
 from dogmid.layout import guard, route
 from dogmid.layout.route import grow, rect
+from dogmid.layout.rules import RULES
 from dogmid.layout.tech import GRID, snap
 
 # RULES
-# Values from libs.tech/klayout/drc/sky130A_mr.drc and the drc section of
-# libs.tech/magic/sky130A.tech, in um.
-DNWELL_WIDTH = 3.0  # dnwell.2
-NWELL_OUTSIDE = 0.4  # nwell.5a, nwell over the deep n-well edge outside
-NWELL_INSIDE = 1.03  # nwell.6, deep n-well enclosure of a hole in the nwell
-NWELL_WIDTH = guard.NWELL_WIDTH  # nwell.1
-PTAP_TO_NWELL = 0.13  # diff/tap.11, p tap to nwell
+DNWELL_WIDTH = RULES["dnwell.2"]
+NWELL_OUTSIDE = RULES["nwell.5a"]
+NWELL_INSIDE = RULES["nwell.6"]
+NWELL_WIDTH = RULES["nwell.1"]
+PTAP_TO_NWELL = RULES["difftap.11"]
 MAGIC_PWELL_GROW = 0.13  # cifinput "layer pwell TAP,DIFF": grow 130
 MAGIC_PWELL_CLOSE = 0.42  # then grow 420, shrink 420
 # Magic reads a p-well round every tap outside nwell, grown and then closed, and paints
@@ -57,7 +56,9 @@ def deep_well(cell, clear, nets, columns, net="VDD", origin=(0.0, 0.0), strip=ST
     if strip < STRIP - 1e-9:
         raise ValueError(f"nwell strip narrower than {STRIP} um")
     nets = list(nets)
-    rows = -(-len(nets) // columns)
+    if not nets or columns < 1 or len(nets) % columns:
+        raise ValueError(f"{len(nets)} islands do not fill rows of {columns}; a bare place would be a floating p-well")
+    rows = len(nets) // columns
     hole = (snap(clear[0] + 2 * HOLE_MARGIN), snap(clear[1] + 2 * HOLE_MARGIN))
     inner = (snap(columns * hole[0] + (columns - 1) * strip), snap(rows * hole[1] + (rows - 1) * strip))
     x0, y0 = snap(origin[0] + NWELL_INSIDE), snap(origin[1] + NWELL_INSIDE)

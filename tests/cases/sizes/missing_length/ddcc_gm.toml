@@ -1,9 +1,6 @@
-# Sizes of the linearised transconductor of the DDCC+. The schematic and the layout are both drawn from this file.
 cell = "ddcc_gm"
 ports = ["Y1", "Y2", "Y3", "X", "P", "N", "VBN", "VDD", "VSS"]
 
-# INPUT QUAD
-# Each device sits in its own isolated p-well with its body tied to its own source.
 [quad]
 model = "nfet_01v8"
 w = 5.0
@@ -11,6 +8,7 @@ l = 1.0
 fingers = 16
 islands = 2
 dummies = 1
+well = "VDD"
 devices = [
     {name = "M1", gate = "Y1", drain = "P", source = "S1"},
     {name = "M2", gate = "Y2", drain = "N", source = "S2"},
@@ -18,14 +16,12 @@ devices = [
     {name = "M4", gate = "X", drain = "N", source = "S4"},
 ]
 
-# CURRENT SINKS
 [sinks]
 model = "nfet_01v8"
-w = 4.0
-
+w = 5.0
 fingers = 8
-rows = 2
-dummies = 1
+rows = 8
+dummy_l = 1.0
 gate = "VBN"
 source = "VSS"
 devices = [
@@ -35,12 +31,12 @@ devices = [
     {name = "MB4", drain = "S4"},
 ]
 
-# DEGENERATION
 [degeneration]
 model = "res_xhigh_po_2p85"
-squares = 40
-segments = 4
-resistors = [
+squares = 80
+segments = 10
+body = "VSS"
+devices = [
     {name = "RA", ends = ["S1", "S2"]},
     {name = "RB", ends = ["S3", "S4"]},
 ]

@@ -1,3 +1,0 @@
-cell = "ddcc_gm"
-ports = ["Y1", "Y2"
-[quad]

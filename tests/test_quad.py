@@ -1,0 +1,71 @@
+import gdstk
+import pytest
+
+from dogmid import sizes
+from dogmid.layout import mos, quad, route
+from test_layout_primitives import boxes
+
+
+def device(l=1.0, w=5.0):
+    return sizes.Mos("M1", "nfet_01v8", w, l, 16, "P", "Y1", "S1", "S1")
+
+
+def test_gate_lines_need_six_fingers_of_one_micron():
+    assert "too short for both rows' gate lines" in quad.line_error(device(), 5, 1)
+    assert quad.line_error(device(), 6, 1) is None
+
+
+def test_shorter_fingers_need_more_of_them():
+    assert quad.line_error(device(l=0.5), 8, 1) is not None
+    assert quad.line_error(device(l=0.5), 9, 1) is None
+
+
+@pytest.mark.parametrize("box,expected", [((0.0, 0.0, 5.0, 3.0), 6 * quad.LINE_PITCH), ((0.0, 0.0, 9.0, 3.0), 9.0)])
+def test_island_room_takes_the_wider_of_devices_and_lines(box, expected):
+    assert quad.island_clear(box) == (pytest.approx(expected), 3.0)
+
+
+def test_quad_refuses_an_island_too_narrow_for_its_lines():
+    small = sizes.Mos("M1", "nfet_01v8", 5.0, 1.0, 4, "P", "Y1", "S1", "S1")
+    with pytest.raises(ValueError, match="too short"):
+        quad.quad(gdstk.Cell("q"), [small], 1)
+
+
+# TIED ROW
+
+
+def test_tied_row_puts_both_dummies_on_the_device_diffusion():
+    cell = gdstk.Cell("row")
+    main, outer, bar = mos.tied_row(cell, 5.0, 20.0, 4, 1.0, pattern="SDSDS")
+    merged = gdstk.boolean([gdstk.rectangle(b[:2], b[2:]) for b in boxes(cell, "diff")], [], "or")
+    assert len(merged) == 1
+    (x0, y0), (x1, y1) = merged[0].bounding_box()
+    assert x0 < main.diff[0] and x1 > main.diff[2]
+    widths = sorted(round(route.width(b), 3) for b in boxes(cell, "poly") if b[1] < main.diff[1])
+    assert widths == [1.0, 1.0, 20.0, 20.0, 20.0, 20.0]
+    assert len(outer) == 2 and outer[0][2] < main.diff[0] and outer[1][0] > main.diff[2]
+
+
+def test_tied_row_bar_leaves_room_for_a_tap():
+    main, _, bar = mos.tied_row(gdstk.Cell("row"), 5.0, 20.0, 4, 1.0)
+    assert main.diff[1] - bar[3] >= 0.27 - 1e-9
+
+
+def test_tied_dummy_gates_reach_the_outer_stripes():
+    cell = gdstk.Cell("row")
+    main, outer, _ = mos.tied_row(cell, 5.0, 20.0, 4, 1.0)
+    merged = gdstk.boolean([gdstk.rectangle(b[:2], b[2:]) for b in boxes(cell, "met1")], [], "or")
+    gate_contacts = [c for c in boxes(cell, "licon") if c[1] > main.diff[3]]
+    for stripe in outer:
+        (shape,) = [p for p in merged if gdstk.inside([route.center(stripe)], p)[0]]
+        assert any(gdstk.inside([route.center(c)], shape)[0] for c in gate_contacts)
+        assert not gdstk.inside([route.center(main.gate)], shape)[0]
+
+
+@pytest.mark.parametrize("dummy_l,refused", [(0.33, False), (0.325, True)])
+def test_tied_dummy_needs_room_for_its_contact(dummy_l, refused):
+    if refused:
+        with pytest.raises(ValueError, match="too short"):
+            mos.tied_row(gdstk.Cell("row"), 5.0, 20.0, 4, dummy_l)
+    else:
+        mos.tied_row(gdstk.Cell("row"), 5.0, 20.0, 4, dummy_l)

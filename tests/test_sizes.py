@@ -1,0 +1,94 @@
+import pytest
+
+from dogmid import sizes
+
+GROUPS = {"pair": ({"nfet_01v8", "pfet_01v8"}, {}), "load": ({"res_xhigh_po_2p85"}, {})}
+
+
+def write(tmp_path, w="1.0", l="0.5", squares="10", segments="2", ports='["A", "B", "G", "VSS"]', extra=""):
+    path = tmp_path / "pair.toml"
+    path.write_text(f'''cell = "pair"
+ports = {ports}
+
+[pair]
+model = "nfet_01v8"
+w = {w}
+l = {l}
+fingers = 2
+gate = "G"
+source = "T"
+{extra}
+devices = [{{name = "MA", drain = "A"}}, {{name = "MB", drain = "B"}}]
+
+[load]
+model = "res_xhigh_po_2p85"
+squares = {squares}
+segments = {segments}
+body = "VSS"
+devices = [{{name = "R", ends = ["T", "VSS"]}}]
+''')
+    return path
+
+
+def test_a_good_file_reads_back(tmp_path):
+    cell = sizes.load(write(tmp_path), GROUPS)
+    first, second = cell["pair"].devices
+    assert (first.drain, first.gate, first.source, first.body) == ("A", "G", "T", "T")
+    assert second.drain == "B" and cell["load"].devices[0].segment_length == pytest.approx(14.25)
+
+
+@pytest.mark.parametrize("key,value,accepted", [
+    ("w", "0.42", True), ("w", "0.41", False), ("w", "10.0", True), ("w", "10.005", False),
+    ("l", "0.15", True), ("l", "0.14", False), ("l", "20.0", True), ("l", "20.005", False),
+    ("l", "0.153", False),
+])
+def test_each_limit_just_inside_and_just_past(tmp_path, key, value, accepted):
+    path = write(tmp_path, **{key: value})
+    if accepted:
+        assert getattr(sizes.load(path, GROUPS)["pair"].devices[0], key) == float(value)
+    else:
+        with pytest.raises(sizes.SizeError, match=f"{key}={value} is"):
+            sizes.load(path, GROUPS)
+
+
+@pytest.mark.parametrize("squares,segments,accepted", [("10", "2", True), ("10.001", "2", False), ("80", "10", True), ("81", "8", False)])
+def test_resistor_segments_on_the_grid(tmp_path, squares, segments, accepted):
+    path = write(tmp_path, squares=squares, segments=segments)
+    if accepted:
+        sizes.load(path, GROUPS)
+    else:
+        with pytest.raises(sizes.SizeError, match="do not split"):
+            sizes.load(path, GROUPS)
+
+
+def test_body_given_for_the_group_is_kept(tmp_path):
+    cell = sizes.load(write(tmp_path, extra='body = "VSS"'), GROUPS)
+    assert {device.body for device in cell["pair"].devices} == {"VSS"}
+
+
+def test_net_of_a_single_device_is_refused_unless_a_port(tmp_path):
+    with pytest.raises(sizes.SizeError, match="net 'B' reaches only MB drain"):
+        sizes.load(write(tmp_path, ports='["A", "G", "VSS"]'), GROUPS)
+
+
+def test_port_that_reaches_no_device_is_refused(tmp_path):
+    with pytest.raises(sizes.SizeError, match=r"ports \['Z'\] reach no device"):
+        sizes.load(write(tmp_path, ports='["A", "B", "G", "VSS", "Z"]'), GROUPS)
+
+
+def test_repeated_port_is_refused(tmp_path):
+    with pytest.raises(sizes.SizeError, match="ports repeat"):
+        sizes.load(write(tmp_path, ports='["A", "B", "G", "VSS", "A"]'), GROUPS)
+
+
+def test_unknown_group_and_missing_group_are_refused(tmp_path):
+    path = write(tmp_path)
+    with pytest.raises(sizes.SizeError, match="unknown groups"):
+        sizes.load(path, {"pair": GROUPS["pair"]})
+    with pytest.raises(sizes.SizeError, match=r"\[extra\]: 'extra' is missing"):
+        sizes.load(path, {**GROUPS, "extra": ({"nfet_01v8"}, {})})
+
+
+def test_net_names_with_blanks_are_refused(tmp_path):
+    with pytest.raises(sizes.SizeError, match="must name a net"):
+        sizes.load(write(tmp_path, ports='["A", "B ", "G", "VSS"]'), GROUPS)

@@ -28,13 +28,23 @@ What is not built or not met stands on `signoff/pending`, each item with its rea
 
 ## Sizes of ddcc_gm
 
-The sizes live in `specs/ddcc_gm.toml`, and both the schematic and the layout are drawn from that file.
+The sizes live in `specs/ddcc_gm.toml`, and both the schematic and the layout are drawn from that file. It holds groups of devices, each with its model, its sizes and the nets of every device, and the cell's own options such as the sink rows.
 
 | devices | what | size |
 |---|---|---|
 | M1 to M4 | input quad, each in its own isolated p-well | 16 fingers of W/L = 5/1 um, 80 um2 a device |
-| MB1 to MB4 | 5 uA sinks, common centroid in 4 rows | 8 fingers of W/L = 5/20 um, 800 um2 a device |
-| RA, RB | degeneration R_D, interleaved | 80 squares of res_xhigh_po_2p85 in 8 segments |
+| MB1 to MB4 | 5 uA sinks, common centroid in 8 rows of two units | 8 fingers of W/L = 5/20 um, 800 um2 a device |
+| RA, RB | degeneration R_D, interleaved | 80 squares of res_xhigh_po_2p85 in 10 segments |
+
+## Layout of ddcc_gm
+
+The cell is 164.6 x 61.6 um, 10141 um2 in signoff's run. The sinks stand at the left, a routing channel holds the met3 trunks of VBN and the four source nets, and a column at the right holds the resistors under the quad.
+
+- The sinks lie in 8 rows of two units, each row on one diffusion between two dummy fingers of 1 um tied to VSS, with a p tap under every source bar. Every device has four units, one in each of four rows, all at a row end, with the same centroid and spread as the others.
+- RA and RB share one row of 20 segments in the order ABABABBABBAABAABABAB, in which both have the same centroid, second moment and mean distance from the centre. No three segments of one resistor stand side by side.
+- The quad keeps its eight isolated p-wells in one deep n-well, with a VSS p-tap ring round the well.
+- Every pin lies on the top edge, in the order VBN, Y1, Y2, Y3, X, VSS, P, N, VDD. The VSS pin and a VSS bus level shield the outputs from the inputs.
+- VSS straps join the rings of the three blocks, and a prBoundary covers the cell.
 
 The sinks and R_D differ from the plan's, for cases 1 and 4 of the second review. `doc/studies/gm_cell.md` gives the runs behind them, from the decks in `benches/study/`, and `doc/design_review.rst` keeps both reviews' cases.
 
@@ -47,7 +57,7 @@ On a fresh machine of the `chip` kind, from a clone of this repository:
 
 `.ci/run` installs what these need and calls `make check`.
 
-Other steps are `make build` (netlists and GDS into `build/`), `make views` (copies the built netlists to their committed paths in `cells/`), `make lut` (the device tables) and `make pending`. `dogmid draw CELL` writes `build/gds/CELL.gds` from `specs/CELL.toml`.
+Other steps are `make build` (netlists and GDS into `build/`), `make views` (copies the built netlists to their committed paths in `cells/`), `make lut` (the device tables) and `make pending`. `dogmid draw CELL` writes `build/gds/CELL.gds` and `dogmid netlist CELL` writes `build/netlist/CELL.spice`, both from `specs/CELL.toml`. Each cell is one module in `src/dogmid/cells/` that holds its own checks, schematic and layout, and `dogmid cells` and the Makefile list the cells from that folder. A sizes file that the layout cannot draw stops either command with one error and nothing written.
 
 ## Device tables
 
