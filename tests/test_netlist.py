@@ -75,4 +75,3 @@ def test_reader_refuses_an_unknown_key(tmp_path):
 def test_reader_keeps_group_options_typed(cell):
     assert cell["quad"].options == {"islands": 2, "dummies": 1, "well": "VDD"}
     assert cell["sinks"].options == {"rows": 8, "dummy_l": 1.0}
-    assert cell["quad"].kind == "mos" and cell["degeneration"].kind == "resistor"

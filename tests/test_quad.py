@@ -2,7 +2,7 @@ import gdstk
 import pytest
 
 from dogmid import sizes
-from dogmid.layout import mos, quad, route
+from dogmid.layout import mirror, mos, quad, route
 from test_layout_primitives import boxes
 
 
@@ -69,3 +69,27 @@ def test_tied_dummy_needs_room_for_its_contact(dummy_l, refused):
             mos.tied_row(gdstk.Cell("row"), 5.0, 20.0, 4, dummy_l)
     else:
         mos.tied_row(gdstk.Cell("row"), 5.0, 20.0, 4, dummy_l)
+
+
+# SINK ARRAY LIMITS
+
+
+def sinks(w=5.0, fingers=8, sizes_of_last=None):
+    devices = [sizes.Mos(f"MB{index}", "nfet_01v8", w, 20.0, fingers, f"S{index}", "VBN", "VSS", "VSS") for index in range(1, 5)]
+    if sizes_of_last:
+        devices[-1] = sizes.Mos("MB4", "nfet_01v8", *sizes_of_last, "S4", "VBN", "VSS", "VSS")
+    return devices
+
+
+@pytest.mark.parametrize("w,refused", [(2.3, False), (2.295, True)])
+def test_four_drain_tracks_need_their_width(w, refused):
+    error = mirror.array_error(sinks(w=w), 8)
+    assert ("drain tracks need w of 2.3 um" in error) if refused else error is None
+
+
+def test_sink_array_refuses_what_it_cannot_draw():
+    assert "fingers do not pair" in mirror.array_error(sinks(fingers=7), 8)
+    assert "one size" in mirror.array_error(sinks(sizes_of_last=(5.0, 10.0, 8)), 8)
+    assert "do not fill 3 equal rows" in mirror.array_error(sinks(), 3)
+    with pytest.raises(ValueError, match="do not fill 3 equal rows"):
+        mirror.sink_array(gdstk.Cell("sinks"), sinks(), 3, 1.0)

@@ -176,3 +176,28 @@ def test_length_splits_squares_on_the_grid(squares, segments, length):
 def test_length_refuses_squares_off_the_grid():
     with pytest.raises(ValueError, match="81 squares"):
         resistor._length(81, 8)
+
+
+# WIRING RULE
+
+
+def test_a_met2_jumper_over_a_terminal_is_refused():
+    pattern = ["A", "A", "B", "A", "B"]
+    assert resistor.wireable(pattern, start=0)
+    assert not resistor.wireable(pattern, start=1)
+    with pytest.raises(ValueError, match="met2 jumper would run over a terminal"):
+        resistor.array(gdstk.Cell("x"), ["dummy", *pattern, "dummy"], LENGTH, start=1)
+
+
+@pytest.mark.parametrize("start", [0, 1])
+def test_terminals_lie_at_the_heads_that_start_names(start):
+    drawn = resistor.array(gdstk.Cell("array"), PATTERN, LENGTH, start=start)
+    for r in drawn.resistors.values():
+        body = r.segments[0].poly
+        above = [route.center(box)[1] > route.center(body)[1] for _, box in r.terminals]
+        assert above == [bool(start)] * 2
+
+
+def test_interleaved_takes_the_built_order():
+    drawn = resistor.interleaved(gdstk.Cell("pair"), 80, 10, names=("RA", "RB"), start=1)
+    assert [len(r.segments) for r in drawn.resistors.values()] == [10, 10]

@@ -92,3 +92,13 @@ def test_unknown_group_and_missing_group_are_refused(tmp_path):
 def test_net_names_with_blanks_are_refused(tmp_path):
     with pytest.raises(sizes.SizeError, match="must name a net"):
         sizes.load(write(tmp_path, ports='["A", "B ", "G", "VSS"]'), GROUPS)
+
+
+def test_text_option_names_a_net(tmp_path):
+    groups = {"pair": ({"nfet_01v8"}, {"well": str}), "load": GROUPS["load"]}
+    cell = sizes.load(write(tmp_path, ports='["A", "B", "G", "VSS", "VDD"]', extra='well = "VDD"'), groups)
+    assert cell["pair"].options["well"] == "VDD"
+    with pytest.raises(sizes.SizeError, match=r"net 'VDD' reaches only \[pair\] well and is no port"):
+        sizes.load(write(tmp_path, extra='well = "VDD"'), groups)
+    with pytest.raises(sizes.SizeError, match="'well' must name a net"):
+        sizes.load(write(tmp_path, extra='well = " VDD"'), groups)

@@ -9,7 +9,6 @@ MOS_MODELS = {"nfet_01v8", "pfet_01v8"}
 RESISTOR_MODELS = {"res_xhigh_po_2p85": DRAWN["xhigh_po_width"]}
 MOS_NETS = ("drain", "gate", "source", "body")
 RESISTOR_NETS = ("ends", "body")
-SUPPLIES = ("VDD", "VSS")
 
 
 class SizeError(ValueError):
@@ -59,10 +58,6 @@ class Group:
     model: str
     devices: tuple
     options: dict = field(default_factory=dict)
-
-    @property
-    def kind(self):
-        return "mos" if self.model in MOS_MODELS else "resistor"
 
 
 @dataclass(frozen=True)
@@ -115,7 +110,8 @@ def _options(table, where, schema, generic):
     unknown = sorted(set(table) - set(generic) - set(schema) - {"model", "devices"})
     if unknown:
         raise SizeError(f"{where}: unknown keys {unknown}")
-    return {key: _value(table, key, kind, where) for key, kind in schema.items()}
+    options = {key: _value(table, key, kind, where) for key, kind in schema.items()}
+    return {key: _net(value, key, where) if isinstance(value, str) else value for key, value in options.items()}
 
 
 # GROUPS
@@ -179,7 +175,8 @@ def _resistor_group(name, table, where, schema):
 def load(path, groups):
     """Read a sizes file whose groups are given as {name: (models, {option: type})}.
 
-    Every fault stops here with one message that names the file and the key.
+    A device's body is its source unless the device or its group names one, and an option of
+    type str names a net. Every fault stops here with one message that names the file and the key.
     """
     path = Path(path)
     try:
@@ -226,8 +223,13 @@ def _check(sizes):
     for device in sizes.devices():
         for terminal, net in device.nets().items():
             terminals.setdefault(net, []).append(f"{device.name} {terminal}")
+    # A group's text option names a net that the cell ties itself, as a well.
+    for group in sizes.groups.values():
+        for key, value in group.options.items():
+            if isinstance(value, str):
+                terminals.setdefault(value, []).append(f"[{group.name}] {key}")
     for net, where_used in sorted(terminals.items()):
         if len({used.split()[0] for used in where_used}) == 1 and net not in sizes.ports:
             raise SizeError(f"{where}: net '{net}' reaches only {', '.join(where_used)} and is no port")
-    if missing := [port for port in sizes.ports if port not in terminals and port not in SUPPLIES]:
+    if missing := [port for port in sizes.ports if port not in terminals]:
         raise SizeError(f"{where}: ports {missing} reach no device")

@@ -4,7 +4,7 @@ from itertools import permutations
 import gdstk
 
 from dogmid import netlist, sizes
-from dogmid.layout import centroid, guard, mirror, quad, resistor, route
+from dogmid.layout import guard, mirror, quad, resistor, route
 from dogmid.layout.route import union
 from dogmid.layout.rules import length_error
 from dogmid.layout.tech import snap
@@ -78,15 +78,8 @@ def check(cell):
         raise SizeError(f"{where} [sinks]: the sinks must share one gate and one source, with the body on the source")
     if error := length_error(sinks.options["dummy_l"]):
         raise SizeError(f"{where} [sinks]: dummy_{error}")
-    if first.fingers % 2:
-        raise SizeError(f"{where} [sinks]: {first.fingers} fingers do not pair into units of two")
-    try:
-        centroid.pattern([device.name for device in sinks.devices], first.fingers // 2, sinks.options["rows"])
-    except centroid.PatternError as error:
-        raise SizeError(f"{where} [sinks]: {error}") from None
-    tracks = mirror.TRACK_MARGIN + len(sinks.devices) * mirror.TRACK_PITCH
-    if tracks > first.w:
-        raise SizeError(f"{where} [sinks]: {len(sinks.devices)} drain tracks need w of {tracks} um or more")
+    if error := mirror.array_error(sinks.devices, sinks.options["rows"]):
+        raise SizeError(f"{where} [sinks]: {error}")
     if stray := [device.name for device in sinks.devices if device.drain not in sources]:
         raise SizeError(f"{where} [sinks]: drains of {stray} are no quad source")
 
@@ -368,7 +361,6 @@ def route_pins(top, cell, blocks, trunk_x):
         route.via(top, "met2", "met3", at=(x, route.center(gate)[1]), long="x")
     route.rect(top, "met3", (x - TRUNK / 2, min(gate[1] for gate in gates), x + TRUNK / 2, edge))
     route.port(top, "met3", (x - TRUNK / 2, edge - PIN_LENGTH, x + TRUNK / 2, edge), bias)
-    return edge
 
 
 def rings(top, blocks):

@@ -17,12 +17,28 @@ class SinkArray:
     box: tuple  # every shape of the array
     tracks: dict = field(default_factory=dict)  # net: met2 boxes that leave the ring on the right
     gates: list = field(default_factory=list)  # met2 exits of the gate bars on the right
-    rows: list = field(default_factory=list)  # unit names of each row, dummies included
 
 
 def _unit_pattern(names):
     """Stripe roles of a row of two-finger units sharing their sources: S D S D S ..."""
     return "S" + "DS" * len(names)
+
+
+def array_error(devices, rows):
+    """Why sinks of these sizes cannot be drawn in rows, or None."""
+    first = devices[0]
+    if len({(device.w, device.l, device.fingers) for device in devices}) != 1:
+        return "sinks of one array must have one size"
+    if first.fingers % 2:
+        return f"{first.fingers} fingers do not pair into units of two"
+    nets = list(dict.fromkeys(device.drain for device in devices))
+    if TRACK_MARGIN + len(nets) * TRACK_PITCH > first.w:
+        return f"{len(nets)} drain tracks need w of {TRACK_MARGIN + len(nets) * TRACK_PITCH} um or more"
+    try:
+        centroid.pattern([device.name for device in devices], first.fingers // 2, rows)
+    except centroid.PatternError as error:
+        return str(error)
+    return None
 
 
 def sink_array(cell, devices, rows, dummy_l, at=(0.0, 0.0), ring_net="VSS"):
@@ -32,17 +48,13 @@ def sink_array(cell, devices, rows, dummy_l, at=(0.0, 0.0), ring_net="VSS"):
     fingers on one diffusion. Every drain net gets a met2 track over the whole of each row, so that
     each drain sees the same metal over it, and the tracks and the gate bars leave the ring on the right.
     """
+    if error := array_error(devices, rows):
+        raise ValueError(error)
     first = devices[0]
     names = [device.name for device in devices]
     drains = {device.name: device.drain for device in devices}
-    if len({(device.w, device.l, device.fingers) for device in devices}) != 1:
-        raise ValueError("sinks of one array must have one size")
-    if first.fingers % 2:
-        raise ValueError("a sink's fingers must pair into units of two")
     placed = centroid.pattern(names, first.fingers // 2, rows)
     nets = list(dict.fromkeys(drains[name] for name in names))
-    if TRACK_MARGIN + len(nets) * TRACK_PITCH > first.w:
-        raise ValueError(f"{len(nets)} drain tracks do not fit over w={first.w}")
 
     x0, y = at
     built = []
@@ -51,18 +63,18 @@ def sink_array(cell, devices, rows, dummy_l, at=(0.0, 0.0), ring_net="VSS"):
         levels = {net: snap(device.diff[1] + TRACK_MARGIN + index * TRACK_PITCH) for index, net in enumerate(nets)}
         for stripe, unit in zip(device.drain, units):
             route.via(cell, "met1", "met2", at=(route.center(stripe)[0], levels[drains[unit]]), long="x")
-        built.append((device, outer, bar, levels, [centroid.DUMMY, *units, centroid.DUMMY]))
+        built.append((device, outer, bar, levels))
         top = max(device.box[3], *(stripe[3] for stripe in outer))
         y = snap(top + ROW_GAP + (y - bar[1]))
-    inside = union(*(part for device, outer, bar, _, _ in built for part in (device.box, bar, *outer)))
+    inside = union(*(part for device, outer, bar, _ in built for part in (device.box, bar, *outer)))
     ring = guard.ring(cell, "p", inside, net=ring_net)
     right = ring.tap[2] + EXIT
 
     # SOURCE BARS TO THE RING
-    # A p tap under each source bar, run into the ring, keeps every row within the latch-up
-    # distance of a tap (LU.2).
-    # The lowest strip's tap runs down into the ring, whose implant would otherwise end just short of its own.
-    for index, (_, _, bar, _, _) in enumerate(built):
+    # A p tap under each source bar, run into the ring, keeps every row within the latch-up distance
+    # of a tap (LU.2). The lowest strip's tap runs down into the ring, whose implant would otherwise
+    # end just short of its own.
+    for index, (_, _, bar, _) in enumerate(built):
         route.rect(cell, "met1", (ring.tap[0], bar[1], ring.tap[2], bar[3]))
         strip = guard.tap(cell, "p", (ring.tap[0] + ring.width, bar[1], ring.tap[2] - ring.width, bar[3]))
         if index == 0:
@@ -70,9 +82,9 @@ def sink_array(cell, devices, rows, dummy_l, at=(0.0, 0.0), ring_net="VSS"):
             route.rect(cell, "psdm", (strip[0], ring.tap[1], strip[2], bar[3]))
 
     # EXITS
-    result = SinkArray(ring=ring, box=ring.outer, rows=[row for *_, row in built])
+    result = SinkArray(ring=ring, box=ring.outer)
     half = route.CUTS["via"].size / 2 + route.CUTS["via"].above_enclosure[0]
-    for device, outer, _, levels, _ in built:
+    for device, outer, _, levels in built:
         for net, level in levels.items():
             track = (outer[0][0], level - half, right, level + half)
             result.tracks.setdefault(net, []).append(route.rect(cell, "met2", track))

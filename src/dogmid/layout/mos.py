@@ -255,8 +255,7 @@ def tied_row(cell, w, l, fingers, dummy_l, at=(0.0, 0.0), pattern=None):
     Returns the device, the two outer stripes and the bar.
     """
     x, y = at
-    outer_width = snap(SD_END + dummy_l + SD_WIDTH - SD_END)
-    main = nfet(cell, w, l, fingers, at=(snap(x + outer_width), y), pattern=pattern)
+    main = nfet(cell, w, l, fingers, at=(snap(x + dummy_l + SD_WIDTH), y), pattern=pattern)
     outer = []
     for side in (-1, 1):
         edge = main.diff[0] if side < 0 else main.diff[2]
@@ -271,7 +270,7 @@ def tied_row(cell, w, l, fingers, dummy_l, at=(0.0, 0.0), pattern=None):
         stripe = (stripe[0], snap(stripe[1] + y), stripe[2], snap(stripe[3] + y))
         pad = _tied_gate(cell, w, dummy_l, gate, y)
         tie = union(stripe, (stripe[0], pad[1], stripe[2], pad[3]))
-        route.rect(cell, "met1", union((min(tie[0], pad[0]), pad[1], max(tie[2], pad[2]), pad[3])))
+        route.rect(cell, "met1", (min(tie[0], pad[0]), pad[1], max(tie[2], pad[2]), pad[3]))
         outer.append(route.rect(cell, "met1", tie))
     left, right = outer[0][0] - SD_END, outer[1][2] + SD_END
     diff = (snap(min(left, main.diff[0])), y, snap(max(right, main.diff[2])), snap(y + w))

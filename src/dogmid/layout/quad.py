@@ -16,7 +16,6 @@ class Quad:
     well: well.DeepWell
     box: tuple
     lines: dict = field(default_factory=dict)  # (device name, terminal): met3 line boxes
-    rows: list = field(default_factory=list)  # device name of each island, row by row
 
 
 def _footprint(device, count, dummies):
@@ -64,7 +63,7 @@ def quad(cell, devices, dummies, origin=(0.0, 0.0), well_net="VDD", reach=1.0):
     clear = island_clear(box)
     nets = [by_name[name].source for row in rows for name in row]
     deep = well.deep_well(cell, clear, nets, len(names), net=well_net, origin=origin)
-    result = Quad(deep, deep.nwell, rows=rows)
+    result = Quad(deep, deep.nwell)
     reach = (snap(deep.nwell[1] - reach), snap(deep.nwell[3] + reach))
 
     for index, island in enumerate(deep.islands):

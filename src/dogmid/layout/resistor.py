@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from dogmid.layout import centroid, guard, route
 from dogmid.layout.route import grow, rect, union
-from dogmid.layout.rules import DRAWN, RULES
+from dogmid.layout.rules import DRAWN, RULES, segment_length_error
 from dogmid.layout.tech import snap
 
 # RULES
@@ -76,10 +76,9 @@ def segment(cell, name, x, y, length):
 
 
 def _length(squares, segments):
-    length = snap(squares * WIDTH / segments)
-    if abs(length * segments - squares * WIDTH) > 1e-6:
-        raise ValueError(f"{squares} squares do not split into {segments} segments on the grid")
-    return length
+    if error := segment_length_error(squares, segments, WIDTH):
+        raise ValueError(error)
+    return snap(squares * WIDTH / segments)
 
 
 def _ends(count, start):
