@@ -5,8 +5,13 @@ DOGMID := $(VENV)/bin/dogmid
 # One module a cell in src/dogmid/cells, as `dogmid cells` lists them.
 CELLS := $(filter-out __init__,$(basename $(notdir $(wildcard src/dogmid/cells/*.py))))
 
+# Blocks sized by `dogmid size` from specs/BLOCK.toml and the device tables.
+BLOCKS := ddcc
+
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
+# The locked corners at their own temperatures, and ss at -40 C for the worst headroom.
+TABLES := $(foreach device,nfet_01v8 pfet_01v8,$(foreach corner,tt ss ff ss_m40C,build/lut/$(device)_$(corner).npz))
 
 .PHONY: all setup build netlists layouts views lut signoff check test pending clean
 
@@ -30,23 +35,29 @@ build/netlist/%.spice: specs/%.toml src/dogmid/cells/%.py $(SOURCES)
 build/gds/%.gds: specs/%.toml src/dogmid/cells/%.py $(SOURCES)
 	$(DOGMID) draw $* -o $@
 
+build/netlist/ddcc.spice: specs/ddcc.toml specs/ddcc_gm.toml src/dogmid/size.py src/dogmid/cells/ddcc_gm.py $(SOURCES) $(TABLES)
+	$(DOGMID) size ddcc --spec specs/ddcc.toml
+
 netlists: $(NETLISTS)
 layouts: $(GDS)
 build: netlists layouts
 
 # Committed views are copied from the build, never written by it, so that signoff's rebuilt check can fail.
 views: netlists
-	for cell in $(CELLS); do cp build/netlist/$$cell.spice cells/$$cell.spice; done
+	for cell in $(CELLS) $(BLOCKS); do cp build/netlist/$$cell.spice cells/$$cell.spice; done
 
 # DEVICE TABLES
-lut: setup
+$(TABLES) &: $(VENV)/.done src/dogmid/lut.py src/dogmid/spice.py signoff/ddcc.limits.toml
 	$(DOGMID) lut nfet_01v8 pfet_01v8 --corners tt,ss,ff
+	$(DOGMID) lut nfet_01v8 pfet_01v8 --corners ss --temp -40
+
+lut: $(TABLES)
 
 # SIGNOFF
 signoff: build
 	signoff run signoff/ddcc.toml
 
-test: setup
+test: setup $(TABLES)
 	$(PY) -m pytest -q
 
 check: test build

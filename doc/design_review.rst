@@ -29,12 +29,12 @@ First review of the plan
      - The X resistance at 100 kHz misses 50 ohm once the real Gm, the corner and the gates on O are counted.
      - binding row x_resistance
      - I_Q = 40 uA, Cc from the real Gm with C_O, f_u of 15 MHz at tt and 12 MHz at ss.
-     - Not built yet. The xres bench, the prediction test of f_u and rx and the IBIAS crossing runs do not exist yet.
+     - Prediction part: ``tests/test_predict.py`` and ``dogmid predict`` compare every device's current and gm and the loop's unity-gain frequency with an ngspice run at tt (2.72 MHz against 3.08 MHz predicted). The sizing takes Cc from the real slope of the gm cell and the gates on O, and predicts 63 ohm at ss and I(X) = -20 uA, over the limit. The unity-gain frequency is 2.7 MHz at ss, not the plan's 12 MHz, because the offset puts 15600 um2 of gate on the fold. The xres bench and its rx prediction test do not exist yet. The IBIAS crossings of the gain and supply benches are in ``doc/studies/ddcc_schematic.md``.
    * - R4
      - The offset budget left out the fold PMOS sources.
      - binding row offset
      - Contributor table with 1.26 mV one sigma and the sizes that give it.
-     - Not built yet. The offset bench and the sizing report's table do not exist yet. The sinks in ``ddcc_gm`` are now 800 um2 each and R_D is 80 squares (second review, cases 1 and 4), so the table must be redone, as ``doc/studies/gm_cell.md`` shows. There the gm cell alone gives 1.60 mV one sigma by hand, counting the kit's size factor of about 1.08 on the threshold mismatch of the quad's 5/1 um fingers, and 1.38 mV in a 30-sample run (``gm_cell_mc.py``).
+     - ``dogmid size ddcc`` redoes the table with the built gm cell and the fold, and gives 1.59 mV one sigma with stacked fold sources of 7800 um2 each (``build/ddcc/predictions.md``). The offset row of ``signoff run signoff/ddcc.toml`` meets it on the schematic at -5.61 mV, mean - 3 sigma of 30 samples, with a sigma of 1.76 mV. The comparison with a 200-sample run does not exist yet.
    * - R5
      - A voltage source on X opens the loop, so the Z and X resistance benches measured at an uncontrolled bias.
      - binding row z_resistance
@@ -91,12 +91,12 @@ The second review found six cases by reading the plan, without simulation. We ra
      - With Y1 at 1.4 V and Y2 and Y3 at 0.8 V, each pair sees 0.6 V and is fully steered, so the loop loses X.
      - yes. The plan's pair keeps 17% of its transconductance at tt and under 2% at ff (``gm_pair.sp``).
      - R_D of 80 squares, so I_B R_D is about 0.8 V. The built cell keeps at least 69% at every corner and at 0.8 IBIAS (``gm_case1.sp``). That figure holds R_D flat over temperature, as ngspice does, and its worst point is ff with low resistors at -40 C. With the model card's tc1 and tc2 applied by scaling each segment's length, the cell keeps 0.44 at ff with low resistors at 125 C and 0.64 at the kit's ss at 125 C, both at 0.8 IBIAS (``gm_tempco.py``). The study's ss and ff carry high and low resistors, and the kit's sections carry typical ones.
-     - The study runs. The gain bench with this input combination does not exist yet and is on ``signoff/pending``.
+     - The study runs, and the gain bench (``benches/gain.sp``), which steps Y1 and Y2 about this point and about its mirror at every locked corner. Its crossings at 0.8 and 1.2 times IBIAS are in ``doc/studies/ddcc_schematic.md``. One of them landed on a false solver state and stands on ``signoff/pending``.
    * - 2
      - With X near the top at 1.62 V, MXP loses current that MZP still gives, so Z sources a false current.
      - not simulated, the mirrors do not exist.
      - Rule for the mirrors: MZP's drain is held at MXP's drain voltage, and the tracking bench also runs with X at VREF - 0.3 V and VREF + 0.3 V.
-     - Not built yet. On ``signoff/pending``.
+     - Built in the schematic: MZD and MZE drive MZP's cascode so that its drain follows MXP's. The tracking bench does not exist yet. On ``signoff/pending``.
    * - 3
      - Mismatch of the 40 uA class A copies is far above the 20 nA that 2% at 1 uA allows.
      - not simulated, the copies do not exist.
@@ -106,7 +106,7 @@ The second review found six cases by reading the plan, without simulation. We ra
      - Current sources at gm/ID near 4 /V do not fit the headroom at ss, -40 C and 1.62 V.
      - yes for the input sinks. The plan's sink keeps 85% of its current at the 0.8 V input at ss_cold (``gm_sink.sp``).
      - Sinks of 8 fingers of 5/20 um at gm/ID 12.8 (``sink_choice.py``). Their 99.4% there is a knee figure against the saturation line through 0.5 and 0.7 V. Each sink carries 97.2% of IBIAS there, a loss common to the four sinks that costs no offset. The fold sources take the same rule when they are sized.
-     - The study runs. The fold sources are not built yet and are on ``signoff/pending``.
+     - The study runs, and ``dogmid size ddcc``, which sets the fold sources' current per width where their bias diode leaves 0.1 V to its sink at ss, -40 C and 1.62 V. At that crossing the gain bench misses by 0.19% on Y2 (``doc/studies/ddcc_schematic.md``), which stands on ``signoff/pending``.
    * - 5
      - An expected curve that holds the part's own resistor corner hides a wrong trim code.
      - not simulated, the sensor does not exist.

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cells, lut, sizes
+from . import cells, lut, predict, size, sizes, spice
 from .layout import tech
 
 
@@ -51,6 +51,26 @@ def tables(args):
               jobs=args.jobs, report=lambda line: print(line, flush=True))
 
 
+def sizing(args):
+    if args.cell != "ddcc":
+        raise UsageError(f"dogmid size knows only the cell ddcc, not '{args.cell}'")
+    files = size.run(args.spec, kit=args.kit, output=args.output, report=lambda line: print(line, flush=True))
+    for path, text in files.items():
+        _write(path, lambda target, text=text: target.write_text(text))
+
+
+def predictions(args):
+    data = predict.load(args.record)
+    measured = predict.measure(args.netlist, args.gm_cell, data, args.folder, kit=args.kit)
+    rows = predict.compare(data, measured)
+    print(predict.report(rows))
+    loop = measured["loop"]
+    print(f"measured at tt into 1 pF: V(X) = {loop['vx']:.4f} V, phase margin {loop['phase_margin']:.1f} degrees")
+    misses = [row[0] for row in rows if not row[4]]
+    if misses:
+        raise UsageError(f"{len(misses)} figures disagree with their predictions: {', '.join(misses)}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="dogmid", description="Sized, drawn and signed-off SKY130 blocks from a specification.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -70,6 +90,21 @@ def parser():
     one.add_argument("-o", "--output", help="SPICE path (default build/netlist/CELL.spice)")
     one.set_defaults(run=schematic)
 
+    one = commands.add_parser("size", help="size a block from its specification and the device tables")
+    one.add_argument("cell")
+    one.add_argument("--spec", required=True, help="specification file, such as specs/ddcc.toml")
+    one.add_argument("--kit", default="sky130A", help="process kit under PDK_ROOT")
+    one.add_argument("-o", "--output", default="build", help="build folder (default build)")
+    one.set_defaults(run=sizing)
+
+    one = commands.add_parser("predict", help="compare the sized DDCC+ with its predictions in one ngspice run at tt")
+    one.add_argument("--record", default="build/ddcc/sizes.json", help="prediction record of dogmid size")
+    one.add_argument("--netlist", default="build/netlist/ddcc.spice", help="sized netlist")
+    one.add_argument("--gm-cell", default="cells/ddcc_gm.spice", help="netlist of the gm cell")
+    one.add_argument("--kit", default="sky130A", help="process kit under PDK_ROOT")
+    one.add_argument("--folder", default="build/ddcc/predict", help="run folder")
+    one.set_defaults(run=predictions)
+
     one = commands.add_parser("lut", help="sweep devices into gm/ID tables in build/lut, one ngspice run a corner")
     one.add_argument("device", nargs="+", help=f"devices: {', '.join(lut.DEVICES)}")
     one.add_argument("--corners", default="tt,ss,ff", help="comma-separated corners (default tt,ss,ff)")
@@ -86,7 +121,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         args.run(args)
-    except (UsageError, sizes.SizeError, lut.LutError) as error:
+    except (UsageError, size.SpecError, predict.PredictionError, spice.SpiceError, sizes.SizeError, lut.LutError) as error:
         print(f"dogmid: {error}", file=sys.stderr)
         return 2
     return 0

@@ -77,17 +77,18 @@ class Sizes:
 # FIELDS
 
 
-def _value(table, key, kind, where):
+def typed(table, key, kind, where, positive=True):
+    """One typed entry of a TOML table, with integers taken as floats where a float is asked for."""
     if key not in table:
         raise SizeError(f"{where}: '{key}' is missing")
-    value = table[key]
-    if kind is float and isinstance(value, int) and not isinstance(value, bool):
-        value = float(value)
-    if not isinstance(value, kind) or isinstance(value, bool):
-        raise SizeError(f"{where}: '{key}' must be {kind.__name__}, not {value!r}")
-    if kind in (int, float) and value <= 0:
-        raise SizeError(f"{where}: '{key}' must be positive, not {value!r}")
-    return value
+    found = table[key]
+    if kind is float and isinstance(found, int) and not isinstance(found, bool):
+        found = float(found)
+    if not isinstance(found, kind) or isinstance(found, bool):
+        raise SizeError(f"{where}: '{key}' must be {kind.__name__}, not {found!r}")
+    if positive and kind in (int, float) and found <= 0:
+        raise SizeError(f"{where}: '{key}' must be positive, not {found!r}")
+    return found
 
 
 def _net(value, key, where):
@@ -97,7 +98,7 @@ def _net(value, key, where):
 
 
 def _model(table, where, allowed):
-    model = _value(table, "model", str, where)
+    model = typed(table, "model", str, where)
     known = MOS_MODELS | set(RESISTOR_MODELS)
     if model not in known:
         raise SizeError(f"{where}: unknown device '{model}'; known: {', '.join(sorted(known))}")
@@ -110,7 +111,7 @@ def _options(table, where, schema, generic):
     unknown = sorted(set(table) - set(generic) - set(schema) - {"model", "devices"})
     if unknown:
         raise SizeError(f"{where}: unknown keys {unknown}")
-    options = {key: _value(table, key, kind, where) for key, kind in schema.items()}
+    options = {key: typed(table, key, kind, where) for key, kind in schema.items()}
     return {key: _net(value, key, where) if isinstance(value, str) else value for key, value in options.items()}
 
 
@@ -119,14 +120,14 @@ def _options(table, where, schema, generic):
 
 def _mos_group(name, table, where, schema):
     model = table["model"]
-    w, l = _value(table, "w", float, where), _value(table, "l", float, where)
+    w, l = typed(table, "w", float, where), typed(table, "l", float, where)
     for error in (finger_width_error(w), length_error(l)):
         if error:
             raise SizeError(f"{where}: {error}")
-    fingers = _value(table, "fingers", int, where)
+    fingers = typed(table, "fingers", int, where)
     options = _options(table, where, schema, ("w", "l", "fingers", *MOS_NETS))
     devices = []
-    for index, entry in enumerate(_value(table, "devices", list, where)):
+    for index, entry in enumerate(typed(table, "devices", list, where)):
         here = f"{where}.devices[{index}]"
         if not isinstance(entry, dict):
             raise SizeError(f"{here}: must be a table")
@@ -140,20 +141,20 @@ def _mos_group(name, table, where, schema):
             if value is None:
                 raise SizeError(f"{here}: '{key}' net is missing")
             nets[key] = _net(value, key, here)
-        devices.append(Mos(_value(entry, "name", str, here), model, w, l, fingers, **nets))
+        devices.append(Mos(typed(entry, "name", str, here), model, w, l, fingers, **nets))
     return Group(name, model, tuple(devices), options)
 
 
 def _resistor_group(name, table, where, schema):
     model = table["model"]
-    squares = _value(table, "squares", float, where)
-    segments = _value(table, "segments", int, where)
+    squares = typed(table, "squares", float, where)
+    segments = typed(table, "segments", int, where)
     if error := segment_length_error(squares, segments, RESISTOR_MODELS[model]):
         raise SizeError(f"{where}: {error}")
     options = _options(table, where, schema, ("squares", "segments", *RESISTOR_NETS))
-    body = _net(_value(table, "body", str, where), "body", where)
+    body = _net(typed(table, "body", str, where), "body", where)
     devices = []
-    for index, entry in enumerate(_value(table, "devices", list, where)):
+    for index, entry in enumerate(typed(table, "devices", list, where)):
         here = f"{where}.devices[{index}]"
         if not isinstance(entry, dict):
             raise SizeError(f"{here}: must be a table")
@@ -165,7 +166,7 @@ def _resistor_group(name, table, where, schema):
         ends = tuple(_net(end, "ends", here) for end in ends)
         if ends[0] == ends[1]:
             raise SizeError(f"{here}: both ends are on {ends[0]}")
-        devices.append(Resistor(_value(entry, "name", str, here), model, squares, segments, ends, body))
+        devices.append(Resistor(typed(entry, "name", str, here), model, squares, segments, ends, body))
     return Group(name, model, tuple(devices), options)
 
 
@@ -186,10 +187,10 @@ def load(path, groups):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SizeError(f"{path}: not readable TOML: {error}") from None
     where = str(path)
-    cell = _value(data, "cell", str, where)
+    cell = typed(data, "cell", str, where)
     if cell != path.stem:
         raise SizeError(f"{where}: cell '{cell}' differs from the file's name '{path.stem}'")
-    ports = _value(data, "ports", list, where)
+    ports = typed(data, "ports", list, where)
     if not ports:
         raise SizeError(f"{where}: 'ports' is empty")
     ports = tuple(_net(port, "ports", where) for port in ports)
@@ -198,7 +199,7 @@ def load(path, groups):
     read = {}
     for name, (models, schema) in groups.items():
         here = f"{where} [{name}]"
-        table = _value(data, name, dict, here)
+        table = typed(data, name, dict, here)
         model = _model(table, here, models)
         if model in MOS_MODELS:
             group = _mos_group(name, table, here, schema)

@@ -60,12 +60,16 @@ def ngspice():
     return path
 
 
-def run(deck, folder, on_line=None):
-    """Run deck in batch mode with one thread inside folder, copying its output to ngspice.log there."""
+def run(deck, folder, on_line=None, separate=False):
+    """Run deck in batch mode with one thread inside folder, copying its output to ngspice.log there.
+
+    With separate, ngspice's notes and warnings go to ngspice.err instead, since they can land in the middle of a
+    printed line."""
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(Path(folder) / "ngspice.log", "w") as log:
+    with open(Path(folder) / "ngspice.log", "w") as log, open(Path(folder) / "ngspice.err", "w") as errors:
         process = subprocess.Popen([ngspice(), "-b", Path(deck).name], cwd=folder, stdin=subprocess.DEVNULL,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
+                                   stdout=subprocess.PIPE, stderr=errors if separate else subprocess.STDOUT,
+                                   text=True, env=environment)
         for line in process.stdout:
             log.write(line)
             if on_line:

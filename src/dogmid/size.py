@@ -1,0 +1,653 @@
+import json
+import math
+import tomllib
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import lut, netlist, sizes
+from .cells import ddcc_gm
+from .layout import tech
+
+MICRO = 1e-6
+FEMTO = 1e-15
+# Threshold mismatch of one device, in V um, from the kit's models_global.spice (sw_mm_vth0_*).
+PELGROM = {"nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3}
+# cap_mim_m3_1 gives 2 fF/um2 with its edges grown by 0.15 um.
+MIM_DENSITY = 2e-15
+MIM_GROWTH = 0.15
+# The tables stop at VSB = 0.6 V. The regulated cascodes sit a little higher, and are looked up there.
+VSB_TOP = lut.VSB[-1]
+WIDTH_STEP = 0.5
+
+
+class SpecError(ValueError):
+    pass
+
+
+# SPECIFICATION
+SCHEMA = {
+    "": {"cell": str, "ports": list, "limits": str, "gm_cell": str, "tables": str, "vref": float, "ibias": float,
+         "load": float, "offset_limit": float, "offset_sigma": float, "supply_limit": float,
+         "sheet_resistance": float},
+    "devices": {"nmos": str, "pmos": str},
+    "headroom": {"process": str, "temp": float, "vdd": float},
+    "bias": {"finger_w": float, "finger_l": float, "diode_fingers": int},
+    "fold": {"branch": float, "finger_w": float, "source_l": float, "source_sink_vds": float, "source_vsd": float,
+             "source_diode": float, "cascode_l": float, "cascode_gm_id": float, "cascode_vds": float,
+             "cascode_diode": float, "mirror_l": float, "mirror_gm_id": float, "mirror_vds": float,
+             "mirror_cascode_l": float, "mirror_cascode_gm_id": float, "mirror_cascode_diode": float,
+             "stack_limit": int},
+    "output": {"quiescent": float, "finger_w": float, "sink_l": float, "sink_gm_id": float, "sink_vds": float,
+               "regulator": float, "regulator_l": float, "regulator_gm_id": float, "source_l": float,
+               "source_gm_id": float, "source_vsd": float, "source_diode": float, "cascode_l": float,
+               "cascode_gm_id": float, "cascode_vds": float, "cascode_diode": float, "follower": float,
+               "follower_l": float, "follower_gm_id": float},
+    "loop": {"unity_gain": float, "resistance_frequency": float, "resistance_current": float},
+}
+PORTS = ["Y1", "Y2", "Y3", "X", "Z", "IBIAS", "VDD", "VSS"]
+
+
+def _section(table, name, path):
+    if not name:
+        return table
+    section = table.get(name)
+    if not isinstance(section, dict):
+        raise SpecError(f"{path}: no [{name}] section")
+    return section
+
+
+def load_spec(path):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SpecError(f"no specification at {path}") from None
+    except OSError as error:
+        raise SpecError(f"cannot read {path}: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SpecError(f"{path} is not readable TOML: {error}") from None
+    spec = {}
+    for name, keys in SCHEMA.items():
+        section = _section(table, name, path)
+        where = f"[{name}]" if name else "the top level"
+        unknown = sorted(set(section) - set(keys) - set(SCHEMA))
+        if unknown:
+            raise SpecError(f"{path}: unknown key '{unknown[0]}' in {where}")
+        try:
+            values = {key: sizes.typed(section, key, kind, f"{path} {where}", positive=key != "temp")
+                      for key, kind in keys.items()}
+        except sizes.SizeError as error:
+            raise SpecError(str(error)) from None
+        spec[name or "top"] = values
+    _contradictions(spec, path)
+    return spec
+
+
+def locked(limits):
+    try:
+        table = tomllib.loads(Path(limits).read_text())
+    except OSError as error:
+        raise SpecError(f"cannot read the locked limits {limits}: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SpecError(f"{limits} is not readable TOML: {error}") from None
+    corners = {entry.get("name"): entry for entry in table.get("corner", []) if isinstance(entry, dict)}
+    rows = {entry.get("name"): entry for entry in table.get("spec", []) if isinstance(entry, dict)}
+    if not corners or not rows:
+        raise SpecError(f"{limits} locks no corners or no rows")
+    for name, corner in corners.items():
+        try:
+            str(corner["process"]), float(corner["vdd"]), float(corner["temp"])
+        except (KeyError, TypeError, ValueError):
+            raise SpecError(f"{limits}: corner {name} lacks a process, vdd or temp") from None
+    return corners, rows
+
+
+def _contradictions(spec, path):
+    top = spec["top"]
+    if top["cell"] != "ddcc":
+        raise SpecError(f"{path} sizes cell '{top['cell']}', not ddcc")
+    if top["ports"] != PORTS:
+        raise SpecError(f"{path}: ports must be {' '.join(PORTS)} in that order, not {' '.join(map(str, top['ports']))}")
+    corners, rows = locked(top["limits"])
+    for name, corner in corners.items():
+        vref = corner.get("params", {}).get("vref")
+        if vref is None or not math.isclose(vref, top["vref"], abs_tol=1e-9):
+            raise SpecError(f"{path}: vref {top['vref']:g} V contradicts the locked corner {name} ({vref} V)")
+    offset = rows.get("offset", {})
+    if offset.get("max") != top["offset_limit"] or offset.get("min") != -top["offset_limit"]:
+        raise SpecError(f"{path}: offset_limit {top['offset_limit']:g} mV contradicts the locked offset row")
+    if rows.get("supply_current", {}).get("max") != top["supply_limit"]:
+        raise SpecError(f"{path}: supply_limit {top['supply_limit']:g} uA contradicts the locked supply_current row")
+    if 3 * top["offset_sigma"] >= top["offset_limit"]:
+        raise SpecError(f"{path}: offset_sigma {top['offset_sigma']:g} mV leaves no room inside "
+                        f"{top['offset_limit']:g} mV at 3 sigma")
+    lowest = min(float(corner["vdd"]) for corner in corners.values())
+    if not math.isclose(spec["headroom"]["vdd"], lowest, abs_tol=1e-9):
+        raise SpecError(f"{path}: the headroom corner's vdd {spec['headroom']['vdd']:g} V is not the lowest "
+                        f"locked supply {lowest:g} V")
+    if spec["headroom"]["process"] not in {corner["process"] for corner in corners.values()}:
+        raise SpecError(f"{path}: the headroom corner's process '{spec['headroom']['process']}' is not a locked one")
+    for name in ("bias", "fold", "output"):
+        step = spec[name]["finger_w"] / WIDTH_STEP
+        if abs(step - round(step)) > 1e-9:
+            raise SpecError(f"{path}: finger_w in [{name}] is not a whole number of {WIDTH_STEP} um steps")
+    for role, model in spec["devices"].items():
+        if model not in lut.DEVICES:
+            raise SpecError(f"{path}: unknown device {model} as {role}; devices: {', '.join(lut.DEVICES)}")
+    if (lut.DEVICES[spec["devices"]["nmos"]].polarity, lut.DEVICES[spec["devices"]["pmos"]].polarity) != (1, -1):
+        raise SpecError(f"{path}: nmos must name an n-channel device and pmos a p-channel one")
+    if spec["fold"]["source_sink_vds"] >= spec["headroom"]["vdd"]:
+        raise SpecError(f"{path}: source_sink_vds is not below the headroom supply")
+
+
+# TABLES
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+
+    def table_name(self, model, locked_temp):
+        suffix = "" if math.isclose(self.temp, locked_temp) else lut.temp_suffix(self.temp)
+        return f"{model}_{self.process}{suffix}.npz"
+
+
+def corners(spec):
+    locked_corners, _ = locked(spec["top"]["limits"])
+    chosen = {name: Corner(name, entry["process"], float(entry["temp"]), float(entry["vdd"]))
+              for name, entry in locked_corners.items()}
+    room = spec["headroom"]
+    chosen["headroom"] = Corner("headroom", room["process"], room["temp"], room["vdd"])
+    own = {entry["process"]: float(entry["temp"]) for entry in locked_corners.values()}
+    return chosen, own
+
+
+def load_tables(spec, report=print):
+    """One load of each corner's table of each device."""
+    chosen, own = corners(spec)
+    folder = Path(spec["top"]["tables"])
+    tables = {}
+    for name in ("tt", "ss", "ff", "headroom"):
+        if name not in chosen:
+            raise SpecError(f"the locked limits have no corner {name}")
+        corner = chosen[name]
+        for model in spec["devices"].values():
+            path = folder / corner.table_name(model, own[corner.process])
+            report(f"dogmid size: loading {path}")
+            tables[name, model] = lut.Table.load(path)
+    return tables, chosen
+
+
+# DEVICE LOOKUPS
+def density(table, l, vgs, vds, vsb=0.0):
+    """Drain current per um of width of one device, in A/um."""
+    return table.at("id", l, vgs, vds, vsb)
+
+
+def gate_for_density(table, l, current, vds, vsb=0.0):
+    """VGS at which one device of length l carries current per um of width."""
+    curve = table.curve("id", l, vds, vsb)
+    if not curve[0] < current < curve[-1]:
+        raise SpecError(f"{table.path}: {current * 1e6:.4g} uA/um is outside what L = {l:g} um carries "
+                        f"at VDS = {vds:g} V")
+    return float(np.interp(np.log(current), np.log(curve), table.axes["vgs"]))
+
+
+def size_factor(model, w, l):
+    """The kit's multiplier on the threshold shift of nfet_01v8, which the pfet card does not apply to mismatch."""
+    if model != "nfet_01v8":
+        return 1.0
+    return (0.992 + 0.064 / l) * (0.965 + 0.245 / w) * (0.999 + 0.056 / (w * l))
+
+
+# DEVICES
+@dataclass
+class Device:
+    name: str
+    model: str
+    w: float  # of one finger
+    l: float
+    fingers: int
+    stack: int
+    drain: str
+    gate: str
+    source: str
+    body: str
+    current: float = 0.0  # A, at tt
+    role: str = ""
+    vds: float = 0.5
+    vsb: float = 0.0
+    prediction: dict = field(default_factory=dict)
+
+    @property
+    def width(self):
+        return self.w * self.fingers
+
+    @property
+    def area(self):
+        return self.w * self.fingers * self.l * self.stack
+
+
+def fingers(width, finger_w, stack):
+    """Fingers no wider than finger_w, each a whole number of half microns. Some other widths fall where a model
+    bin's parameters fail ngspice's checks at a corner (3.43 um at L = 20 um at ss), while every half micron from
+    0.5 to 5 um passes at every length of the tables and every corner of the study (benches/study/finger_widths.py).
+    A device narrower than the least finger gets a longer stack instead."""
+    if width < WIDTH_STEP:
+        return WIDTH_STEP, 1, stack * max(1, round(WIDTH_STEP / width))
+    finger_w = max(WIDTH_STEP, math.floor(finger_w / WIDTH_STEP + 1e-9) * WIDTH_STEP)
+    count = max(1, math.ceil(width / finger_w - 1e-9))
+    w = max(WIDTH_STEP, round(width / count / WIDTH_STEP) * WIDTH_STEP)
+    return min(w, finger_w), count, stack
+
+
+def copy_of(diode, name, nets, current, **extra):
+    """A copy of a diode-connected device in its own finger, so that narrow-width effects do not skew the ratio:
+    more fingers for a larger current, a longer stack for a smaller one."""
+    ratio = current / diode.current * diode.fingers
+    if ratio >= 1:
+        count, stack = round(ratio), diode.stack
+    else:
+        count, stack = 1, diode.stack * round(1 / ratio)
+    return Device(name, diode.model, diode.w, diode.l, count, stack, *nets, current=current, **extra)
+
+
+def device(name, model, width, l, finger_w, nets, stack=1, **extra):
+    w, count, stack = fingers(width, finger_w, stack)
+    return Device(name, model, w, l, count, stack, *nets, **extra)
+
+
+# SIZING
+@dataclass
+class Design:
+    devices: list
+    values: dict
+    offset: list
+
+
+def gm_cell_slope(cell, table, spec):
+    """Transconductance of the gm cell from X to I(P) - I(N): two pairs, each 1/(R_D + 2/gm)."""
+    quad = cell["quad"]
+    resistance = cell["degeneration"].devices[0].squares * spec["top"]["sheet_resistance"]
+    per_width = spec["top"]["ibias"] * MICRO / (quad.devices[0].w * quad.devices[0].fingers)
+    vgs = gate_for_density(table, quad.devices[0].l, per_width, 0.5)
+    gm = table.at("gm", quad.devices[0].l, vgs, 0.5) / table.at("id", quad.devices[0].l, vgs, 0.5) \
+        * spec["top"]["ibias"] * MICRO
+    return 2 / (resistance + 2 / gm), resistance, gm
+
+
+def stack_density(table, l, stack, vgs, vds):
+    """A stack of equal devices carries, in strong inversion, what one device of stack times the length would."""
+    return density(table, l, vgs, vds) / stack
+
+
+def gm_over_id(table, l, current_per_width, vds, vsb=0.0):
+    vgs = gate_for_density(table, l, current_per_width, vds, vsb)
+    return table.at("gm", l, vgs, vds, vsb) / table.at("id", l, vgs, vds, vsb), vgs
+
+
+def width_for(table, l, gm_id, current, vds, vsb=0.0):
+    point = table.bias(gm_id, l, vds, vsb)
+    return current / point["id"], point["vgs"]
+
+
+def offset_terms(cell, spec, slope, resistance, fold_source, mirror, tt):
+    """Each random source referred to X, as (name, devices, gate area of one device, one sigma in V)."""
+    terms = []
+    quad = cell["quad"].devices[0]
+    area = quad.w * quad.l * quad.fingers
+    sigma = PELGROM[quad.model] * size_factor(quad.model, quad.w, quad.l) / math.sqrt(area)
+    terms.append(("input quad M1 to M4", 4, area, 2 * sigma))
+    sink = cell["sinks"].devices[0]
+    area = sink.w * sink.l * sink.fingers
+    ratio, _ = gm_over_id(tt[sink.model], sink.l, spec["top"]["ibias"] * MICRO / (sink.w * sink.fingers), 0.3)
+    relative = ratio * PELGROM[sink.model] * size_factor(sink.model, sink.w, sink.l) / math.sqrt(area)
+    # A sink's error splits between its pair's two devices and reaches P - N as R_D / (R_D + 2/gm) of itself.
+    terms.append(("input sinks MB1 to MB4", 4, area, 2 * relative * spec["top"]["ibias"] * MICRO * resistance / 2))
+    for name, part in (("fold sources MF1, MF2", fold_source), ("fold mirror MN1, MN2", mirror)):
+        relative = part.prediction["gm_id"] * PELGROM[part.model] * size_factor(part.model, part.w, part.l) \
+            / math.sqrt(part.area)
+        terms.append((name, 2, part.area, math.sqrt(2) * relative * part.current / slope))
+    return terms
+
+
+def total(terms):
+    return math.sqrt(sum(term[3] ** 2 for term in terms))
+
+
+def size(spec, tables, chosen):
+    fold, out, bias, top = spec["fold"], spec["output"], spec["bias"], spec["top"]
+    n, p = spec["devices"]["nmos"], spec["devices"]["pmos"]
+    tt = {model: tables["tt", model] for model in spec["devices"].values()}
+    ss = {model: tables["ss", model] for model in spec["devices"].values()}
+    room = {model: tables["headroom", model] for model in spec["devices"].values()}
+    vdd = chosen["tt"].vdd
+    cell = ddcc_gm.load(top["gm_cell"])
+    if {part.model for part in (cell["quad"].devices[0], cell["sinks"].devices[0])} != {n}:
+        raise SpecError(f"{top['gm_cell']} draws its quad or sinks in another device than {n}")
+    sink = cell["sinks"].devices[0]
+    if (sink.w, sink.l, sink.fingers) != (bias["finger_w"], bias["finger_l"], bias["diode_fingers"]):
+        raise SpecError(f"the IBIAS diode of [bias] is not built like the input sinks of {top['gm_cell']} "
+                        f"({sink.fingers} fingers of {sink.w:g}/{sink.l:g} um), so they would not carry IBIAS")
+    slope, resistance, gm_input = gm_cell_slope(cell, tt[n], spec)
+    ibias = top["ibias"] * MICRO
+    leg = ibias / bias["diode_fingers"]
+    branch = fold["branch"] * MICRO
+    source_current = 2 * ibias + branch
+
+    def legs(current, what):
+        count = current / leg
+        if abs(count - round(count)) > 1e-6 or round(count) < 1:
+            raise SpecError(f"{what} of {current / MICRO:g} uA is not a whole number of {leg / MICRO:g} uA bias fingers")
+        return round(count)
+
+    # FOLD SOURCES
+    # Their gate sits source_sink_vds above VSS at the headroom corner, which fixes the current per width there.
+    vsg_room = chosen["headroom"].vdd - fold["source_sink_vds"]
+    vsd = fold["source_vsd"]
+
+    def fold_source(stack):
+        per_width = stack_density(room[p], fold["source_l"], stack, vsg_room, vsd)
+        return source_current / per_width
+
+    # FOLD MIRROR
+    mirror_point = tt[n].bias(fold["mirror_gm_id"], fold["mirror_l"], fold["mirror_vds"])
+
+    def mirror_width(stack):
+        return stack * branch / mirror_point["id"]
+
+    # STACKS FROM THE OFFSET
+    # The least gate area whose contributor table meets offset_sigma, over every pair of stack counts.
+    def fold_parts(source_stack, mirror_stack):
+        source = _fold_source_device(fold, fold_source(source_stack), source_stack, source_current, tt[p], vsd, "P")
+        mirror = device("MN1", n, mirror_width(mirror_stack), fold["mirror_l"], fold["finger_w"],
+                        ("DS", "DN", "VSS", "VSS"), mirror_stack, current=branch, role="fold mirror",
+                        vds=fold["mirror_vds"])
+        _predict(mirror, tables)
+        return source, mirror
+
+    best = None
+    for source_stack in range(1, fold["stack_limit"] + 1):
+        for mirror_stack in range(1, fold["stack_limit"] + 1):
+            source, mirror = fold_parts(source_stack, mirror_stack)
+            area = 2 * source.area + 2 * mirror.area
+            if total(offset_terms(cell, spec, slope, resistance, source, mirror, tt)) <= top["offset_sigma"] * 1e-3 \
+                    and (best is None or area < best[0]):
+                best = (area, source_stack, mirror_stack)
+    if best is None:
+        raise SpecError(f"no stack of up to {fold['stack_limit']} fold sources and mirror devices gives "
+                        f"{top['offset_sigma']:g} mV one sigma")
+    _, source_stack, mirror_stack = best
+
+    devices = []
+    add = devices.append
+    source_width = fold_source(source_stack)
+    for name, drain in (("MF1", "P"), ("MF2", "N")):
+        add(_fold_source_device(fold, source_width, source_stack, source_current, tt[p], vsd, drain, name))
+    source_vsg = devices[0].prediction["vgs"]
+    # The diode runs at VSD = VSG, where the sources see only source_vsd, so its width carries the table's ratio.
+    clm = density(tt[p], fold["source_l"], source_vsg, vsd) / density(tt[p], fold["source_l"], source_vsg, source_vsg)
+    diode = fold["source_diode"] * MICRO
+    fold_bias = device("MBP", p, source_width * diode / source_current * clm, fold["source_l"], fold["finger_w"],
+                       ("VBP", "VBP", "VDD", "VDD"), source_stack, current=diode, role="bias of the fold sources",
+                       vds=source_vsg)
+    add(fold_bias)
+
+    # FOLD CASCODES
+    cascode_width, cascode_vsg = width_for(tt[p], fold["cascode_l"], fold["cascode_gm_id"], branch,
+                                           fold["cascode_vds"], vsd)
+    add(device("MC1", p, cascode_width, fold["cascode_l"], fold["finger_w"], ("O", "VCP", "P", "VDD"),
+               current=branch, role="fold cascode", vds=fold["cascode_vds"], vsb=vsd))
+    add(device("MC2", p, cascode_width, fold["cascode_l"], fold["finger_w"], ("DN", "VCP", "N", "VDD"),
+               current=branch, role="fold cascode", vds=fold["cascode_vds"], vsb=vsd))
+    # VCP sits source_vsd plus the cascode's VSG below VDD at tt.
+    cascode_diode = fold["cascode_diode"] * MICRO
+    diode_vsg = vsd + cascode_vsg
+    add(device("MBC", p, cascode_diode / density(tt[p], bias["finger_l"], diode_vsg, diode_vsg), bias["finger_l"],
+               fold["finger_w"], ("VCP", "VCP", "VDD", "VDD"), current=cascode_diode,
+               role="bias of the fold cascodes", vds=diode_vsg))
+
+    # FOLD MIRROR AND ITS CASCODES
+    # A low-voltage cascode mirror: the diode side's gate is the top of its cascode.
+    width = mirror_width(mirror_stack)
+    add(device("MN1", n, width, fold["mirror_l"], fold["finger_w"], ("DS", "DN", "VSS", "VSS"), mirror_stack,
+               current=branch, role="fold mirror", vds=fold["mirror_vds"]))
+    add(device("MN2", n, width, fold["mirror_l"], fold["finger_w"], ("OS", "DN", "VSS", "VSS"), mirror_stack,
+               current=branch, role="fold mirror", vds=fold["mirror_vds"]))
+    mirror_cascode_width, mirror_cascode_vgs = width_for(tt[n], fold["mirror_cascode_l"],
+                                                         fold["mirror_cascode_gm_id"], branch, 0.4, fold["mirror_vds"])
+    add(device("MN3", n, mirror_cascode_width, fold["mirror_cascode_l"], fold["finger_w"], ("DN", "VCN", "DS", "VSS"),
+               current=branch, role="fold mirror cascode", vds=0.4, vsb=fold["mirror_vds"]))
+    add(device("MN4", n, mirror_cascode_width, fold["mirror_cascode_l"], fold["finger_w"], ("O", "VCN", "OS", "VSS"),
+               current=branch, role="fold mirror cascode", vds=0.4, vsb=fold["mirror_vds"]))
+    vcn = mirror_cascode_vgs + fold["mirror_vds"]
+    vcn_current = fold["mirror_cascode_diode"] * MICRO
+    add(device("MBN", n, vcn_current / density(tt[n], bias["finger_l"], vcn, vcn), bias["finger_l"], fold["finger_w"],
+               ("VCN", "VCN", "VSS", "VSS"), current=vcn_current, role="bias of the mirror cascodes", vds=vcn))
+    add(copy_of(fold_bias, "MBNP", ("VCN", "VBP", "VDD", "VDD"), vcn_current, role="feed of the VCN diode",
+                vds=vdd - vcn))
+
+    # X FOLLOWER AND Z COPIES
+    quiescent = out["quiescent"] * MICRO
+    sink_width, _ = width_for(tt[n], out["sink_l"], out["sink_gm_id"], quiescent, out["sink_vds"])
+    regulator = out["regulator"] * MICRO
+    regulator_vds = vdd / 2
+    regulator_width, regulator_vgs = width_for(tt[n], out["regulator_l"], out["regulator_gm_id"], regulator,
+                                               regulator_vds)
+    source_width, source_vsg = width_for(tt[p], out["source_l"], out["source_gm_id"], quiescent, out["source_vsd"])
+    cascode_width, cascode_vsg = width_for(tt[p], out["cascode_l"], out["cascode_gm_id"], quiescent,
+                                           out["cascode_vds"], out["source_vsd"])
+    follower = out["follower"] * MICRO
+    follower_width, follower_vsg = width_for(tt[p], out["follower_l"], out["follower_gm_id"], follower, 1.0,
+                                             out["source_vsd"])
+    x_diode = out["source_diode"] * MICRO
+    clm = density(tt[p], out["source_l"], source_vsg, out["source_vsd"]) / \
+        density(tt[p], out["source_l"], source_vsg, source_vsg)
+    x_bias = device("MBX", p, source_width * x_diode / quiescent * clm, out["source_l"], out["finger_w"],
+                    ("VBX", "VBX", "VDD", "VDD"), current=x_diode, role="bias of the X and Z sources", vds=source_vsg)
+    for side, drain in (("X", "X"), ("Z", "Z")):
+        add(device(f"M{side}N", n, sink_width, out["sink_l"], out["finger_w"], (f"{side}D", "O", "VSS", "VSS"),
+                   current=quiescent, role=f"{side} sink", vds=regulator_vgs))
+        add(device(f"M{side}C", n, sink_width, out["sink_l"], out["finger_w"], (drain, f"{side}G", f"{side}D", "VSS"),
+                   current=quiescent, role=f"{side} regulated cascode", vds=0.5, vsb=min(regulator_vgs, VSB_TOP)))
+        add(device(f"M{side}A", n, regulator_width, out["regulator_l"], out["finger_w"],
+                   (f"{side}G", f"{side}D", "VSS", "VSS"), current=regulator, role=f"{side} cascode amplifier",
+                   vds=regulator_vds))
+        add(copy_of(x_bias, f"M{side}L", (f"{side}G", "VBX", "VDD", "VDD"), regulator,
+                    role=f"{side} amplifier load", vds=vdd - regulator_vds))
+        add(device(f"M{side}P", p, source_width, out["source_l"], out["finger_w"], (f"{side}P", "VBX", "VDD", "VDD"),
+                   current=quiescent, role=f"{side} source", vds=out["source_vsd"]))
+        gate = "VCX" if side == "X" else "ZH"
+        add(device(f"M{side}PC", p, cascode_width, out["cascode_l"], out["finger_w"], (drain, gate, f"{side}P", "VDD"),
+                   current=quiescent - follower, role=f"{side} source cascode",
+                   vds=out["cascode_vds"], vsb=out["source_vsd"]))
+    # MZD copies ZP into ZM, and MZE compares it with XP and drives MZPC's gate, so that ZP follows XP (review S2).
+    add(device("MZD", p, follower_width, out["follower_l"], out["finger_w"], ("ZM", "ZM", "ZP", "VDD"),
+               current=follower, role="Z drain follower", vds=follower_vsg, vsb=out["source_vsd"]))
+    add(device("MZE", p, follower_width, out["follower_l"], out["finger_w"], ("ZH", "ZM", "XP", "VDD"),
+               current=follower, role="Z drain follower", vds=1.0, vsb=out["source_vsd"]))
+    add(x_bias)
+    cascode_diode = out["cascode_diode"] * MICRO
+    diode_vsg = out["source_vsd"] + cascode_vsg
+    add(device("MBXC", p, cascode_diode / density(tt[p], bias["finger_l"], diode_vsg, diode_vsg), bias["finger_l"],
+               out["finger_w"], ("VCX", "VCX", "VDD", "VDD"), current=cascode_diode,
+               role="bias of the X and Z cascodes", vds=diode_vsg))
+
+    # BIAS SINKS
+    unit = (bias["finger_w"], bias["finger_l"])
+    sinks = [("MSIN", "IBIAS", ibias, "IBIAS diode"), ("MSBP", "VBP", diode, "VBP sink"),
+             ("MSBC", "VCP", fold["cascode_diode"] * MICRO, "VCP sink"),
+             ("MSBX", "VBX", x_diode, "VBX sink"), ("MSBXC", "VCX", cascode_diode, "VCX sink"),
+             ("MSZD", "ZM", follower, "follower sink"), ("MSZE", "ZH", follower, "follower sink")]
+    for name, drain, current, role in sinks:
+        add(Device(name, n, unit[0], unit[1], legs(current, role), 1, drain, "IBIAS", "VSS", "VSS", current=current,
+                   role=role, vds=0.3))
+    # MILLER CAPACITOR
+    loop = spec["loop"]
+    slope_ss, _, _ = gm_cell_slope(cell, ss[n], spec)
+    load = top["load"] * 1e-12
+    gate_load = 0.0
+    for name in ("MXN", "MZN"):
+        part = next(item for item in devices if item.name == name)
+        vgs = gate_for_density(ss[n], part.l, part.current / part.width, part.vds)
+        gate_load += ss[n].at("cgg", part.l, vgs, part.vds) * part.width
+    unity = loop["unity_gain"] * 1e6
+    miller = slope_ss / 2 / (2 * math.pi * unity) - gate_load
+    if miller <= 0:
+        raise SpecError(f"a unity-gain frequency of {loop['unity_gain']:g} MHz needs less than the "
+                        f"{gate_load / FEMTO:.0f} fF that the gates on O already give")
+    side = round(math.sqrt(miller / MIM_DENSITY) - MIM_GROWTH, 2)
+
+    gm_cell_area = sum(part.w * part.l * part.fingers for part in cell.devices() if hasattr(part, "fingers"))
+    values = {"gm_cell_area": gm_cell_area, "slope": slope, "slope_ss": slope_ss, "resistance": resistance, "gm_input": gm_input,
+              "source_stack": source_stack, "mirror_stack": mirror_stack, "miller": miller, "miller_side": side,
+              "gate_load": gate_load, "load": load, "vcn": vcn, "vdd": vdd}
+    for part in devices:
+        _predict(part, tables)
+    terms = offset_terms(cell, spec, slope, resistance, devices[0], next(d for d in devices if d.name == "MN1"), tt)
+    return Design(devices, values, terms)
+
+
+def _fold_source_device(fold, width, stack, current, table, vsd, drain, name="MF1"):
+    part = device(name, table.device, width, fold["source_l"], fold["finger_w"], (drain, "VBP", "VDD", "VDD"), stack,
+                  current=current, role="fold source", vds=vsd)
+    ratio, vgs = gm_over_id(table, part.l, stack * current / part.width, vsd)
+    part.prediction.update(gm_id=ratio, vgs=vgs)
+    return part
+
+
+def _predict(part, tables):
+    """Gate voltage and gm of one device at tt, from its current per width."""
+    table = tables["tt", part.model]
+    per_width = part.stack * part.current / part.width
+    vgs = gate_for_density(table, part.l, per_width, part.vds, part.vsb)
+    ratio = table.at("gm", part.l, vgs, part.vds, part.vsb) / table.at("id", part.l, vgs, part.vds, part.vsb)
+    part.prediction.update(vgs=vgs, gm_id=ratio, gm=ratio * part.current)
+
+
+# PREDICTIONS
+def supply(design, scale=1.0):
+    """I(VDD) plus IBIAS: every branch that leaves VDD, with IBIAS counted once."""
+    from_vdd = sum(part.current for part in design.devices if part.source == "VDD")
+    ibias = next(part.current for part in design.devices if part.name == "MSIN")
+    return scale * (from_vdd + ibias)
+
+
+def loop(design, spec, tables):
+    """Unity-gain frequency and phase margin into the load, and the X resistance, at one corner."""
+    values = design.values
+    sink = next(part for part in design.devices if part.name == "MXN")
+    ss = tables["ss", sink.model]
+    load = values["load"]
+    # cap_mim_m3_1 at high capacitance: 2.23 fF/um2 with its edges grown by 0.245 um.
+    miller = 2.23e-15 * (values["miller_side"] + 0.245) ** 2
+    capacitance = miller + values["gate_load"]
+    unity = values["slope_ss"] / 2 / (2 * math.pi * capacitance)
+    gm = _gm(ss, sink, sink.current)
+    second = gm * miller / (2 * math.pi * (values["gate_load"] * load + miller * (values["gate_load"] + load)))
+    frequency = spec["loop"]["resistance_frequency"] * 1e6
+    resistance = {}
+    for sign in (-1, +1):
+        current = sink.current + sign * spec["loop"]["resistance_current"] * MICRO
+        resistance[sign] = 2 * math.pi * frequency * capacitance / (_gm(ss, sink, current) * values["slope_ss"])
+    nominal = 2e-15 * (values["miller_side"] + MIM_GROWTH) ** 2
+    unity_tt = values["slope"] / 2 / (2 * math.pi * (nominal + values["gate_load"]))
+    return {"unity_ss": unity, "unity_tt": unity_tt, "second_pole_ss": second,
+            "phase_margin_ss": 90 - math.degrees(math.atan(unity / second)), "resistance_ss": resistance,
+            "miller_ss": miller}
+
+
+def _gm(table, part, current):
+    vgs = gate_for_density(table, part.l, current / part.width, part.vds, part.vsb)
+    return table.at("gm", part.l, vgs, part.vds, part.vsb) / table.at("id", part.l, vgs, part.vds, part.vsb) * current
+
+
+# OUTPUTS
+def schematic(design, source):
+    lines = ["Xgm Y1 Y2 Y3 X P N IBIAS VDD VSS ddcc_gm"]
+    for part in design.devices:
+        nodes = [part.drain, *(f"{part.name}_{level}" for level in range(1, part.stack)), part.source]
+        for level in range(part.stack):
+            for finger in range(1, part.fingers + 1):
+                suffix = f"{level + 1}_{finger}" if part.stack > 1 else f"{finger}"
+                lines.append(f"X{part.name}_{suffix} {nodes[level]} {part.gate} {nodes[level + 1]} {part.body} "
+                             f"{netlist.KIT}{part.model} w={netlist.number(part.w)} l={netlist.number(part.l)} "
+                             f"{netlist.junctions(part.w)}")
+    side = netlist.number(design.values["miller_side"])
+    # The MIM's top plate (c0) goes on O, so that the bottom plate's substrate capacitance loads the low-impedance X.
+    lines.append(f"XCC O X {netlist.KIT}cap_mim_m3_1 w={side} l={side}")
+    header = [f"Generated by dogmid size ddcc from {source}. Edit that file, not this one.",
+              "DDCC+: gm cell, folded gain stage, class A X follower with regulated cascode, Z copies and bias tree."]
+    return netlist.subckt("ddcc", PORTS, lines, header)
+
+
+def record(design, spec, tables):
+    figures = loop(design, spec, tables)
+    return {
+        "cell": "ddcc",
+        "devices": [asdict(part) for part in design.devices],
+        "values": design.values,
+        "loop": {**figures, "resistance_ss": {str(key): value for key, value in figures["resistance_ss"].items()}},
+        "supply": {"1.0": supply(design), "1.2": supply(design, 1.2)},
+        "offset": [{"contributor": name, "devices": count, "area_um2": area, "sigma_mv": sigma * 1e3}
+                   for name, count, area, sigma in design.offset],
+        "offset_total_mv": total(design.offset) * 1e3,
+        "gate_area_um2": sum(part.area for part in design.devices) + design.values["gm_cell_area"],
+        "miller_area_um2": (design.values["miller_side"] + MIM_GROWTH) ** 2,
+    }
+
+
+def table(data):
+    lines = ["# Predictions of dogmid size ddcc", "", "## Devices at tt", "",
+             "| device | model | fingers x W/L | stack | current (uA) | gm (uS) | gm/ID (1/V) | VGS (V) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for part in data["devices"]:
+        prediction = part["prediction"]
+        lines.append(f"| {part['name']} | {part['model']} | {part['fingers']} x {part['w']:g}/{part['l']:g} | "
+                     f"{part['stack']} | {part['current'] * 1e6:.3f} | {prediction['gm'] * 1e6:.2f} | "
+                     f"{prediction['gm_id']:.2f} | {prediction['vgs']:.3f} |")
+    values, figures = data["values"], data["loop"]
+    lines += ["", "## Loop", "", "| figure | value |", "|---|---|",
+              f"| gm cell slope at tt | {values['slope'] * 1e6:.2f} uS |",
+              f"| gm cell slope at ss | {values['slope_ss'] * 1e6:.2f} uS |",
+              f"| Miller capacitor | {values['miller'] / FEMTO:.0f} fF drawn as {values['miller_side']:g} um square |",
+              f"| gates on O at ss | {values['gate_load'] / FEMTO:.0f} fF |",
+              f"| unity-gain frequency at tt | {figures['unity_tt'] / 1e6:.2f} MHz |",
+              f"| unity-gain frequency at ss | {figures['unity_ss'] / 1e6:.2f} MHz |",
+              f"| second pole at ss, 1 pF | {figures['second_pole_ss'] / 1e6:.1f} MHz |",
+              f"| phase margin at ss, 1 pF, from the pole split alone | {figures['phase_margin_ss']:.0f} degrees |",
+              f"| X resistance at ss, I(X) = -20 uA | {figures['resistance_ss']['-1']:.1f} ohm |",
+              f"| X resistance at ss, I(X) = +20 uA | {figures['resistance_ss']['1']:.1f} ohm |",
+              "", "## Supply", "", "| IBIAS | I(VDD) + IBIAS |", "|---|---|",
+              f"| 1.0 times | {data['supply']['1.0'] * 1e6:.1f} uA |",
+              f"| 1.2 times | {data['supply']['1.2'] * 1e6:.1f} uA |",
+              "", "## Offset at X, one sigma", "", "| contributor | devices | gate area each (um2) | sigma (mV) |",
+              "|---|---|---|---|"]
+    for row in data["offset"]:
+        lines.append(f"| {row['contributor']} | {row['devices']} | {row['area_um2']:.0f} | {row['sigma_mv']:.3f} |")
+    lines.append(f"| total, root sum of squares | | | {data['offset_total_mv']:.3f} |")
+    lines += ["", "## Area", "", "| part | area (um2) |", "|---|---|",
+              f"| gate area of every device, the gm cell's included | {data['gate_area_um2']:.0f} |",
+              f"| Miller capacitor | {data['miller_area_um2']:.0f} |"]
+    return "\n".join(lines) + "\n"
+
+
+def run(spec_path, kit="sky130A", output="build", report=print):
+    """Size the block and return the files to write, keyed by path; nothing is written here."""
+    try:
+        tech.kit_path(kit)
+    except RuntimeError as error:
+        raise SpecError(str(error)) from None
+    spec = load_spec(spec_path)
+    tables, chosen = load_tables(spec, report)
+    design = size(spec, tables, chosen)
+    data = record(design, spec, tables)
+    output = Path(output)
+    return {
+        output / "ddcc" / "sizes.json": json.dumps(data, indent=1) + "\n",
+        output / "netlist" / "ddcc.spice": schematic(design, Path(spec_path).as_posix()),
+        output / "ddcc" / "predictions.md": table(data),
+    }

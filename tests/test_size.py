@@ -1,0 +1,365 @@
+import contextlib
+import copy
+import json
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dogmid import cli, lut, size
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "size"
+SPEC = "specs/ddcc.toml"
+TABLES = ROOT / "build" / "lut"
+# Threshold mismatch of one device, in V um, from the kit's models_global.spice.
+NFET_MISMATCH = 3.356e-3
+PFET_MISMATCH = 5.856e-3
+# The tables that the shipped spec reads: the three locked corners and ss at -40 C for the headroom.
+NEEDED_TABLES = [f"{device}_{corner}.npz" for device in ("nfet_01v8", "pfet_01v8") for corner in ("tt", "ss", "ff", "ss_m40C")]
+
+SPEC_CASES = [
+    ("garbled", "is not readable TOML"),
+    ("missing_section", "no [loop] section"),
+    ("missing_key", "[fold]: 'branch' is missing"),
+    ("wrong_type", "the top level: 'ibias' must be float, not '5 uA'"),
+    ("unknown_key", "unknown key 'branch_l' in [fold]"),
+    ("vref_contradiction", "vref 1.2 V contradicts the locked corner"),
+    ("offset_limit_contradiction", "offset_limit 7 mV contradicts the locked offset row"),
+    ("supply_limit_contradiction", "supply_limit 160 uA contradicts the locked supply_current row"),
+    ("headroom_above_lowest_supply", "vdd 1.8 V is not the lowest locked supply 1.62 V"),
+    ("unknown_device", "unknown device nfet_nokit as nmos"),
+    ("swapped_polarity", "nmos must name an n-channel device"),
+    ("offset_sigma_at_limit", "offset_sigma 2 mV leaves no room inside 6 mV at 3 sigma"),
+    ("stack_limit_one", "no stack of up to 1 fold sources and mirror devices gives 1.7 mV"),
+    ("ports_out_of_order", "ports must be Y1 Y2 Y3 X Z IBIAS VDD VSS in that order"),
+    ("other_cell", "sizes cell 'ddcc_gm', not ddcc"),
+    ("negative_current", "the top level: 'ibias' must be positive, not -5.0"),
+    ("partial_bias_finger", "VBP sink of 1.3 uA is not a whole number of 0.625 uA bias fingers"),
+    ("fast_loop", "a unity-gain frequency of 50 MHz needs less than"),
+]
+# Cases that must stop but whose message the code does not yet give.
+UNCHECKED_CASES = ["diode_unlike_sink"]
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def run(capsys, *argv):
+    code = cli.main(list(argv))
+    return code, capsys.readouterr().err
+
+
+def size_into(capsys, tmp_path, spec, *options):
+    output = tmp_path / "out"
+    code, error = run(capsys, "size", "ddcc", "--spec", str(spec), *options, "-o", str(output))
+    return code, error, output
+
+
+def assert_stopped(code, error, output, message):
+    lines = error.strip().splitlines()
+    assert code == 2, error
+    assert len(lines) == 1 and lines[0].startswith("dogmid: ") and message in lines[0], error
+    assert not output.exists()
+
+
+def variant(path, changes):
+    """specs/ddcc.toml with the first line of each key replaced."""
+    text = (ROOT / SPEC).read_text()
+    for key, value in changes.items():
+        line = re.search(rf"^{key} = .*$", text, re.MULTILINE)
+        text = text[:line.start()] + f"{key} = {json.dumps(value)}" + text[line.end():]
+    path.write_text(text)
+    return path
+
+
+def limits_text(corners, odd=None):
+    """Locked limits with the shipped rows, and vref 1.2 V at the odd corner and 1.1 V at the others."""
+    lines = []
+    for name, vdd in corners:
+        lines += ["[[corner]]", f'name = "{name}"', f'process = "{name}"', f"vdd = {vdd}", "temp = 27",
+                  f"params = {{vref = {1.2 if name == odd else 1.1}}}", ""]
+    lines += ["[[spec]]", 'name = "offset"', "min = -6.0", "max = 6.0", "",
+              "[[spec]]", 'name = "supply_current"', "max = 150.0", ""]
+    return "\n".join(lines)
+
+
+def quiet(line):
+    pass
+
+
+# BAD SPECIFICATIONS
+@pytest.mark.parametrize("case,message", SPEC_CASES)
+def test_bad_spec_stops_with_one_clear_error(capsys, tmp_path, case, message):
+    assert_stopped(*size_into(capsys, tmp_path, CASES / case / "ddcc.toml"), message)
+
+
+def test_every_case_is_listed():
+    listed = [case for case, _ in SPEC_CASES] + UNCHECKED_CASES
+    assert sorted(path.name for path in CASES.iterdir()) == sorted(listed)
+
+
+def test_bias_diode_unlike_the_input_sinks_stops(capsys, tmp_path):
+    # Sizing takes each input sink's current as IBIAS, which holds only while the bias diode's fingers match the sinks.
+    assert_stopped(*size_into(capsys, tmp_path, CASES / "diode_unlike_sink" / "ddcc.toml"), "")
+
+
+def test_missing_spec_stops(capsys, tmp_path):
+    assert_stopped(*size_into(capsys, tmp_path, tmp_path / "ddcc.toml"), "no specification at")
+
+
+def test_kit_that_is_not_on_the_machine_stops(capsys, tmp_path):
+    assert_stopped(*size_into(capsys, tmp_path, SPEC, "--kit", "nokit"), "nokit")
+
+
+@pytest.mark.parametrize("missing", NEEDED_TABLES)
+def test_tables_folder_without_one_table_stops(capsys, tmp_path, missing):
+    assert all((TABLES / name).exists() for name in NEEDED_TABLES), "make lut first"
+    folder = tmp_path / "lut"
+    folder.mkdir()
+    for table in TABLES.glob("*.npz"):
+        if table.name != missing:
+            (folder / table.name).symlink_to(table)
+    spec = variant(tmp_path / "ddcc.toml", {"tables": str(folder)})
+    assert_stopped(*size_into(capsys, tmp_path, spec), f"no table at {folder / missing}")
+
+
+@pytest.mark.parametrize("content", [
+    None,
+    "[[corner]\nname = ",
+    b'name = "\xff\xfe"\n',
+    limits_text([("tt", 1.8), ("ss", 1.62), ("ff", 1.98)]).replace("vdd = 1.98\n", ""),
+], ids=["missing", "garbled", "not_utf8", "corner_without_vdd"])
+def test_missing_or_garbled_limits_stop(capsys, tmp_path, content):
+    limits = tmp_path / "limits.toml"
+    if isinstance(content, bytes):
+        limits.write_bytes(content)
+    elif content is not None:
+        limits.write_text(content)
+    spec = variant(tmp_path / "ddcc.toml", {"limits": str(limits)})
+    assert_stopped(*size_into(capsys, tmp_path, spec), str(limits))
+
+
+# LIMITS OF THE SPECIFICATION
+@pytest.mark.parametrize("odd", ["tt", "ff"])
+def test_vref_is_checked_against_every_locked_corner(tmp_path, odd):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(limits_text([("tt", 1.8), ("ss", 1.62), ("ff", 1.98)], odd))
+    with pytest.raises(size.SpecError, match=f"contradicts the locked corner {odd}"):
+        size.load_spec(variant(tmp_path / "ddcc.toml", {"limits": str(limits)}))
+
+
+@pytest.mark.parametrize("corners", [
+    [("ss", 1.62), ("tt", 1.8), ("ff", 1.98)],
+    [("ff", 1.98), ("tt", 1.8), ("ss", 1.62)],
+])
+def test_headroom_takes_the_lowest_locked_supply_in_either_order(tmp_path, corners):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(limits_text(corners))
+    size.load_spec(variant(tmp_path / "lowest.toml", {"limits": str(limits), "vdd": 1.62}))
+    with pytest.raises(size.SpecError, match="not the lowest locked supply 1.62 V"):
+        size.load_spec(variant(tmp_path / "highest.toml", {"limits": str(limits), "vdd": 1.98}))
+
+
+def test_offset_sigma_just_inside_its_limit_loads(tmp_path):
+    spec = size.load_spec(variant(tmp_path / "ddcc.toml", {"offset_sigma": 1.99}))
+    assert spec["top"]["offset_sigma"] == 1.99
+
+
+def test_spec_limits_equal_the_locked_table():
+    spec = tomllib.loads((ROOT / SPEC).read_text())
+    limits = tomllib.loads((ROOT / "signoff" / "ddcc.limits.toml").read_text())
+    rows = {row["name"]: row for row in limits["spec"]}
+    assert (rows["offset"]["min"], rows["offset"]["max"]) == (-spec["offset_limit"], spec["offset_limit"])
+    assert rows["supply_current"]["max"] == spec["supply_limit"]
+    assert {corner["name"]: corner["params"]["vref"] for corner in limits["corner"]} == \
+        {corner["name"]: spec["vref"] for corner in limits["corner"]}
+
+
+# GOOD RUN
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    output = tmp_path_factory.mktemp("size")
+    with contextlib.chdir(ROOT):
+        code = cli.main(["size", "ddcc", "--spec", SPEC, "-o", str(output)])
+    assert code == 0
+    return output
+
+
+@pytest.fixture(scope="module")
+def record(sized):
+    data = json.loads((sized / "ddcc" / "sizes.json").read_text())
+    data["by_name"] = {part["name"]: part for part in data["devices"]}
+    data["by_contributor"] = {row["contributor"]: row for row in data["offset"]}
+    return data
+
+
+@pytest.fixture(scope="module")
+def specs():
+    return tomllib.loads((ROOT / SPEC).read_text()), tomllib.loads((ROOT / "specs" / "ddcc_gm.toml").read_text())
+
+
+def test_good_run_writes_three_files(sized):
+    written = sorted(path.relative_to(sized).as_posix() for path in sized.rglob("*") if path.is_file())
+    assert written == ["ddcc/predictions.md", "ddcc/sizes.json", "netlist/ddcc.spice"]
+
+
+def test_netlist_equals_the_committed_view(sized):
+    assert (sized / "netlist" / "ddcc.spice").read_bytes() == (ROOT / "cells" / "ddcc.spice").read_bytes()
+
+
+# HAND CHECKS
+def test_gm_cell_slope_by_hand(record, specs):
+    spec, gm_cell = specs
+    quad = gm_cell["quad"]
+    resistance = gm_cell["degeneration"]["squares"] * spec["sheet_resistance"]
+    # gm of one quad device at IBIAS from the tt table.
+    table = lut.Table.load(TABLES / "nfet_01v8_tt.npz")
+    density = spec["ibias"] * 1e-6 / (quad["w"] * quad["fingers"])
+    vgs = float(np.interp(density, table.curve("id", quad["l"], 0.5), table.axes["vgs"]))
+    gm = table.at("gm", quad["l"], vgs, 0.5) / table.at("id", quad["l"], vgs, 0.5) * spec["ibias"] * 1e-6
+    values = record["values"]
+    assert values["resistance"] == pytest.approx(resistance, rel=1e-12)
+    assert values["gm_input"] == pytest.approx(gm, rel=0.01)
+    assert values["slope"] == pytest.approx(2 / (resistance + 2 / values["gm_input"]), rel=1e-9)
+
+
+def test_offset_table_by_hand(record, specs):
+    spec, gm_cell = specs
+    rows, values = record["by_contributor"], record["values"]
+    ibias = spec["ibias"] * 1e-6
+    resistance = gm_cell["degeneration"]["squares"] * spec["sheet_resistance"]
+
+    def nfet_factor(w, l):
+        # As the kit's nfet_01v8 card writes its multiplier on the threshold shift.
+        return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+
+    # FOLD SOURCES
+    source = record["by_name"]["MF1"]
+    area = source["w"] * source["fingers"] * source["l"] * source["stack"]
+    error = source["prediction"]["gm_id"] * PFET_MISMATCH / math.sqrt(area) * source["current"]
+    assert rows["fold sources MF1, MF2"]["area_um2"] == pytest.approx(area)
+    assert rows["fold sources MF1, MF2"]["sigma_mv"] == pytest.approx(math.sqrt(2) * error / values["slope"] * 1e3, rel=0.01)
+
+    # INPUT SINKS
+    # MSIN is built like one input sink and carries IBIAS, so its gm/ID is the sinks' own.
+    sink, diode = gm_cell["sinks"], record["by_name"]["MSIN"]
+    assert (diode["w"], diode["l"], diode["fingers"]) == (sink["w"], sink["l"], sink["fingers"])
+    assert diode["current"] == pytest.approx(ibias)
+    area = sink["w"] * sink["l"] * sink["fingers"]
+    error = diode["prediction"]["gm_id"] * NFET_MISMATCH * nfet_factor(sink["w"], sink["l"]) / math.sqrt(area) * ibias
+    assert rows["input sinks MB1 to MB4"]["sigma_mv"] == pytest.approx(2 * error * resistance / 2 * 1e3, rel=0.01)
+
+    # INPUT QUAD
+    quad = gm_cell["quad"]
+    area = quad["w"] * quad["l"] * quad["fingers"]
+    threshold = NFET_MISMATCH * nfet_factor(quad["w"], quad["l"]) / math.sqrt(area)
+    assert rows["input quad M1 to M4"]["sigma_mv"] == pytest.approx(2 * threshold * 1e3, rel=0.01)
+
+    assert record["offset_total_mv"] == pytest.approx(math.sqrt(sum(row["sigma_mv"] ** 2 for row in rows.values())))
+
+
+def test_supply_counts_every_branch_that_leaves_vdd(sized, record, specs):
+    spec, _ = specs
+    from_vdd = set()
+    for line in (sized / "netlist" / "ddcc.spice").read_text().splitlines():
+        if line.startswith("XM"):
+            name, drain, _, source = line.split()[:4]
+            if "VDD" in (drain, source):
+                from_vdd.add(name[1:].split("_")[0])
+    expected = sum(record["by_name"][name]["current"] for name in from_vdd) + spec["ibias"] * 1e-6
+    assert record["supply"]["1.0"] == pytest.approx(expected, rel=1e-9)
+    assert record["supply"]["1.2"] == pytest.approx(1.2 * expected, rel=1e-9)
+
+
+# FINGERS
+@pytest.mark.parametrize("width,expected", [
+    (1.2499, (1.0, 1, 1)), (1.2501, (1.5, 1, 1)),
+    (1.7499, (1.5, 1, 1)), (1.7501, (2.0, 1, 1)),
+    (9.4999, (4.5, 2, 1)), (9.5001, (5.0, 2, 1)),
+    (5.0, (5.0, 1, 1)), (5.0001, (2.5, 2, 1)),
+    (10.0, (5.0, 2, 1)), (10.0001, (3.5, 3, 1)),
+])
+def test_fingers_on_each_side_of_a_rounding_edge(width, expected):
+    assert size.fingers(width, 5.0, 1) == expected
+
+
+@pytest.mark.parametrize("width,stack,expected", [
+    (0.3, 1, (0.5, 1, 2)),
+    (0.1, 1, (0.5, 1, 5)),
+    (0.1, 2, (0.5, 1, 10)),
+])
+def test_width_under_one_step_becomes_a_longer_stack(width, stack, expected):
+    assert size.fingers(width, 5.0, stack) == expected
+
+
+@pytest.mark.parametrize("finger_w", [5.0, 4.8])
+@pytest.mark.parametrize("width", [4.8, 9.6, 14.3])
+def test_fingers_stay_within_the_finger_limit_on_the_half_micron_grid(width, finger_w):
+    w, count, _ = size.fingers(width, finger_w, 1)
+    assert w <= finger_w
+    assert w / size.WIDTH_STEP == round(w / size.WIDTH_STEP)
+
+
+# STACK SEARCH
+@pytest.mark.parametrize("sigmas", [(3e-3, 4e-3), (4e-3, 3e-3)])
+def test_total_is_the_root_sum_of_squares(sigmas):
+    assert size.total([("part", 1, 1.0, sigma) for sigma in sigmas]) == pytest.approx(5e-3, rel=1e-12)
+
+
+@pytest.fixture(scope="module")
+def inputs():
+    with contextlib.chdir(ROOT):
+        spec = size.load_spec(SPEC)
+        tables, chosen = size.load_tables(spec, report=quiet)
+    return spec, tables, chosen
+
+
+def fold_area(source, mirror):
+    return 2 * source.w * source.fingers * source.l * source.stack + 2 * mirror.w * mirror.fingers * mirror.l * mirror.stack
+
+
+# The search runs sources before mirrors. The shipped spec makes (1, 3) the smaller, found first, and a mirror gm/ID
+# of 15 makes (2, 1) the smaller, found second. Every other pair sits just past the target.
+@pytest.mark.parametrize("mirror_gm_id,least", [(None, (1, 3)), (15.0, (2, 1))])
+def test_stack_search_takes_the_least_area_that_meets_the_target(monkeypatch, inputs, mirror_gm_id, least):
+    spec, tables, chosen = inputs
+    spec = copy.deepcopy(spec)
+    if mirror_gm_id:
+        spec["fold"]["mirror_gm_id"] = mirror_gm_id
+    target = spec["top"]["offset_sigma"] * 1e-3
+    meeting = {(1, 3), (2, 1)}
+    areas = {}
+
+    def synthetic(cell, spec, slope, resistance, source, mirror, tt):
+        stacks = (source.stack, mirror.stack)
+        areas[stacks] = fold_area(source, mirror)
+        return [("synthetic", 1, 1.0, target if stacks in meeting else math.nextafter(target, math.inf))]
+
+    monkeypatch.setattr(size, "offset_terms", synthetic)
+    design = size.size(spec, tables, chosen)
+    assert min(meeting, key=areas.get) == least
+    assert (design.values["source_stack"], design.values["mirror_stack"]) == least
+
+
+def test_stack_search_with_the_kit_terms(monkeypatch, inputs):
+    spec, tables, chosen = inputs
+    target = spec["top"]["offset_sigma"] * 1e-3
+    real = size.offset_terms
+    seen = {}
+
+    def spy(cell, spec, slope, resistance, source, mirror, tt):
+        terms = real(cell, spec, slope, resistance, source, mirror, tt)
+        seen[source.stack, mirror.stack] = (fold_area(source, mirror), math.sqrt(sum(term[3] ** 2 for term in terms)))
+        return terms
+
+    monkeypatch.setattr(size, "offset_terms", spy)
+    design = size.size(spec, tables, chosen)
+    assert len(seen) == spec["fold"]["stack_limit"] ** 2
+    least = min((stacks for stacks, (_, sigma) in seen.items() if sigma <= target), key=lambda stacks: seen[stacks][0])
+    assert (design.values["source_stack"], design.values["mirror_stack"]) == least

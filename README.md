@@ -9,7 +9,7 @@ The DDCC+ obeys V(X) = V(Y1) - V(Y2) + V(Y3) and I(Z) = +I(X), with its signals 
 | cell | what it is | state |
 |---|---|---|
 | `ddcc_gm` | linearised transconductor: input quad M1 to M4 in isolated p-wells, sinks MB1 to MB4, two degeneration resistors | schematic and layout, judged by drc, lvs and pex |
-| `ddcc` | the DDCC+ | not built |
+| `ddcc` | the DDCC+: the gm cell, a folded gain stage, a class A X follower, Z copies and the bias tree | schematic sized by `dogmid size ddcc`, measured by the gain, offset and supply benches; no layout |
 | `tsense` | the sensor front end | not built |
 
 What is not built or not met stands on `signoff/pending`, each item with its reason. No release is cut while it holds a row.
@@ -57,7 +57,25 @@ On a fresh machine of the `chip` kind, from a clone of this repository:
 
 `.ci/run` installs what these need and calls `make check`.
 
-Other steps are `make build` (netlists and GDS into `build/`), `make views` (copies the built netlists to their committed paths in `cells/`), `make lut` (the device tables) and `make pending`. `dogmid draw CELL` writes `build/gds/CELL.gds` and `dogmid netlist CELL` writes `build/netlist/CELL.spice`, both from `specs/CELL.toml`. Each cell is one module in `src/dogmid/cells/` that holds its own checks, schematic and layout, and `dogmid cells` and the Makefile list the cells from that folder. A sizes file that the layout cannot draw stops either command with one error and nothing written.
+Other steps are `make build` (netlists and GDS into `build/`, the DDCC+ schematic through `dogmid size`), `make views` (copies the built netlists to their committed paths in `cells/`), `make lut` (the device tables) and `make pending`. `dogmid draw CELL` writes `build/gds/CELL.gds` and `dogmid netlist CELL` writes `build/netlist/CELL.spice`, both from `specs/CELL.toml`. Each cell is one module in `src/dogmid/cells/` that holds its own checks, schematic and layout, and `dogmid cells` and the Makefile list the cells from that folder. A sizes file that the layout cannot draw stops either command with one error and nothing written.
+
+## The DDCC+ schematic
+
+`specs/ddcc.toml` holds the sizing intent: VREF, IBIAS, the branch currents, each device's gm/ID or the headroom it is set from, the lengths, the loop's unity-gain frequency and the 1 pF load. One command turns it into sizes:
+
+    dogmid size ddcc --spec specs/ddcc.toml
+
+It loads each corner's table once, derives every width from its current, gm/ID and length, and writes `build/ddcc/sizes.json`, the schematic `build/netlist/ddcc.spice` and a prediction table `build/ddcc/predictions.md`. The table gives the current and gm of every device, the loop's unity-gain frequency and phase margin, the X resistance, the supply current at 1.0 and 1.2 times IBIAS, the offset contributors and the gate area. A missing, garbled or contradicting spec file, an unknown device, a missing table and a kit that is not under `PDK_ROOT` each stop it with one error and nothing written. `make views` copies the schematic to `cells/ddcc.spice`.
+
+| port | description |
+|---|---|
+| Y1, Y2, Y3 | inputs, V(X) = V(Y1) - V(Y2) + V(Y3) |
+| X | low-impedance output and current input |
+| Z | current output, I(Z) = I(X) |
+| IBIAS | 5 uA sunk by the block |
+| VDD, VSS | supply and ground |
+
+`dogmid predict` runs the sized netlist at tt in ngspice and lists every device's current and gm and the loop's unity-gain frequency beside their predictions. `benches/gain.sp`, `offset.sp` and `supply.sp` measure the first three binding rows for `signoff run`, and `doc/studies/ddcc_schematic.md` gives their figures, the crossings and the offset budget.
 
 ## Device tables
 
@@ -65,7 +83,7 @@ Sizing by gm/ID reads tables of the kit's devices, which one command makes:
 
     dogmid lut nfet_01v8 pfet_01v8 --corners tt,ss,ff
 
-Each corner is one ngspice process with one thread, in its own folder under `build/lut/run/`, so the models load once a corner. The corners run side by side, one a core, and the command prints each corner's progress. A locked corner of `signoff/ddcc.limits.toml` runs at its own temperature (tt at 27 C, ss at 125 C, ff at -40 C), another section of the kit at 27 C, and `--temp` sets one temperature for all of them and adds it to the file name, as in `nfet_01v8_tt_90C.npz`.
+`make lut` also runs `dogmid lut nfet_01v8 pfet_01v8 --corners ss --temp -40`, the worst headroom that `dogmid size` reads. Each corner is one ngspice process with one thread, in its own folder under `build/lut/run/`, so the models load once a corner. The corners run side by side, one a core, and the command prints each corner's progress. A locked corner of `signoff/ddcc.limits.toml` runs at its own temperature (tt at 27 C, ss at 125 C, ff at -40 C), another section of the kit at 27 C, and `--temp` sets one temperature for all of them and adds it to the file name, as in `nfet_01v8_tt_90C.npz`.
 
 Every length is an instance of the same deck, at a finger width of 5 um, since the models are binned by width.
 
