@@ -40,9 +40,8 @@ SPEC_CASES = [
     ("negative_current", "the top level: 'ibias' must be positive, not -5.0"),
     ("partial_bias_finger", "VBP sink of 1.3 uA is not a whole number of 0.625 uA bias fingers"),
     ("fast_loop", "a unity-gain frequency of 50 MHz needs less than"),
+    ("diode_unlike_sink", "the IBIAS diode of [bias] is not built like the input sinks"),
 ]
-# Cases that must stop but whose message the code does not yet give.
-UNCHECKED_CASES = ["diode_unlike_sink"]
 
 
 @pytest.fixture(autouse=True)
@@ -100,13 +99,8 @@ def test_bad_spec_stops_with_one_clear_error(capsys, tmp_path, case, message):
 
 
 def test_every_case_is_listed():
-    listed = [case for case, _ in SPEC_CASES] + UNCHECKED_CASES
+    listed = [case for case, _ in SPEC_CASES]
     assert sorted(path.name for path in CASES.iterdir()) == sorted(listed)
-
-
-def test_bias_diode_unlike_the_input_sinks_stops(capsys, tmp_path):
-    # Sizing takes each input sink's current as IBIAS, which holds only while the bias diode's fingers match the sinks.
-    assert_stopped(*size_into(capsys, tmp_path, CASES / "diode_unlike_sink" / "ddcc.toml"), "")
 
 
 def test_missing_spec_stops(capsys, tmp_path):
