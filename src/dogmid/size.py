@@ -112,8 +112,9 @@ def _contradictions(spec, path):
         raise SpecError(f"{path}: ports must be {' '.join(PORTS)} in that order, not {' '.join(map(str, top['ports']))}")
     corners, rows = locked(top["limits"])
     for name, corner in corners.items():
-        vref = corner.get("params", {}).get("vref")
-        if vref is None or not math.isclose(vref, top["vref"], abs_tol=1e-9):
+        params = corner.get("params")
+        vref = params.get("vref") if isinstance(params, dict) else None
+        if not isinstance(vref, (int, float)) or not math.isclose(vref, top["vref"], abs_tol=1e-9):
             raise SpecError(f"{path}: vref {top['vref']:g} V contradicts the locked corner {name} ({vref} V)")
     offset = rows.get("offset", {})
     if offset.get("max") != top["offset_limit"] or offset.get("min") != -top["offset_limit"]:
@@ -553,7 +554,7 @@ def loop(design, spec, tables):
     for sign in (-1, +1):
         current = sink.current + sign * spec["loop"]["resistance_current"] * MICRO
         resistance[sign] = 2 * math.pi * frequency * capacitance / (_gm(ss, sink, current) * values["slope_ss"])
-    nominal = 2e-15 * (values["miller_side"] + MIM_GROWTH) ** 2
+    nominal = MIM_DENSITY * (values["miller_side"] + MIM_GROWTH) ** 2
     unity_tt = values["slope"] / 2 / (2 * math.pi * (nominal + values["gate_load"]))
     return {"unity_ss": unity, "unity_tt": unity_tt, "second_pole_ss": second,
             "phase_margin_ss": 90 - math.degrees(math.atan(unity / second)), "resistance_ss": resistance,
