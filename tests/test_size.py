@@ -357,3 +357,18 @@ def test_stack_search_with_the_kit_terms(monkeypatch, inputs):
     assert len(seen) == spec["fold"]["stack_limit"] ** 2
     least = min((stacks for stacks, (_, sigma) in seen.items() if sigma <= target), key=lambda stacks: seen[stacks][0])
     assert (design.values["source_stack"], design.values["mirror_stack"]) == least
+
+
+# DRAWING LIMITS
+@pytest.mark.parametrize("changes, message", [
+    ({"finger_w": 10.5}, "[bias] w=10.5 is outside 0.42 to 10.0 um"),
+    ({"source_l": 20.01}, "[fold] l=20.01 is outside 0.15 to 20.0 um"),
+    ({"cascode_l": 0.1}, "[fold] l=0.1 is outside 0.15 to 20.0 um"),
+])
+def test_sizes_past_the_drawing_limits_stop(capsys, tmp_path, changes, message):
+    assert_stopped(*size_into(capsys, tmp_path, variant(tmp_path / "ddcc.toml", changes)), message)
+
+
+@pytest.mark.parametrize("changes", [{"finger_w": 10.0}, {"source_l": 20.0}, {"cascode_l": 0.15}])
+def test_sizes_at_the_drawing_limits_load(tmp_path, changes):
+    assert size.load_spec(variant(tmp_path / "ddcc.toml", changes))

@@ -43,8 +43,9 @@ def load(path):
 
 
 # MEASUREMENT
-def device_name(part, level, finger):
-    suffix = f"{level}_{finger}" if part["stack"] > 1 else f"{finger}"
+def device_name(part, level):
+    """ngspice's name of the first finger of one level of a device."""
+    suffix = f"{level}_1" if part["stack"] > 1 else "1"
     return f"m.xdut.x{part['name'].lower()}_{suffix}.msky130_fd_pr__{part['model']}"
 
 
@@ -65,7 +66,7 @@ def deck(netlist, gm_cell, data, vref=1.1, load=1e-12):
              'echo "vx = $&v(x)"']
     for part in data["devices"].values():
         for level in range(1, part["stack"] + 1):
-            name = device_name(part, level, 1)
+            name = device_name(part, level)
             for quantity in ("id", "gm", "gds", "gmbs"):
                 lines.append(f'echo "{part["name"]} {level} {quantity} = $&@{name}[{quantity}]"')
     lines += ["ac dec 100 1k 1g", "let loop = -v(x)/v(xdut.xf)", "let gain = db(loop)", "let phase = 180/pi*cph(loop)",

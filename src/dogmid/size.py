@@ -8,7 +8,7 @@ import numpy as np
 
 from . import lut, netlist, sizes
 from .cells import ddcc_gm
-from .layout import tech
+from .layout import rules, tech
 
 MICRO = 1e-6
 FEMTO = 1e-15
@@ -134,6 +134,11 @@ def _contradictions(spec, path):
         step = spec[name]["finger_w"] / WIDTH_STEP
         if abs(step - round(step)) > 1e-9:
             raise SpecError(f"{path}: finger_w in [{name}] is not a whole number of {WIDTH_STEP} um steps")
+        problems = [rules.finger_width_error(spec[name]["finger_w"])]
+        problems += [rules.length_error(value) for key, value in spec[name].items() if key.endswith("_l")]
+        problem = next((problem for problem in problems if problem), None)
+        if problem:
+            raise SpecError(f"{path}: [{name}] {problem}")
     for role, model in spec["devices"].items():
         if model not in lut.DEVICES:
             raise SpecError(f"{path}: unknown device {model} as {role}; devices: {', '.join(lut.DEVICES)}")
@@ -274,9 +279,7 @@ def gm_cell_slope(cell, table, spec):
     quad = cell["quad"]
     resistance = cell["degeneration"].devices[0].squares * spec["top"]["sheet_resistance"]
     per_width = spec["top"]["ibias"] * MICRO / (quad.devices[0].w * quad.devices[0].fingers)
-    vgs = gate_for_density(table, quad.devices[0].l, per_width, 0.5)
-    gm = table.at("gm", quad.devices[0].l, vgs, 0.5) / table.at("id", quad.devices[0].l, vgs, 0.5) \
-        * spec["top"]["ibias"] * MICRO
+    gm = gm_over_id(table, quad.devices[0].l, per_width, 0.5)[0] * spec["top"]["ibias"] * MICRO
     return 2 / (resistance + 2 / gm), resistance, gm
 
 
@@ -522,10 +525,8 @@ def _fold_source_device(fold, width, stack, current, table, vsd, drain, name="MF
 
 def _predict(part, tables):
     """Gate voltage and gm of one device at tt, from its current per width."""
-    table = tables["tt", part.model]
-    per_width = part.stack * part.current / part.width
-    vgs = gate_for_density(table, part.l, per_width, part.vds, part.vsb)
-    ratio = table.at("gm", part.l, vgs, part.vds, part.vsb) / table.at("id", part.l, vgs, part.vds, part.vsb)
+    ratio, vgs = gm_over_id(tables["tt", part.model], part.l, part.stack * part.current / part.width, part.vds,
+                            part.vsb)
     part.prediction.update(vgs=vgs, gm_id=ratio, gm=ratio * part.current)
 
 
@@ -562,8 +563,7 @@ def loop(design, spec, tables):
 
 
 def _gm(table, part, current):
-    vgs = gate_for_density(table, part.l, current / part.width, part.vds, part.vsb)
-    return table.at("gm", part.l, vgs, part.vds, part.vsb) / table.at("id", part.l, vgs, part.vds, part.vsb) * current
+    return gm_over_id(table, part.l, current / part.width, part.vds, part.vsb)[0] * current
 
 
 # OUTPUTS

@@ -66,7 +66,8 @@ def run(deck, folder, on_line=None, separate=False):
     With separate, ngspice's notes and warnings go to ngspice.err instead, since they can land in the middle of a
     printed line."""
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(Path(folder) / "ngspice.log", "w") as log, open(Path(folder) / "ngspice.err", "w") as errors:
+    with open(Path(folder) / "ngspice.log", "w") as log, \
+            open(Path(folder) / "ngspice.err" if separate else os.devnull, "w") as errors:
         process = subprocess.Popen([ngspice(), "-b", Path(deck).name], cwd=folder, stdin=subprocess.DEVNULL,
                                    stdout=subprocess.PIPE, stderr=errors if separate else subprocess.STDOUT,
                                    text=True, env=environment)
