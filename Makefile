@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 # The locked corners at their own temperatures, and ss at -40 C for the worst headroom.
 TABLES := $(foreach device,nfet_01v8 pfet_01v8,$(foreach corner,tt ss ff ss_m40C,build/lut/$(device)_$(corner).npz))
 
-.PHONY: all setup build netlists layouts views lut signoff check test pending clean
+.PHONY: all setup build netlists layouts states views lut signoff check test pending clean
 
 all: signoff
 
@@ -38,13 +38,21 @@ build/gds/%.gds: specs/%.toml src/dogmid/cells/%.py $(SOURCES)
 build/netlist/ddcc.spice: specs/ddcc.toml specs/ddcc_gm.toml src/dogmid/size.py src/dogmid/cells/ddcc_gm.py $(SOURCES) $(TABLES)
 	$(DOGMID) size ddcc --spec specs/ddcc.toml
 
+# The nodesets and node list that every bench of the block starts from.
+STATES := build/bench/ddcc_state.inc build/bench/ddcc_nodes.ctl
+
+$(STATES) &: build/netlist/ddcc.spice build/netlist/ddcc_gm.spice src/dogmid/state.py $(SOURCES)
+	$(DOGMID) state ddcc
+
 netlists: $(NETLISTS)
 layouts: $(GDS)
-build: netlists layouts
+states: $(STATES)
+build: netlists layouts states
 
 # Committed views are copied from the build, never written by it, so that signoff's rebuilt check can fail.
-views: netlists
+views: netlists states
 	for cell in $(CELLS) $(BLOCKS); do cp build/netlist/$$cell.spice cells/$$cell.spice; done
+	cp $(STATES) benches/
 
 # DEVICE TABLES
 $(TABLES) &: $(VENV)/.done src/dogmid/lut.py src/dogmid/spice.py signoff/ddcc.limits.toml

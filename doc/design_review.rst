@@ -19,7 +19,7 @@ First review of the plan
      - With the quad's bodies at VSS the source followers gain 1/n and the two pairs' common modes move apart when Y2 moves, so the Y2 gain error is near 1.8%.
      - binding row gain_error_y2
      - Each of M1 to M4 sits in its own isolated p-well in one deep n-well, with its body tied to its own source.
-     - Built in ``ddcc_gm``: the schematic ties each body to its source (``tests/test_netlist.py``) and signoff's LVS of ``ddcc_gm`` holds the layout to it. The gain bench does not exist yet.
+     - Built in ``ddcc_gm``: the schematic ties each body to its source (``tests/test_netlist.py``) and signoff's LVS of ``ddcc_gm`` holds the layout to it. The gain bench measures the Y2 column at every locked corner on the schematic. The recorded run with the bodies at VSS does not exist yet.
    * - R2
      - A PMOS-side regulated cascode cannot regulate inside the Z window, so the PMOS half of Z falls to 0.4 to 2.2 Mohm.
      - binding row z_resistance
@@ -29,7 +29,7 @@ First review of the plan
      - The X resistance at 100 kHz misses 50 ohm once the real Gm, the corner and the gates on O are counted.
      - binding row x_resistance
      - I_Q = 40 uA, Cc from the real Gm with C_O, f_u of 15 MHz at tt and 12 MHz at ss.
-     - Prediction part: ``tests/test_predict.py`` and ``dogmid predict`` compare every device's current and gm and the loop's unity-gain frequency with an ngspice run at tt (2.72 MHz against 3.08 MHz predicted). The sizing takes Cc from the real slope of the gm cell and the gates on O, and predicts 63 ohm at ss and I(X) = -20 uA, over the limit. The unity-gain frequency is 2.7 MHz at ss, not the plan's 12 MHz, because the offset puts 15600 um2 of gate on the fold. The xres bench and its rx prediction test do not exist yet. The IBIAS crossings of the gain and supply benches are in ``doc/studies/ddcc_schematic.md``.
+     - Prediction part: ``tests/test_predict.py`` compares every device's current and gm at tt, and the loop's unity-gain frequency, phase margin and X resistance at 100 kHz at tt and ss, with ngspice, each within 30% (third review, T5). The sizing takes Cc from the real slope of the gm cell and the gates on O. The loop reaches 2.72 MHz at tt and 1.96 MHz at ss, not the plan's 15 and 12 MHz, and the X resistance reaches 99 ohm at ss and I(X) = -20 uA. The xres bench does not exist yet. The IBIAS crossings of the gain and supply benches are in ``doc/studies/ddcc_schematic.md``.
    * - R4
      - The offset budget left out the fold PMOS sources.
      - binding row offset
@@ -117,3 +117,41 @@ The second review found six cases by reading the plan, without simulation. We ra
      - not simulated, the sensor does not exist.
      - Rule: switches that exchange Q1 and Q8, half the difference of the two Z currents, and a mismatch run of the sensor.
      - Not built yet. On ``signoff/pending``.
+
+Third review
+------------
+
+The third review measured the sized schematic, its benches and its code with independent decks and probes. These are its cases and what covers them here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 26 30
+
+   * - id
+     - failing case
+     - fix
+     - test or run that covers it
+   * - T1
+     - One of 100 fresh offset samples kept a state with R_A's inner nodes at 4.7e8 V, where the kit's xhigh_po expression turns negative, and failed the offset row.
+     - Every bench finds its points through ``benches/operating_point.ctl``. It starts ``op`` from nodesets at the power-up state that ``dogmid state ddcc`` writes, checks every node of the block against the rails, restarts from a power-up ramp once, and voids a point that still fails. Each deck prints its restarts. ngspice's transient fallback is off.
+     - ``tests/test_operating_point.py``: ``test_a_stray_point_restarts_from_power_up`` plants that sample's state and reads the offset of the clean run, ``test_a_point_that_stays_outside_the_rails_voids_the_run``, ``test_bench_finds_its_point_through_the_guard``, ``test_guard_turns_off_the_transient_fallback``, ``test_node_list_matches_the_nodesets`` and ``test_state_check_at_the_rails``. The 100-sample runs at seeds 1225 and 1226 and the reruns of the crossings are in ``doc/studies/ddcc_schematic.md``. The ``[[rebuilt]]`` entries hold the committed nodesets to the netlist.
+   * - T2
+     - The X resistance reaches 99 ohm at ss and I(X) = -20 uA, and the loop has 41 to 47 degrees of phase margin.
+     - Open. The loop is to be redesigned in a later issue.
+     - ``dogmid predict`` measures both at tt and ss. ``signoff/pending`` holds the x_resistance row and the phase margin budget with their figures.
+   * - T3
+     - 30.6 nA flows into Z at I(X) = 0 at ss, -40 C and 1.62 V.
+     - Open, with the tracking bench.
+     - ``signoff/pending`` holds the iz_ix_error row.
+   * - T4
+     - ``dogmid size`` accepted NaN and values in the wrong unit, ``dogmid predict`` accepted an empty device list and wrong field types, and the gain post script passed stale, halved and duplicated points.
+     - Every spec key has a plausible range and must be finite. The prediction record is checked field by field and the netlists, corners and ngspice before anything runs. ``benches/gain.py`` checks every printed input against its plan. Each failure is one line and exit 2, with nothing written.
+     - ``tests/test_size.py`` (``test_value_past_its_range_stops``, ``test_number_that_is_not_finite_stops``, ``test_folder_given_as_a_file_stops``, ``test_locked_corner_named_headroom_stops``, ``test_locked_vref_in_quotes_stops``, ``test_lut_and_size_read_the_limits_alike``, ``test_predictions_print_the_spec_load_and_x_resistance_conditions``), ``tests/test_predict.py`` (``test_load_refuses_a_bad_record``, ``test_predict_command_stops_with_one_line_and_writes_nothing``) and ``tests/test_gain_bench.py`` (``test_failure_exits_two_with_one_line``, ``test_deck_inputs_follow_the_plan``, ``test_each_planned_step_counts``).
+   * - T5
+     - The predictions were 57% low for the X resistance at ss and gave 87 against 45 degrees of phase margin, and seven prediction mutants survived every test.
+     - The loop figures come from a small-signal network of the fold, the mirror and the output stage, read from the tables at each corner (``src/dogmid/loop.py``).
+     - ``tests/test_predict.py``: ``test_every_device_and_loop_figure_agrees_with_ngspice`` holds the unity-gain frequency, phase margin and both X resistance points at tt and ss to 30% of ngspice, and the tolerance, swap and sign tests. ``tests/test_loop.py`` checks the network against a hand-worked Miller loop, its X resistance and its second pole, and the passive corners against the kit. The other mutants are caught by ``test_miller_capacitor_by_hand``, ``test_fold_mirror_offset_by_hand`` and ``test_positive_key_refuses_zero`` in ``tests/test_size.py`` and ``test_current_is_interpolated_in_its_logarithm`` in ``tests/test_lut.py``.
+   * - T6
+     - A power-up run of several cells at ss reached 3.6e7 V on one cell's R_A, and the same expression hides R_D's temperature coefficient.
+     - Open: R_D is to be drawn in res_high_po.
+     - ``signoff/pending`` holds the model gap row. The operating-point guard of T1 voids any run that still lands on such a state.

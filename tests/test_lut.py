@@ -185,17 +185,23 @@ def test_gm_id_outside_the_curve_fails(tables):
 
 
 # PICKING A CROSSING
+def made(vsb, vds, vgs, **quantities):
+    """A table of two lengths on the given axes, holding ones wherever no quantity is given."""
+    shape = (2, len(vsb), len(vds), len(vgs))
+    arrays = {quantity: np.ones(shape) for quantity in lut.QUANTITIES}
+    arrays.update({quantity: np.broadcast_to(values, shape) for quantity, values in quantities.items()})
+    arrays.update(format=np.array(lut.FORMAT), device=np.array("nfet_01v8"), model=np.array("sky130_fd_pr__nfet_01v8"),
+                  corner=np.array("tt"), section=np.array("tt"), temp=np.array(27.0), width=np.array(5.0),
+                  kit_version=np.array("test"), length=np.array([1.0, 2.0]), vsb=np.asarray(vsb), vds=np.asarray(vds),
+                  vgs=np.asarray(vgs))
+    return lut.Table(arrays)
+
+
 def synthetic(ratio):
     """A table whose gm/ID over VGS is the given curve, at every length and bias."""
     vgs = np.linspace(0, 1.8, len(ratio))
-    shape = (2, 2, 2, len(ratio))
-    current = np.broadcast_to(np.exp(vgs), shape)
-    arrays = {quantity: np.ones(shape) for quantity in lut.QUANTITIES}
-    arrays.update(id=current, gm=current * np.asarray(ratio), format=np.array(lut.FORMAT), device=np.array("nfet_01v8"),
-                  model=np.array("sky130_fd_pr__nfet_01v8"), corner=np.array("tt"), section=np.array("tt"),
-                  temp=np.array(27.0), width=np.array(5.0), kit_version=np.array("test"),
-                  length=np.array([1.0, 2.0]), vsb=np.array([0.0, 0.6]), vds=np.array([0.1, 1.8]), vgs=vgs)
-    return lut.Table(arrays)
+    current = np.exp(vgs)
+    return made([0.0, 0.6], [0.1, 1.8], vgs, id=current, gm=current * np.asarray(ratio))
 
 
 @pytest.mark.parametrize("ratio,expected", [
@@ -209,6 +215,21 @@ def test_bias_takes_the_highest_gate_voltage_where_gm_id_falls_through(ratio, ex
 def test_bias_on_a_curve_that_never_falls_fails():
     with pytest.raises(lut.LutError, match="outside the range"):
         synthetic([2, 5, 10, 20, 30, 40]).bias(12.5, 1.0, 0.5)
+
+
+# INTERPOLATION
+# A current of exp(20 VGS + 2 VDS - 3 VSB) is a plane in its logarithm, so a lookup in the logarithm is exact
+# between grid points, where a linear lookup misses by a factor of 1.4 to 4000.
+@pytest.mark.parametrize("vgs,vds,vsb", [(0.45, 0.1, 0.0), (0.9, 0.95, 0.0), (0.9, 0.1, 0.3), (1.3, 1.2, 0.45)])
+def test_current_is_interpolated_in_its_logarithm(vgs, vds, vsb):
+    axes = (np.array([0.0, 0.6]), np.array([0.1, 1.8]), np.array([0.0, 0.9, 1.8]))
+    body, drain, gate = np.meshgrid(*axes, indexing="ij")
+    current = 1e-12 * np.exp(20 * gate + 2 * drain - 3 * body)
+    table = made(*axes, id=current, gm=20 * current)
+    expected = 1e-12 * math.exp(20 * vgs + 2 * vds - 3 * vsb)
+    assert table.at("id", 1.0, vgs, vds, vsb) == pytest.approx(expected, rel=1e-9)
+    assert table.at("gm", 1.0, vgs, vds, vsb) == pytest.approx(20 * expected, rel=1e-9)
+    assert table.curve("id", 1.0, vds, vsb) == pytest.approx(1e-12 * np.exp(20 * axes[2] + 2 * vds - 3 * vsb), rel=1e-9)
 
 
 # TABLE FILES
@@ -288,20 +309,29 @@ def test_bad_requests_stop_with_one_clear_error(capsys, tmp_path, argv, message)
 
 def test_missing_limits_stop(capsys, tmp_path):
     code, error = run(capsys, "lut", "nfet_01v8", "--limits", str(tmp_path / "none.toml"), "-o", str(tmp_path / "out"))
-    assert code == 2 and "cannot read the locked corners" in error
+    assert code == 2 and "none.toml: no such locked limits file" in error
 
 
 @pytest.mark.parametrize("text,message", [
     ("[[corner]\nname = ", "not readable TOML"),
-    ('[[corner]]\nname = "tt"\nprocess = "tt"\n', "a corner without a name, process and temp"),
-    ('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = "warm"\n', "a corner without a name, process and temp"),
+    (b'name = "\xff\xfe"\n', "not a text file"),
+    (None, "a folder, not a locked limits file"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\n', "corner tt lacks a process, a numeric vdd or a numeric temp"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = "warm"\n', "corner tt lacks a process"),
+    ('[[corner]]\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n', "corner 1 has no name"),
     ('[[row]]\nname = "offset"\n', "locks no corners"),
-])
+], ids=["garbled", "not_utf8", "folder", "no_vdd_or_temp", "temp_in_words", "no_name", "no_corner"])
 def test_garbled_limits_stop(capsys, tmp_path, text, message):
     limits = tmp_path / "limits.toml"
-    limits.write_text(text)
+    if text is None:
+        limits.mkdir()
+    elif isinstance(text, bytes):
+        limits.write_bytes(text)
+    else:
+        limits.write_text(text)
     code, error = run(capsys, "lut", "nfet_01v8", "--limits", str(limits), "-o", str(tmp_path / "out"))
-    assert code == 2 and message in error
+    assert code == 2 and error.count("\n") == 1 and error.startswith(f"dogmid: {limits}") and message in error, error
+    assert not (tmp_path / "out").exists()
 
 
 def test_unset_pdk_root_stops(capsys, tmp_path, monkeypatch):

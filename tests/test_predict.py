@@ -1,4 +1,6 @@
+import copy
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -7,19 +9,29 @@ from pathlib import Path
 
 import pytest
 
-from dogmid import predict, size
+from dogmid import cli, loop, predict, size
 
 ROOT = Path(__file__).resolve().parents[1]
+GM_CELL = ROOT / "cells" / "ddcc_gm.spice"
+NETLIST = ROOT / "cells" / "ddcc.spice"
 
 
-def record(current=10e-6, gm=100e-6, unity=3e6, stack=1):
+def corner_loop(unity=3e6, margin=50.0, low=60.0, high=25.0):
+    return {"unity_gain": unity, "phase_margin": margin, "resistance": {"-1": low, "1": high}}
+
+
+def record(current=10e-6, gm=100e-6, stack=1, **loops):
     return {"devices": {"MA": {"name": "MA", "model": "nfet_01v8", "fingers": 2, "stack": stack, "current": current,
                                "prediction": {"gm": gm}}},
-            "loop": {"unity_tt": unity}}
+            "loop": {"tt": loops.get("tt", corner_loop()), "ss": loops.get("ss", corner_loop(2e6, 45.0, 90.0, 40.0))},
+            "values": {"load": 1e-12, "resistance_current": 20e-6, "resistance_frequency": 1e5}}
 
 
-def measured(current=10e-6, gm=100e-6, unity=3e6):
-    return {"MA": {"current": current, "gm": gm}, "loop": {"vx": 1.1, "unity_gain": unity, "phase_margin": 60.0}}
+def measured(current=10e-6, gm=100e-6, **loops):
+    expected = record()["loop"]
+    return {corner: {"MA": {"current": current, "gm": gm},
+                     "loop": {"vx": 1.1, "restarts": 0, **loops.get(corner, expected[corner])}}
+            for corner in ("tt", "ss")}
 
 
 def agrees(rows, figure):
@@ -42,14 +54,38 @@ def test_gm_tolerance_both_ways(factor, expected):
     assert agrees(predict.compare(record(), measured(gm=100e-6 * factor)), "MA gm") is expected
 
 
-@pytest.mark.parametrize("factor, expected", [(1.34, True), (1.36, False), (1 / 1.34, True), (1 / 1.36, False)])
-def test_unity_gain_tolerance_both_ways(factor, expected):
-    assert agrees(predict.compare(record(), measured(unity=3e6 * factor)), "unity-gain frequency") is expected
+LOOP_FIGURES = [("unity_gain", "unity-gain frequency at ss"), ("phase_margin", "phase margin at ss")]
+
+
+@pytest.mark.parametrize("key, figure", LOOP_FIGURES)
+@pytest.mark.parametrize("factor, expected", [(1.29, True), (1.31, False), (1 / 1.29, True), (1 / 1.31, False)])
+def test_loop_tolerance_both_ways(key, figure, factor, expected):
+    found = copy.deepcopy(record()["loop"])
+    found["ss"][key] *= factor
+    assert agrees(predict.compare(record(), measured(**found)), figure) is expected
+
+
+@pytest.mark.parametrize("sign, figure", [("-1", "X resistance at tt, I(X) = -20 uA"),
+                                          ("1", "X resistance at tt, I(X) = +20 uA")])
+@pytest.mark.parametrize("factor, expected", [(1.29, True), (1.31, False), (1 / 1.29, True), (1 / 1.31, False)])
+def test_resistance_tolerance_both_ways(sign, figure, factor, expected):
+    found = copy.deepcopy(record()["loop"])
+    found["tt"]["resistance"][sign] *= factor
+    assert agrees(predict.compare(record(), measured(**found)), figure) is expected
+
+
+def test_swapped_resistance_points_disagree():
+    found = copy.deepcopy(record()["loop"])
+    found["ss"]["resistance"] = {"-1": 40.0, "1": 90.0}
+    rows = predict.compare(record(), measured(**found))
+    assert not agrees(rows, "X resistance at ss, I(X) = -20 uA")
+    assert not agrees(rows, "X resistance at ss, I(X) = +20 uA")
 
 
 def test_factor_of_two_and_wrong_sign_disagree():
-    rows = predict.compare(record(), measured(current=20e-6, gm=-100e-6, unity=1.5e6))
-    assert [row[4] for row in rows] == [False, False, False]
+    loops = {"tt": corner_loop(1.5e6, -50.0, 120.0, 50.0), "ss": corner_loop(4e6, -45.0, 180.0, 80.0)}
+    rows = predict.compare(record(), measured(current=20e-6, gm=-100e-6, **loops))
+    assert [row[4] for row in rows] == [False] * len(rows)
 
 
 @pytest.mark.parametrize("first, second", [(1.2, 1.1), (1.1, 1.2)])
@@ -60,59 +96,149 @@ def test_worst_ratio_comes_first_in_both_orders(first, second):
 
 
 def test_missing_measurement_fails():
+    found = measured()
+    del found["tt"]["MA"]
     with pytest.raises(predict.PredictionError, match="no measurement of MA"):
-        predict.compare(record(), {"loop": measured()["loop"]})
+        predict.compare(record(), found)
 
 
 # STACKS
 def test_stack_gm_matches_hand_calculation():
     # Two levels, drain end first: v1 = (10 - 20)/(10 + 1 + 2 + 3) = -0.625, i = 20 + 3 v1 = 18.125.
     levels = [{"gm": 10, "gds": 1, "gmbs": 2}, {"gm": 20, "gds": 3, "gmbs": 0}]
-    assert predict.stack_gm(levels) == pytest.approx(18.125)
+    assert loop.stack_gm(levels) == pytest.approx(18.125)
     # Swapped: v1 = (20 - 10)/(20 + 3 + 0 + 1) = 0.41667, i = 10 + 1 v1 = 10.41667.
-    assert predict.stack_gm(levels[::-1]) == pytest.approx(10.416667)
+    assert loop.stack_gm(levels[::-1]) == pytest.approx(10.416667)
 
 
-def test_stack_of_one_is_its_own_gm():
-    assert predict.stack_gm([{"gm": 7.0, "gds": 1.0, "gmbs": 1.0}]) == 7.0
+def small(levels):
+    return loop.Small(gm=0, gds=0, gmb=0, cgg=0, cgd=0, cgs=0, levels=levels)
+
+
+def test_stack_response_at_dc_is_the_stack_gm():
+    levels = [{"gm": 10, "gds": 1, "gmb": 2, "cgs": 5, "cgd": 1}, {"gm": 20, "gds": 3, "gmb": 0, "cgs": 6, "cgd": 2}]
+    transfer, drain, gate = small(levels).response(0)
+    assert transfer == pytest.approx(18.125)
+    assert gate == 0
+    # Drain admittance by hand: v1 = 1/16 from the same node equation, i = gds (1 - v1) - (gm + gmb) v1 = 0.0625.
+    assert drain == pytest.approx(1 * (1 - 1 / 16) - 12 / 16)
+
+
+def test_one_level_response_by_hand():
+    # One device: the drain takes gm from the gate, less the current that cgd returns, and gds plus cgd from itself.
+    s = 2j * math.pi * 1e6
+    transfer, drain, gate = small([{"gm": 1e-4, "gds": 1e-6, "gmb": 0, "cgs": 2e-13, "cgd": 1e-13}]).response(s)
+    assert transfer == pytest.approx(1e-4 - s * 1e-13)
+    assert drain == pytest.approx(1e-6 + s * 1e-13)
+    assert gate == pytest.approx(s * 3e-13)
+
+
+# RECORDS
+def write(tmp_path, data):
+    path = tmp_path / "sizes.json"
+    path.write_bytes(data if isinstance(data, bytes) else json.dumps(data).encode())
+    return path
+
+
+def full_record(**changes):
+    data = record()
+    data["devices"] = list(data["devices"].values())
+    for key, value in changes.items():
+        data["devices"][0][key] = value
+    return data
+
+
+RECORDS = {
+    "empty device list": ({**full_record(), "devices": []}, "lists no devices"),
+    "stack as text": (full_record(stack="2"), "'stack' must be a whole number of at least 1, not '2'"),
+    "stack of zero": (full_record(stack=0), "'stack' must be a whole number of at least 1, not 0"),
+    "fingers as text": (full_record(fingers="2"), "'fingers' must be a whole number of at least 1, not '2'"),
+    "current as text": (full_record(current="4e-05"), "'current' must be a positive finite number, not '4e-05'"),
+    "negative current": (full_record(current=-4e-05), "'current' must be a positive finite number"),
+    "unknown model": (full_record(model="nfet_nokit"), "unknown model nfet_nokit"),
+    "device twice": ({**full_record(), "devices": full_record()["devices"] * 2}, "lists the device MA twice"),
+    "no ss loop": ({**full_record(), "loop": {"tt": corner_loop()}}, "loop at ss: 'unity_gain' must be"),
+    "binary": (bytes(range(256)), "not a text file, so not a prediction record"),
+    "garbled": (b'{"devices": [', "is not a readable prediction record"),
+}
+
+
+@pytest.mark.parametrize("data, message", RECORDS.values(), ids=RECORDS.keys())
+def test_load_refuses_a_bad_record(tmp_path, data, message):
+    with pytest.raises(predict.PredictionError, match=message):
+        predict.load(write(tmp_path, data))
+
+
+def test_load_refuses_missing_and_folder(tmp_path):
+    with pytest.raises(predict.PredictionError, match="no prediction record"):
+        predict.load(tmp_path / "absent.json")
+    with pytest.raises(predict.PredictionError, match="a folder"):
+        predict.load(tmp_path)
+
+
+def test_load_accepts_a_good_record(tmp_path):
+    assert list(predict.load(write(tmp_path, full_record()))["devices"]) == ["MA"]
 
 
 # INPUTS
 def test_parse_reads_levels_and_loop():
-    log = "MA 1 id = 5e-06\nMA 1 gm = 5E-05\nMA 1 gds = 1e-07\nMA 1 gmbs = 1e-05\nvx = 1.1\nunity = 3e6\nlag = -120\n"
+    log = ("MA 1 id = 5e-06\nMA 1 gm = 5E-05\nMA 1 gds = 1e-07\nMA 1 gmbs = 1e-05\nvx = 1.1\nunity = 3e6\nlag = -120\n"
+           "resistance -1 = 55\nresistance 1 = 25\nrestarts = 0\n")
     result = predict.parse(log, record())
     assert result["MA"] == {"current": pytest.approx(10e-6), "gm": pytest.approx(100e-6)}
     assert result["loop"]["phase_margin"] == pytest.approx(60.0)
+    assert result["loop"]["resistance"] == {"-1": 55, "1": 25}
 
 
 @pytest.mark.parametrize("log, missing", [
-    ("MA 1 id = 5e-06\nMA 1 gm = garbled\nMA 1 gds = 1e-07\nMA 1 gmbs = 1e-05\nvx = 1.1\nunity = 3e6\nlag = -120\n",
-     "operating point of MA"),
-    ("MA 1 id = 5e-06\nMA 1 gm = 5e-05\nMA 1 gds = 1e-07\nMA 1 gmbs = 1e-05\nvx = 1.1\nlag = -120\n", "no unity"),
+    ("MA 1 id = 5e-06\nMA 1 gm = garbled\nMA 1 gds = 1e-07\nMA 1 gmbs = 1e-05\nvx = 1.1\nunity = 3e6\nlag = -120\n"
+     "resistance -1 = 55\nresistance 1 = 25\nrestarts = 0\n", "operating point of MA"),
+    ("MA 1 id = 5e-06\nMA 1 gm = 5e-05\nMA 1 gds = 1e-07\nMA 1 gmbs = 1e-05\nvx = 1.1\nlag = -120\n"
+     "resistance -1 = 55\nresistance 1 = 25\nrestarts = 0\n", "no unity"),
+    ("MA 1 id = 5e-06\nMA 1 gm = 5e-05\nMA 1 gds = 1e-07\nMA 1 gmbs = 1e-05\nvx = 1.1\nunity = 3e6\nlag = -120\n"
+     "resistance -1 = 55\nrestarts = 0\n", "no resistance 1"),
 ])
 def test_parse_refuses_garbled_or_missing_lines(log, missing):
     with pytest.raises(predict.PredictionError, match=missing):
         predict.parse(log, record())
 
 
-def test_load_refuses_missing_garbled_and_incomplete_records(tmp_path):
-    with pytest.raises(predict.PredictionError, match="no prediction record"):
-        predict.load(tmp_path / "absent.json")
-    garbled = tmp_path / "garbled.json"
-    garbled.write_text("{devices: [")
-    with pytest.raises(predict.PredictionError, match="not a readable"):
-        predict.load(garbled)
-    incomplete = tmp_path / "incomplete.json"
-    incomplete.write_text(json.dumps({"devices": [{"name": "MA", "model": "nfet_01v8"}], "loop": {}}))
-    with pytest.raises(predict.PredictionError, match="lacks"):
-        predict.load(incomplete)
+def test_cut_refuses_a_netlist_without_the_gm_cell_line():
+    with pytest.raises(predict.PredictionError, match="does not hold the lines"):
+        predict.cut(".subckt ddcc Y1 Y2 Y3 X Z IBIAS VDD VSS\n.ends ddcc\n", "ddcc.spice")
 
 
-def test_deck_refuses_a_netlist_without_the_gm_cell_line(tmp_path):
-    netlist = tmp_path / "ddcc.spice"
-    netlist.write_text(".subckt ddcc Y1 Y2 Y3 X Z IBIAS VDD VSS\n.ends ddcc\n")
-    with pytest.raises(predict.PredictionError, match="does not hold the line"):
-        predict.deck(netlist, ROOT / "cells" / "ddcc_gm.spice", record())
+def predict_files(tmp_path):
+    record_path = write(tmp_path, full_record())
+    binary = tmp_path / "binary.spice"
+    binary.write_bytes(bytes(range(256)))
+    plain = tmp_path / "plain.spice"
+    plain.write_text(".subckt ddcc Y1 Y2 Y3 X Z IBIAS VDD VSS\n.ends ddcc\n")
+    return record_path, binary, plain
+
+
+@pytest.mark.parametrize("which, message", [
+    ("absent", "no such netlist"), ("binary", "not a text file, so not a netlist"), ("folder", "a folder, not a netlist"),
+    ("plain", "does not hold the lines"), ("no ngspice", "ngspice is not on PATH"),
+    ("empty record", "lists no devices"), ("bad stack", "'stack' must be a whole number"),
+])
+def test_predict_command_stops_with_one_line_and_writes_nothing(tmp_path, capsys, monkeypatch, which, message):
+    monkeypatch.chdir(ROOT)
+    record_path, binary, plain = predict_files(tmp_path)
+    netlist = {"absent": tmp_path / "absent.spice", "binary": binary, "folder": tmp_path, "plain": plain}.get(which,
+                                                                                                               NETLIST)
+    if which == "no ngspice":
+        monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    if which == "empty record":
+        record_path = write(tmp_path, {**full_record(), "devices": []})
+    if which == "bad stack":
+        record_path = write(tmp_path, full_record(stack="2"))
+    folder = tmp_path / "run"
+    code = cli.main(["predict", "--record", str(record_path), "--netlist", str(netlist), "--gm-cell", str(GM_CELL),
+                     "--folder", str(folder)])
+    error = capsys.readouterr().err.strip().splitlines()
+    assert code == 2 and len(error) == 1 and message in error[0], error
+    assert not folder.exists()
 
 
 # AGAINST NGSPICE
@@ -126,27 +252,36 @@ def sized(tmp_path_factory):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
     data = predict.load(folder / "ddcc" / "sizes.json")
-    return data, predict.measure(folder / "netlist" / "ddcc.spice", ROOT / "cells" / "ddcc_gm.spice", data,
-                                 folder / "run")
+    return data, predict.measure(folder / "netlist" / "ddcc.spice", GM_CELL, data, folder / "run",
+                                 limits=ROOT / "signoff" / "ddcc.limits.toml")
 
 
-def test_every_device_and_the_unity_gain_frequency_agree_with_ngspice(sized):
-    data, measured = sized
-    rows = predict.compare(data, measured)
-    assert len(rows) == 2 * len(data["devices"]) + 1
+def test_every_device_and_loop_figure_agrees_with_ngspice(sized):
+    data, found = sized
+    rows = predict.compare(data, found)
+    assert len(rows) == 2 * len(data["devices"]) + 2 * 4
     assert [row for row in rows if not row[4]] == []
 
 
-def test_loop_holds_x_at_vref(sized):
-    _, measured = sized
-    assert measured["loop"]["vx"] == pytest.approx(1.1, abs=2e-3)
+def test_loop_holds_x_at_vref_without_a_restart(sized):
+    _, found = sized
+    for corner in ("tt", "ss"):
+        assert found[corner]["loop"]["vx"] == pytest.approx(1.1, abs=2e-3)
+        assert found[corner]["loop"]["restarts"] == 0
+
+
+def test_weak_direction_has_the_higher_resistance(sized):
+    data, found = sized
+    for corner in ("tt", "ss"):
+        for figures in (data["loop"][corner], found[corner]["loop"]):
+            assert figures["resistance"]["-1"] > 1.5 * figures["resistance"]["1"]
 
 
 # PLANTED FAULT
 def test_a_diode_of_twice_its_ratio_fails_the_comparison(tmp_path):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "src", copy / "src")
-    subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "size_wide_output_diode.patch")], cwd=copy,
+    copy_root = tmp_path / "copy"
+    shutil.copytree(ROOT / "src", copy_root / "src")
+    subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "size_wide_output_diode.patch")], cwd=copy_root,
                    check=True)
     output = tmp_path / "out"
     script = ("from pathlib import Path; from dogmid import size\n"
@@ -154,10 +289,10 @@ def test_a_diode_of_twice_its_ratio_fails_the_comparison(tmp_path):
               "for path, text in files.items():\n"
               "    path.parent.mkdir(parents=True, exist_ok=True)\n"
               "    path.write_text(text)\n")
-    subprocess.run([sys.executable, "-c", script], env=dict(os.environ, PYTHONPATH=str(copy / "src")), cwd=ROOT,
+    subprocess.run([sys.executable, "-c", script], env=dict(os.environ, PYTHONPATH=str(copy_root / "src")), cwd=ROOT,
                    check=True)
     data = predict.load(output / "ddcc" / "sizes.json")
-    measured = predict.measure(output / "netlist" / "ddcc.spice", ROOT / "cells" / "ddcc_gm.spice", data,
-                               tmp_path / "run")
-    misses = {row[0] for row in predict.compare(data, measured) if not row[4]}
+    found = predict.measure(output / "netlist" / "ddcc.spice", GM_CELL, data, tmp_path / "run",
+                            limits=ROOT / "signoff" / "ddcc.limits.toml")
+    misses = {row[0] for row in predict.compare(data, found) if not row[4]}
     assert {"MXP current", "MZP current"} <= misses

@@ -22,7 +22,7 @@ PFET_MISMATCH = 5.856e-3
 NEEDED_TABLES = [f"{device}_{corner}.npz" for device in ("nfet_01v8", "pfet_01v8") for corner in ("tt", "ss", "ff", "ss_m40C")]
 
 SPEC_CASES = [
-    ("garbled", "is not readable TOML"),
+    ("garbled", "not readable TOML"),
     ("missing_section", "no [loop] section"),
     ("missing_key", "[fold]: 'branch' is missing"),
     ("wrong_type", "the top level: 'ibias' must be float, not '5 uA'"),
@@ -67,12 +67,19 @@ def assert_stopped(code, error, output, message):
     assert not output.exists()
 
 
-def variant(path, changes):
-    """specs/ddcc.toml with the first line of each key replaced."""
+def toml_value(value):
+    if isinstance(value, float) and not math.isfinite(value):
+        return "nan" if math.isnan(value) else f"{'-' if value < 0 else ''}inf"
+    return json.dumps(value)
+
+
+def variant(path, changes, section=""):
+    """specs/ddcc.toml with the first line of each key replaced, from the head of a section if one is named."""
     text = (ROOT / SPEC).read_text()
+    start = text.index(f"\n[{section}]\n") if section else 0
     for key, value in changes.items():
-        line = re.search(rf"^{key} = .*$", text, re.MULTILINE)
-        text = text[:line.start()] + f"{key} = {json.dumps(value)}" + text[line.end():]
+        line = re.compile(rf"^{key} = .*$", re.MULTILINE).search(text, start)
+        text = text[:line.start()] + f"{key} = {toml_value(value)}" + text[line.end():]
     path.write_text(text)
     return path
 
@@ -104,7 +111,7 @@ def test_every_case_is_listed():
 
 
 def test_missing_spec_stops(capsys, tmp_path):
-    assert_stopped(*size_into(capsys, tmp_path, tmp_path / "ddcc.toml"), "no specification at")
+    assert_stopped(*size_into(capsys, tmp_path, tmp_path / "ddcc.toml"), "no such specification")
 
 
 def test_kit_that_is_not_on_the_machine_stops(capsys, tmp_path):
@@ -139,6 +146,63 @@ def test_missing_or_garbled_limits_stop(capsys, tmp_path, content):
     assert_stopped(*size_into(capsys, tmp_path, spec), str(limits))
 
 
+def test_locked_corner_named_headroom_stops(capsys, tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(limits_text([("tt", 1.8), ("ss", 1.62), ("ff", 1.98), ("headroom", 1.62)]))
+    spec = variant(tmp_path / "ddcc.toml", {"limits": str(limits)})
+    assert_stopped(*size_into(capsys, tmp_path, spec), "locks a corner named headroom")
+
+
+def test_locked_vref_in_quotes_stops(capsys, tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(limits_text([("tt", 1.8), ("ss", 1.62), ("ff", 1.98)]).replace("vref = 1.1", 'vref = "1.1"', 1))
+    spec = variant(tmp_path / "ddcc.toml", {"limits": str(limits)})
+    assert_stopped(*size_into(capsys, tmp_path, spec), "the locked corner tt's vref '1.1' is not a number")
+
+
+@pytest.mark.parametrize("key,what", [
+    (None, "specification"),
+    ("limits", "locked limits file"),
+    ("gm_cell", "sizes file"),
+])
+def test_folder_given_as_a_file_stops(capsys, tmp_path, key, what):
+    folder = tmp_path / "folder"
+    folder.mkdir()
+    spec = folder if key is None else variant(tmp_path / "ddcc.toml", {key: str(folder)})
+    assert_stopped(*size_into(capsys, tmp_path, spec), f"{folder}: a folder, not a {what}")
+
+
+@pytest.mark.parametrize("content", [None, "folder", "[[corner]\nname = ", b'name = "\xff\xfe"\n'],
+                         ids=["missing", "folder", "garbled", "not_utf8"])
+def test_lut_and_size_read_the_limits_alike(tmp_path, put, content):
+    limits = put(tmp_path / "limits.toml", content)
+    with pytest.raises(size.SpecError) as stopped:
+        size.locked(limits)
+    with pytest.raises(lut.LutError) as failed:
+        lut.locked_corners(limits)
+    assert str(stopped.value) == str(failed.value) and str(limits) in str(stopped.value)
+
+
+@pytest.mark.parametrize("section,key,value", [
+    ("", "load", math.nan), ("", "load", math.inf), ("headroom", "temp", -math.inf),
+])
+def test_number_that_is_not_finite_stops(capsys, tmp_path, section, key, value):
+    spec = variant(tmp_path / "ddcc.toml", {key: value}, section)
+    assert_stopped(*size_into(capsys, tmp_path, spec), f"'{key}' must be a finite number, not {value!r}")
+
+
+def test_record_that_is_not_finite_writes_nothing(capsys, tmp_path, monkeypatch):
+    real = size.record
+
+    def spoilt(design, spec, tables, kit="sky130A"):
+        data = real(design, spec, tables, kit)
+        data["values"]["miller"] = math.nan
+        return data
+
+    monkeypatch.setattr(size, "record", spoilt)
+    assert_stopped(*size_into(capsys, tmp_path, SPEC), "record.values.miller of the sizing is not a finite number")
+
+
 # LIMITS OF THE SPECIFICATION
 @pytest.mark.parametrize("odd", ["tt", "ff"])
 def test_vref_is_checked_against_every_locked_corner(tmp_path, odd):
@@ -165,6 +229,12 @@ def test_offset_sigma_just_inside_its_limit_loads(tmp_path):
     assert spec["top"]["offset_sigma"] == 1.99
 
 
+def test_x_resistance_current_stays_below_the_quiescent_current(capsys, tmp_path):
+    assert size.load_spec(variant(tmp_path / "inside.toml", {"resistance_current": 39.99}))
+    spec = variant(tmp_path / "ddcc.toml", {"resistance_current": 40.0})
+    assert_stopped(*size_into(capsys, tmp_path, spec), "resistance_current 40 uA would cut off the X sink")
+
+
 def test_spec_limits_equal_the_locked_table():
     spec = tomllib.loads((ROOT / SPEC).read_text())
     limits = tomllib.loads((ROOT / "signoff" / "ddcc.limits.toml").read_text())
@@ -173,6 +243,60 @@ def test_spec_limits_equal_the_locked_table():
     assert rows["supply_current"]["max"] == spec["supply_limit"]
     assert {corner["name"]: corner["params"]["vref"] for corner in limits["corner"]} == \
         {corner["name"]: spec["vref"] for corner in limits["corner"]}
+
+
+# PLAUSIBLE RANGES
+NUMERIC = [(section, key) for section, keys in size.SCHEMA.items() for key, kind in keys.items() if kind in (int, float)]
+
+
+def shipped(section, key):
+    table = tomllib.loads((ROOT / SPEC).read_text())
+    return (table[section] if section else table)[key]
+
+
+@pytest.mark.parametrize("section,key", NUMERIC)
+def test_every_numeric_key_has_a_range_around_the_shipped_value(section, key):
+    low, high, unit = size.RANGES[section][key]
+    assert low < high and unit
+    assert low <= shipped(section, key) <= high
+
+
+def test_ranges_name_only_keys_of_the_schema():
+    assert sorted((section, key) for section, keys in size.RANGES.items() for key in keys) == sorted(NUMERIC)
+
+
+def past(section, key):
+    """The values just below and just above a key's range."""
+    low, high, _ = size.RANGES[section][key]
+    if size.SCHEMA[section][key] is int:
+        return [low - 1, high + 1]
+    return [math.nextafter(low, -math.inf), math.nextafter(high, math.inf)]
+
+
+@pytest.mark.parametrize("section,key,value", [
+    ("", "load", 1e-12), ("", "sheet_resistance", 2.045), ("loop", "unity_gain", 0.003), ("fold", "stack_limit", 1000000),
+    *[(section, key, value) for section, key in NUMERIC for value in past(section, key)],
+])
+def test_value_past_its_range_stops(capsys, tmp_path, section, key, value):
+    low, high, unit = size.RANGES[section][key]
+    spec = variant(tmp_path / "ddcc.toml", {key: value}, section)
+    # A count whose range starts at 1 meets the test of a positive key first.
+    message = f"'{key}' = {value!r} is outside its plausible range {low:g} to {high:g} {unit}"
+    assert_stopped(*size_into(capsys, tmp_path, spec), f"'{key}' must be positive" if value <= 0 < low else message)
+
+
+@pytest.mark.parametrize("section,key", [("", "load"), ("", "sheet_resistance"), ("loop", "unity_gain")])
+def test_value_at_each_end_of_its_range_loads(tmp_path, section, key):
+    for end in size.RANGES[section][key][:2]:
+        spec = size.load_spec(variant(tmp_path / "ddcc.toml", {key: end}, section))
+        assert spec[section or "top"][key] == end
+
+
+@pytest.mark.parametrize("section,key", [(section, key) for section, key in NUMERIC if key != "temp"])
+def test_positive_key_refuses_zero(capsys, tmp_path, section, key):
+    zero = 0 if size.SCHEMA[section][key] is int else 0.0
+    spec = variant(tmp_path / "ddcc.toml", {key: zero}, section)
+    assert_stopped(*size_into(capsys, tmp_path, spec), f"'{key}' must be positive, not {zero!r}")
 
 
 # GOOD RUN
@@ -208,6 +332,11 @@ def test_netlist_equals_the_committed_view(sized):
 
 
 # HAND CHECKS
+def nfet_factor(w, l):
+    # As the kit's nfet_01v8 card writes its multiplier on the threshold shift.
+    return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+
+
 def test_gm_cell_slope_by_hand(record, specs):
     spec, gm_cell = specs
     quad = gm_cell["quad"]
@@ -228,10 +357,6 @@ def test_offset_table_by_hand(record, specs):
     rows, values = record["by_contributor"], record["values"]
     ibias = spec["ibias"] * 1e-6
     resistance = gm_cell["degeneration"]["squares"] * spec["sheet_resistance"]
-
-    def nfet_factor(w, l):
-        # As the kit's nfet_01v8 card writes its multiplier on the threshold shift.
-        return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
 
     # FOLD SOURCES
     source = record["by_name"]["MF1"]
@@ -256,6 +381,38 @@ def test_offset_table_by_hand(record, specs):
     assert rows["input quad M1 to M4"]["sigma_mv"] == pytest.approx(2 * threshold * 1e3, rel=0.01)
 
     assert record["offset_total_mv"] == pytest.approx(math.sqrt(sum(row["sigma_mv"] ** 2 for row in rows.values())))
+
+
+def test_fold_mirror_offset_by_hand(record):
+    mirror = record["by_name"]["MN1"]
+    area = mirror["w"] * mirror["fingers"] * mirror["l"] * mirror["stack"]
+    threshold = NFET_MISMATCH * nfet_factor(mirror["w"], mirror["l"]) / math.sqrt(area)
+    error = mirror["prediction"]["gm_id"] * threshold * mirror["current"]
+    row = record["by_contributor"]["fold mirror MN1, MN2"]
+    assert row["area_um2"] == pytest.approx(area, rel=1e-12)
+    assert row["sigma_mv"] == pytest.approx(math.sqrt(2) * error / record["values"]["slope"] * 1e3, rel=1e-9)
+
+
+def test_miller_capacitor_by_hand(record):
+    values = record["values"]
+    side = values["miller_side"]
+    # cap_mim_m3_1 at 2 fF/um2 with each edge grown by 0.15 um.
+    drawn = (side + 0.15) ** 2
+    assert record["miller_area_um2"] == pytest.approx(drawn, rel=1e-12)
+    # The side is rounded to 10 nm, which moves the capacitance by at most 2 fF/um2 times 0.01 um times the side.
+    assert 2e-15 * drawn == pytest.approx(values["miller"], abs=2e-15 * 0.01 * (side + 0.15))
+
+
+def test_predictions_print_the_spec_load_and_x_resistance_conditions(capsys, tmp_path):
+    spec = variant(tmp_path / "ddcc.toml", {"load": 2.0, "resistance_frequency": 0.2, "resistance_current": 10.0})
+    code, error, output = size_into(capsys, tmp_path, spec)
+    assert code == 0, error
+    text = (output / "ddcc" / "predictions.md").read_text()
+    assert re.search(r"(?<![\d.])2 pF", text) and not re.search(r"(?<![\d.])1 pF", text)
+    assert not re.search(r"(?<![\d.])20 uA", text)
+    resistance = [line for line in text.splitlines() if "X resistance" in line]
+    assert resistance and all("10 uA" in line for line in resistance), resistance
+    assert any("X resistance at 200 kHz" in line for line in resistance), resistance
 
 
 def test_supply_counts_every_branch_that_leaves_vdd(sized, record, specs):

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from dogmid import sizes
@@ -102,3 +104,30 @@ def test_text_option_names_a_net(tmp_path):
         sizes.load(write(tmp_path, extra='well = "VDD"'), groups)
     with pytest.raises(sizes.SizeError, match="'well' must name a net"):
         sizes.load(write(tmp_path, extra='well = " VDD"'), groups)
+
+
+@pytest.mark.parametrize("found,message", [
+    (0, "must be positive, not 0"), (0.0, "must be positive, not 0.0"), (-5e-324, "must be positive"),
+    (math.nan, "must be a finite number, not nan"), (math.inf, "must be a finite number, not inf"),
+])
+def test_zero_and_numbers_that_are_not_finite_are_refused(found, message):
+    kind = int if isinstance(found, int) else float
+    with pytest.raises(sizes.SizeError, match=f"here: 'key' {message}"):
+        sizes.typed({"key": found}, "key", kind, "here")
+
+
+def test_least_positive_numbers_are_taken():
+    assert sizes.typed({"key": 5e-324}, "key", float, "here") == 5e-324
+    assert sizes.typed({"key": 1}, "key", int, "here") == 1
+
+
+@pytest.mark.parametrize("content,message", [
+    (None, "no such sizes file"),
+    ("folder", "a folder, not a sizes file"),
+    (b'cell = "\xff\xfe"\n', "not a text file"),
+    ("cell = ", "not readable TOML"),
+], ids=["missing", "folder", "not_utf8", "garbled"])
+def test_unreadable_sizes_file_stops_with_one_error(tmp_path, put, content, message):
+    path = put(tmp_path / "pair.toml", content)
+    with pytest.raises(sizes.SizeError, match=f"^{path}: {message}"):
+        sizes.load(path, GROUPS)

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cells, lut, predict, size, sizes, spice
+from . import cells, lut, predict, size, sizes, spice, state
 from .layout import tech
 
 
@@ -59,13 +59,25 @@ def sizing(args):
         _write(path, lambda target, text=text: target.write_text(text))
 
 
+def settled(args):
+    if args.cell != "ddcc":
+        raise UsageError(f"dogmid state knows only the cell ddcc, not '{args.cell}'")
+    output = Path(args.output)
+    nodes = state.settle(args.netlist, args.gm_cell, output / "run", kit=args.kit)
+    state.check(nodes)
+    source = f"{Path(args.netlist).as_posix()} and {Path(args.gm_cell).as_posix()}"
+    for name, text in (("ddcc_state.inc", state.include(nodes, source)), ("ddcc_nodes.ctl", state.node_list(nodes, source))):
+        _write(output / name, lambda target, text=text: target.write_text(text))
+
+
 def predictions(args):
     data = predict.load(args.record)
-    measured = predict.measure(args.netlist, args.gm_cell, data, args.folder, kit=args.kit)
+    measured = predict.measure(args.netlist, args.gm_cell, data, args.folder, limits=args.limits, kit=args.kit)
     rows = predict.compare(data, measured)
     print(predict.report(rows))
-    loop = measured["loop"]
-    print(f"measured at tt into 1 pF: V(X) = {loop['vx']:.4f} V, phase margin {loop['phase_margin']:.1f} degrees")
+    for corner, figures in measured.items():
+        loop = figures["loop"]
+        print(f"measured at {corner}: V(X) = {loop['vx']:.4f} V, {loop['restarts']:g} restarts")
     misses = [row[0] for row in rows if not row[4]]
     if misses:
         raise UsageError(f"{len(misses)} figures disagree with their predictions: {', '.join(misses)}")
@@ -97,10 +109,19 @@ def parser():
     one.add_argument("-o", "--output", default="build", help="build folder (default build)")
     one.set_defaults(run=sizing)
 
-    one = commands.add_parser("predict", help="compare the sized DDCC+ with its predictions in one ngspice run at tt")
+    one = commands.add_parser("state", help="write the nodesets and node list that the benches start from")
+    one.add_argument("cell")
+    one.add_argument("--netlist", default="build/netlist/ddcc.spice", help="netlist of the block")
+    one.add_argument("--gm-cell", default="build/netlist/ddcc_gm.spice", help="netlist of the gm cell")
+    one.add_argument("--kit", default="sky130A", help="process kit under PDK_ROOT")
+    one.add_argument("-o", "--output", default="build/bench", help="output folder (default build/bench)")
+    one.set_defaults(run=settled)
+
+    one = commands.add_parser("predict", help="compare the sized DDCC+ with its predictions in ngspice at tt and ss")
     one.add_argument("--record", default="build/ddcc/sizes.json", help="prediction record of dogmid size")
     one.add_argument("--netlist", default="build/netlist/ddcc.spice", help="sized netlist")
     one.add_argument("--gm-cell", default="cells/ddcc_gm.spice", help="netlist of the gm cell")
+    one.add_argument("--limits", default="signoff/ddcc.limits.toml", help="locked limits that give the corners")
     one.add_argument("--kit", default="sky130A", help="process kit under PDK_ROOT")
     one.add_argument("--folder", default="build/ddcc/predict", help="run folder")
     one.set_defaults(run=predictions)
@@ -121,7 +142,8 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         args.run(args)
-    except (UsageError, size.SpecError, predict.PredictionError, spice.SpiceError, sizes.SizeError, lut.LutError) as error:
+    except (UsageError, size.SpecError, predict.PredictionError, spice.SpiceError, sizes.SizeError, lut.LutError,
+            state.StateError) as error:
         print(f"dogmid: {error}", file=sys.stderr)
         return 2
     return 0

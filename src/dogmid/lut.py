@@ -2,7 +2,6 @@ import json
 import os
 import shutil
 import threading
-import tomllib
 import zipfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import inputs, spice
 from .layout import tech
 
 FORMAT = "dogmid-lut 1"
@@ -105,20 +104,10 @@ def kit_version(kit):
 
 def locked_corners(limits):
     try:
-        table = tomllib.loads(Path(limits).read_text())
-    except OSError as error:
-        raise LutError(f"cannot read the locked corners in {limits}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LutError(f"{limits} is not readable TOML: {error}") from None
-    corners = {}
-    for entry in table.get("corner", []):
-        try:
-            corners[entry["name"]] = (entry["process"], float(entry["temp"]))
-        except (KeyError, TypeError, ValueError):
-            raise LutError(f"{limits} has a corner without a name, process and temp") from None
-    if not corners:
-        raise LutError(f"{limits} locks no corners")
-    return corners
+        corners, _ = inputs.locked_limits(limits)
+    except inputs.InputError as error:
+        raise LutError(str(error)) from None
+    return {name: (entry["process"], float(entry["temp"])) for name, entry in corners.items()}
 
 
 def temp_suffix(temp):

@@ -5,13 +5,19 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lut, spice
+from . import inputs, lut, spice, state
+from .loop import stack_gm
 
 # Largest ratio between measured and predicted, either way, that still agrees. Each catches a factor of 2, and a
-# device wired into another branch, since the branch currents differ by 4 or more.
-TOLERANCE = {"current": 1.25, "gm": 1.3, "unity_gain": 1.35}
+# device wired into another branch, since the branch currents differ by 4 or more. The loop figures hold to 30%.
+TOLERANCE = {"current": 1.25, "gm": 1.3, "unity_gain": 1.3, "phase_margin": 1.3, "resistance": 1.3}
 GM_CELL_LINE = "Xgm Y1 Y2 Y3 X P N IBIAS VDD VSS ddcc_gm"
+SUBCKT_LINE = ".subckt ddcc Y1 Y2 Y3 X Z IBIAS VDD VSS"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+CORNERS = ("tt", "ss")
+# I(X) of the X resistance points, in uA into X, as sign times the spec's resistance_current.
+SIGNS = (-1, 1)
+BENCHES = Path(__file__).resolve().parents[2] / "benches"
 
 
 class PredictionError(ValueError):
@@ -19,25 +25,63 @@ class PredictionError(ValueError):
 
 
 # PREDICTIONS
+def _field(part, key, kind, where, low=None):
+    value = part.get(key) if isinstance(part, dict) else None
+    if kind is int:
+        good = isinstance(value, int) and not isinstance(value, bool) and value >= low
+    elif kind is float:
+        good = inputs.number(value) and value > 0
+    else:
+        good = isinstance(value, str) and value != ""
+    if not good:
+        wanted = {int: f"a whole number of at least {low}", float: "a positive finite number", str: "a name"}[kind]
+        raise PredictionError(f"{where}: '{key}' must be {wanted}, not {value!r}")
+    return value
+
+
 def load(path):
-    """The prediction record that dogmid size wrote, checked for what the comparison reads."""
+    """The prediction record that dogmid size wrote, with every field that the comparison reads checked."""
+    path = Path(path)
+    if not path.exists():
+        raise PredictionError(f"no prediction record at {path}; run dogmid size first")
     try:
-        data = json.loads(Path(path).read_text())
-        if not isinstance(data, dict):
-            raise ValueError("it is not a JSON object")
-    except FileNotFoundError:
-        raise PredictionError(f"no prediction record at {path}; run dogmid size first") from None
-    except (OSError, ValueError) as error:
+        data = json.loads(inputs.read_text(path, "prediction record"))
+    except inputs.InputError as error:
+        raise PredictionError(str(error)) from None
+    except ValueError as error:
         raise PredictionError(f"{path} is not a readable prediction record: {error}") from None
-    try:
-        devices = {part["name"]: part for part in data["devices"]}
-        for part in devices.values():
-            for key in ("model", "fingers", "stack", "current"):
-                part[key]
-            part["prediction"]["gm"]
-        float(data["loop"]["unity_tt"])
-    except (KeyError, TypeError, ValueError) as error:
-        raise PredictionError(f"{path} lacks {error} in a device or the loop") from None
+    if not isinstance(data, dict):
+        raise PredictionError(f"{path} is not a readable prediction record: it is not a JSON object")
+    parts = data.get("devices")
+    if not isinstance(parts, list) or not parts:
+        raise PredictionError(f"{path} lists no devices")
+    devices = {}
+    for index, part in enumerate(parts, 1):
+        name = _field(part, "name", str, f"{path} device {index}")
+        where = f"{path} device {name}"
+        if name in devices:
+            raise PredictionError(f"{path} lists the device {name} twice")
+        model = _field(part, "model", str, where)
+        if model not in lut.DEVICES:
+            raise PredictionError(f"{where}: unknown model {model}")
+        _field(part, "fingers", int, where, 1)
+        _field(part, "stack", int, where, 1)
+        _field(part, "current", float, where)
+        _field(part.get("prediction"), "gm", float, f"{where} prediction")
+        devices[name] = part
+    loop = data.get("loop")
+    for corner in CORNERS:
+        where = f"{path} loop at {corner}"
+        figures = loop.get(corner) if isinstance(loop, dict) else None
+        _field(figures, "unity_gain", float, where)
+        _field(figures, "phase_margin", float, where)
+        resistance = figures.get("resistance")
+        for sign in SIGNS:
+            _field(resistance, str(sign), float, f"{where} resistance")
+    values = data.get("values")
+    _field(values, "load", float, f"{path} values")
+    _field(values, "resistance_current", float, f"{path} values")
+    _field(values, "resistance_frequency", float, f"{path} values")
     data["devices"] = devices
     return data
 
@@ -49,41 +93,79 @@ def device_name(part, level):
     return f"m.xdut.x{part['name'].lower()}_{suffix}.msky130_fd_pr__{part['model']}"
 
 
-def deck(netlist, gm_cell, data, vref=1.1, load=1e-12):
-    """An operating point and a loop-gain run of the sized netlist, after the caller's corner lines.
+def corner_header(kit, corner):
+    """The kit's models at one locked corner, as the sign-off benches load them: the continuous models with the
+    corner's process and passives."""
+    root = lut.library(kit)[0].parent
+    process, res, cap = corner["process"], corner.get("res"), corner.get("cap")
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1", ".param process_mc_factor=1",
+             ".param mismatch_factor=1"]
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res or 'nom'}.spice",
+             f"continuous/parameters_cap_{cap or 'nom'}.spice"]
+    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{res or 'typical'}__cap_{cap or 'typical'}.spice",
+              f"rescap/res_{res or 'typical'}__cap_{cap or 'typical'}__lin.spice"]
+    for name in files:
+        if not (root / name).is_file():
+            raise PredictionError(f"the kit has no {root / name} for corner {corner['name']}")
+    return lines + [f".include {root / name}" for name in files] + [f".temp {corner['temp']}",
+                                                                    f".param vdd={corner['vdd']}"]
 
-    The loop is cut at the gate of M4 in a copy of the netlist: a large inductor carries the DC level of X to the
-    gate and a large capacitor the test signal, so the loop gain is -V(X)/V(XF)."""
-    text = Path(netlist).read_text()
-    if text.count(GM_CELL_LINE) != 1:
-        raise PredictionError(f"{netlist} does not hold the line '{GM_CELL_LINE}' once")
-    cut = text.replace(GM_CELL_LINE, GM_CELL_LINE.replace(" X P ", " XF P ") +
-                       "\nLCUT X XF 1e9\nCCUT XF XTEST 1\nVTEST XTEST 0 dc 0 ac 1")
-    lines = [f".include {Path(gm_cell).resolve()}", cut,
-             "vdd vdd 0 {supply}", "ib vdd ibias 5u", f"vy y 0 {vref}", f"vz z 0 {vref}", f"cl x 0 {load}",
-             "xdut y y y x z ibias vdd 0 ddcc",
-             f".nodeset v(x)={vref} v(xdut.xf)={vref} v(xdut.o)=0.75", ".control", "op",
-             'echo "vx = $&v(x)"']
+
+def cut(netlist_text, netlist):
+    """The netlist with the gate of M4 brought out as the port XF, where the loop is broken for its gain."""
+    if netlist_text.count(GM_CELL_LINE) != 1 or netlist_text.count(SUBCKT_LINE) != 1:
+        raise PredictionError(f"{netlist} does not hold the lines '{SUBCKT_LINE}' and '{GM_CELL_LINE}' once each")
+    return netlist_text.replace(SUBCKT_LINE, SUBCKT_LINE + " XF").replace(GM_CELL_LINE, GM_CELL_LINE.replace(" X P ", " XF P "))
+
+
+def deck(corner, header, data, vref=1.1):
+    """Operating points and AC runs of the sized block at one corner, from the files that measure writes.
+
+    A voltage source between X and the gate of M4 keeps the loop's DC point and injects the test signal, so the
+    loop gain is -V(X)/V(XF). The M4 gate draws no current, so the injection sees no loading."""
+    values = data["values"]
+    current = values["resistance_current"]
+    frequency = values["resistance_frequency"]
+    lines = [f"dogmid predict at {corner}", *header, ".include ddcc_gm.spice", ".include ddcc_cut.spice",
+             ".include ddcc_state.inc", ".option reltol=1e-6 rshunt=1e12", "",
+             "vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})", "ibias vdd ibias dc 5u pwl(0 0 10u 5u)",
+             f"vy y 0 {vref}", f"vz z 0 {vref}", f"cl x 0 {values['load']:g}", "ix 0 x dc 0 ac 0",
+             "vinj xf x dc 0 ac 0", "xdut y y y x z ibias vdd 0 xf ddcc", "", ".control",
+             ".include ddcc_nodes.ctl", "set restarts = 0",
+             "* QUIESCENT POINT", "set hold = ( ix=0 )", f".include {BENCHES / 'operating_point.ctl'}",
+             "if $stray = 0", '  echo "vx = $&v(x)"']
     for part in data["devices"].values():
         for level in range(1, part["stack"] + 1):
             name = device_name(part, level)
             for quantity in ("id", "gm", "gds", "gmbs"):
-                lines.append(f'echo "{part["name"]} {level} {quantity} = $&@{name}[{quantity}]"')
-    lines += ["ac dec 100 1k 1g", "let loop = -v(x)/v(xdut.xf)", "let gain = db(loop)", "let phase = 180/pi*cph(loop)",
-              "meas ac unity when gain=0 fall=1", "meas ac lag find phase when gain=0 fall=1",
-              'echo "unity = $&unity"', 'echo "lag = $&lag"', ".endc", ".end", ""]
+                lines.append(f'  echo "{part["name"]} {level} {quantity} = $&@{name}[{quantity}]"')
+    lines += ["  alter @vinj[acmag]=1", "  ac dec 100 1k 1g", "  let loop = -v(x)/v(xf)", "  let gain = db(loop)",
+              "  let phase = 180/pi*cph(loop)", "  meas ac unity when gain=0 fall=1",
+              "  meas ac lag find phase when gain=0 fall=1", '  echo "unity = $&unity"', '  echo "lag = $&lag"', "end"]
+    lines += ["* X RESISTANCE", f"foreach sign {' '.join(map(str, SIGNS))}",
+              f"  let forced = $sign*{current:g}", '  set forced = "$&forced"', "  set hold = ( ix=$forced )",
+              f"  .include {BENCHES / 'operating_point.ctl'}", "  if $stray = 0", "    alter @ix[acmag]=1",
+              f"    ac lin 1 {frequency:g} {frequency:g}", "    let resistance = abs(v(x))",
+              '    echo "resistance $sign = $&resistance"', "  end", "end",
+              'echo "restarts = $restarts"', ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def parse(log, data):
-    """Measured current and gm of every device, and the loop's unity-gain frequency and phase."""
+    """Measured current and gm of every device, and the loop's figures."""
     values = {}
     for line in log.splitlines():
         match = re.fullmatch(rf"\s*(\w+) (\d+) (id|gm|gds|gmbs) = ({NUMBER})\s*", line)
         if match:
             values[match[1], int(match[2]), match[3]] = float(match[4])
             continue
-        match = re.fullmatch(rf"\s*(vx|unity|lag) = ({NUMBER})\s*", line)
+        match = re.fullmatch(rf"\s*resistance (-?1) = ({NUMBER})\s*", line)
+        if match:
+            values["resistance", match[1]] = float(match[2])
+            continue
+        match = re.fullmatch(rf"\s*(vx|unity|lag|restarts) = ({NUMBER})\s*", line)
         if match:
             values[match[1]] = float(match[2])
     measured = {}
@@ -96,53 +178,67 @@ def parse(log, data):
             except KeyError:
                 raise PredictionError(f"the run printed no operating point of {name}, level {level}") from None
         measured[name] = {"current": levels[0]["id"], "gm": stack_gm(levels)}
-    for key in ("vx", "unity", "lag"):
+    for key in ("vx", "unity", "lag", "restarts", *(("resistance", str(sign)) for sign in SIGNS)):
         if key not in values:
-            raise PredictionError(f"the run printed no {key}")
-    measured["loop"] = {"vx": values["vx"], "unity_gain": values["unity"], "phase_margin": 180 + values["lag"]}
+            raise PredictionError(f"the run printed no {' '.join(key) if isinstance(key, tuple) else key}")
+    measured["loop"] = {"vx": values["vx"], "unity_gain": values["unity"], "phase_margin": 180 + values["lag"],
+                        "resistance": {str(sign): values["resistance", str(sign)] for sign in SIGNS},
+                        "restarts": values["restarts"]}
     return measured
 
 
-def stack_gm(levels):
-    """Transconductance of series devices on one gate, with both ends of the stack held at AC ground.
-
-    Level 1 is at the drain end. Each level passes i = gm vg + gds vd - (gm + gds + gmbs) vs, with its body at AC
-    ground, and every level passes the same i."""
-    count = len(levels)
-    if count == 1:
-        return levels[0]["gm"]
-    # Unknowns: the inner nodes v1 .. v(count - 1), from the drain end, and the current i.
-    matrix = np.zeros((count, count))
-    right = np.zeros(count)
-    for index, level in enumerate(levels):
-        drain, source = index - 1, index  # inner node numbers; -1 and count - 1 are the held ends
-        if drain >= 0:
-            matrix[index, drain] += level["gds"]
-        if source < count - 1:
-            matrix[index, source] -= level["gm"] + level["gds"] + level["gmbs"]
-        matrix[index, count - 1] = -1.0
-        right[index] = -level["gm"]
-    return float(np.linalg.solve(matrix, right)[count - 1])
-
-
-def measure(netlist, gm_cell, data, folder, kit="sky130A"):
-    """Run the deck at tt, where the prediction record gives its devices, in its own folder."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+def check_inputs(netlist, gm_cell, limits="signoff/ddcc.limits.toml", kit="sky130A"):
+    """Everything that the runs read, before anything is written: the netlists as text, the corners and ngspice."""
+    texts = {}
+    for path in (netlist, gm_cell):
+        try:
+            texts[Path(path)] = inputs.read_text(path, "netlist")
+        except inputs.InputError as error:
+            raise PredictionError(str(error)) from None
+    cut(texts[Path(netlist)], netlist)
     try:
-        library, sections = lut.library(kit)
-    except lut.LutError as error:
+        corners, _ = inputs.locked_limits(limits)
+    except inputs.InputError as error:
         raise PredictionError(str(error)) from None
-    if "tt" not in sections:
-        raise PredictionError(f"the kit's model library {library} has no section tt")
-    header = ["dogmid predict at tt, 27 C, 1.8 V", f'.lib "{library}" tt', ".temp 27", ".param supply=1.8"]
-    (folder / "predict.sp").write_text("\n".join(header) + "\n" + deck(netlist, gm_cell, data))
-    status = spice.run(folder / "predict.sp", folder, separate=True)
-    log = (folder / "ngspice.log").read_text()
-    errors = (folder / "ngspice.err").read_text()
-    if status != 0 or re.search(r"^\s*(error|fatal)", log + errors, re.IGNORECASE | re.MULTILINE):
-        raise PredictionError(f"ngspice failed on {folder / 'predict.sp'} (exit {status}); see {folder / 'ngspice.log'}")
-    return parse(log, data)
+    missing = [name for name in CORNERS if name not in corners]
+    if missing:
+        raise PredictionError(f"{limits} locks no corner {missing[0]}")
+    if not (BENCHES / "operating_point.ctl").is_file():
+        raise PredictionError(f"no operating point script at {BENCHES / 'operating_point.ctl'}")
+    try:
+        lut.library(kit)
+        spice.ngspice()
+    except (lut.LutError, spice.SpiceError) as error:
+        raise PredictionError(str(error)) from None
+    return texts, corners
+
+
+def measure(netlist, gm_cell, data, folder, limits="signoff/ddcc.limits.toml", kit="sky130A"):
+    """Run the deck at tt and ss, each in its own folder, from the power-up state of this netlist."""
+    texts, corners = check_inputs(netlist, gm_cell, limits, kit)
+    folder = Path(folder)
+    try:
+        nodes = state.settle(netlist, gm_cell, folder / "state", kit=kit)
+        state.check(nodes)
+    except state.StateError as error:
+        raise PredictionError(str(error)) from None
+    measured = {}
+    for name in CORNERS:
+        run = folder / name
+        run.mkdir(parents=True, exist_ok=True)
+        (run / "ddcc_gm.spice").write_text(texts[Path(gm_cell)])
+        (run / "ddcc_cut.spice").write_text(cut(texts[Path(netlist)], netlist))
+        (run / "ddcc_state.inc").write_text(state.include(nodes, netlist))
+        (run / "ddcc_nodes.ctl").write_text(state.node_list(nodes, netlist))
+        vref = corners[name].get("params", {}).get("vref", 1.1)
+        (run / "predict.sp").write_text(deck(name, corner_header(kit, {"name": name, **corners[name]}), data, vref))
+        status = spice.run(run / "predict.sp", run, separate=True)
+        log = (run / "ngspice.log").read_text()
+        errors = (run / "ngspice.err").read_text()
+        if status != 0 or re.search(r"^\s*(error|fatal)", log + errors, re.IGNORECASE | re.MULTILINE):
+            raise PredictionError(f"ngspice failed on {run / 'predict.sp'} (exit {status}); see {run / 'ngspice.log'}")
+        measured[name] = parse(log, data)
+    return measured
 
 
 # COMPARISON
@@ -153,24 +249,33 @@ def ratio(measured, predicted):
 
 
 def compare(data, measured):
-    """Every figure beside its prediction, as (figure, predicted, measured, ratio, agrees), worst ratio first."""
+    """Every figure beside its prediction, as (figure, predicted, measured, ratio, agrees), worst ratio first.
+
+    Devices are compared at tt, the loop at every corner of CORNERS."""
     rows = []
+    typical = measured["tt"]
     for name, part in data["devices"].items():
-        if name not in measured:
+        if name not in typical:
             raise PredictionError(f"no measurement of {name}")
         for key, predicted in (("current", part["current"]), ("gm", part["prediction"]["gm"])):
-            value = measured[name][key]
+            value = typical[name][key]
             worst = ratio(value, predicted)
             rows.append((f"{name} {key}", predicted, value, worst, worst <= TOLERANCE[key]))
-    predicted = data["loop"]["unity_tt"]
-    value = measured["loop"]["unity_gain"]
-    worst = ratio(value, predicted)
-    rows.append(("unity-gain frequency", predicted, value, worst, worst <= TOLERANCE["unity_gain"]))
+    current = data["values"]["resistance_current"] * 1e6
+    for corner in CORNERS:
+        predicted, value = data["loop"][corner], measured[corner]["loop"]
+        pairs = [("unity_gain", f"unity-gain frequency at {corner}", predicted["unity_gain"], value["unity_gain"]),
+                 ("phase_margin", f"phase margin at {corner}", predicted["phase_margin"], value["phase_margin"])]
+        pairs += [("resistance", f"X resistance at {corner}, I(X) = {sign * current:+g} uA",
+                   predicted["resistance"][str(sign)], value["resistance"][str(sign)]) for sign in SIGNS]
+        for key, figure, expected, found in pairs:
+            worst = ratio(found, expected)
+            rows.append((figure, expected, found, worst, worst <= TOLERANCE[key]))
     return sorted(rows, key=lambda row: -row[3])
 
 
 def report(rows):
-    lines = [f"{'figure':28s} {'predicted':>12s} {'measured':>12s} {'ratio':>7s}"]
+    lines = [f"{'figure':40s} {'predicted':>12s} {'measured':>12s} {'ratio':>7s}"]
     for figure, predicted, value, worst, agrees in rows:
-        lines.append(f"{figure:28s} {predicted:12.4g} {value:12.4g} {worst:7.3f}{'' if agrees else '  disagrees'}")
+        lines.append(f"{figure:40s} {predicted:12.4g} {value:12.4g} {worst:7.3f}{'' if agrees else '  disagrees'}")
     return "\n".join(lines)

@@ -1,12 +1,13 @@
 import json
 import math
-import tomllib
-from dataclasses import asdict, dataclass, field
+import re
+from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import lut, netlist, sizes
+from . import inputs, lut, netlist, sizes
+from . import loop as loop_model
 from .cells import ddcc_gm
 from .layout import rules, tech
 
@@ -46,6 +47,33 @@ SCHEMA = {
                "follower_l": float, "follower_gm_id": float},
     "loop": {"unity_gain": float, "resistance_frequency": float, "resistance_current": float},
 }
+# PLAUSIBLE RANGES
+# Each numeric key's bounds in its own unit, wide enough for any design of this block and narrow enough to refuse a
+# value given in another unit. Widths and lengths meet the drawing limits after this.
+CURRENT = (0.05, 500.0, "uA")
+VOLTAGE = (0.01, 2.0, "V")
+LENGTH = (0.1, 100.0, "um")
+GM_ID = (1.0, 40.0, "1/V")
+RANGES = {
+    "": {"vref": (0.1, 1.8, "V"), "ibias": CURRENT, "load": (0.01, 100.0, "pF"), "offset_limit": (0.1, 100.0, "mV"),
+         "offset_sigma": (0.01, 30.0, "mV"), "supply_limit": (1.0, 10000.0, "uA"),
+         "sheet_resistance": (500.0, 5000.0, "ohm per square")},
+    "headroom": {"temp": (-55.0, 150.0, "C"), "vdd": (1.2, 2.0, "V")},
+    "bias": {"finger_w": LENGTH, "finger_l": LENGTH, "diode_fingers": (1, 64, "fingers")},
+    # The stack search tries every pair of counts up to stack_limit, so its run time grows as the square of it.
+    "fold": {"branch": CURRENT, "finger_w": LENGTH, "source_l": LENGTH, "source_sink_vds": VOLTAGE,
+             "source_vsd": VOLTAGE, "source_diode": CURRENT, "cascode_l": LENGTH, "cascode_gm_id": GM_ID,
+             "cascode_vds": VOLTAGE, "cascode_diode": CURRENT, "mirror_l": LENGTH, "mirror_gm_id": GM_ID,
+             "mirror_vds": VOLTAGE, "mirror_cascode_l": LENGTH, "mirror_cascode_gm_id": GM_ID,
+             "mirror_cascode_diode": CURRENT, "stack_limit": (1, 16, "devices")},
+    "output": {"quiescent": CURRENT, "finger_w": LENGTH, "sink_l": LENGTH, "sink_gm_id": GM_ID, "sink_vds": VOLTAGE,
+               "regulator": CURRENT, "regulator_l": LENGTH, "regulator_gm_id": GM_ID, "source_l": LENGTH,
+               "source_gm_id": GM_ID, "source_vsd": VOLTAGE, "source_diode": CURRENT, "cascode_l": LENGTH,
+               "cascode_gm_id": GM_ID, "cascode_vds": VOLTAGE, "cascode_diode": CURRENT, "follower": CURRENT,
+               "follower_l": LENGTH, "follower_gm_id": GM_ID},
+    "loop": {"unity_gain": (0.1, 100.0, "MHz"), "resistance_frequency": (0.001, 100.0, "MHz"),
+             "resistance_current": CURRENT},
+}
 PORTS = ["Y1", "Y2", "Y3", "X", "Z", "IBIAS", "VDD", "VSS"]
 
 
@@ -61,13 +89,9 @@ def _section(table, name, path):
 def load_spec(path):
     path = Path(path)
     try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SpecError(f"no specification at {path}") from None
-    except OSError as error:
-        raise SpecError(f"cannot read {path}: {error.strerror}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SpecError(f"{path} is not readable TOML: {error}") from None
+        table = sizes.read_table(path, "specification")
+    except sizes.SizeError as error:
+        raise SpecError(str(error)) from None
     spec = {}
     for name, keys in SCHEMA.items():
         section = _section(table, name, path)
@@ -80,6 +104,10 @@ def load_spec(path):
                       for key, kind in keys.items()}
         except sizes.SizeError as error:
             raise SpecError(str(error)) from None
+        for key, (low, high, unit) in RANGES.get(name, {}).items():
+            if not low <= values[key] <= high:
+                raise SpecError(f"{path} {where}: '{key}' = {values[key]!r} is outside its plausible range "
+                                f"{low:g} to {high:g} {unit}")
         spec[name or "top"] = values
     _contradictions(spec, path)
     return spec
@@ -87,21 +115,9 @@ def load_spec(path):
 
 def locked(limits):
     try:
-        table = tomllib.loads(Path(limits).read_text())
-    except OSError as error:
-        raise SpecError(f"cannot read the locked limits {limits}: {error.strerror}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SpecError(f"{limits} is not readable TOML: {error}") from None
-    corners = {entry.get("name"): entry for entry in table.get("corner", []) if isinstance(entry, dict)}
-    rows = {entry.get("name"): entry for entry in table.get("spec", []) if isinstance(entry, dict)}
-    if not corners or not rows:
-        raise SpecError(f"{limits} locks no corners or no rows")
-    for name, corner in corners.items():
-        try:
-            str(corner["process"]), float(corner["vdd"]), float(corner["temp"])
-        except (KeyError, TypeError, ValueError):
-            raise SpecError(f"{limits}: corner {name} lacks a process, vdd or temp") from None
-    return corners, rows
+        return inputs.locked_limits(limits)
+    except inputs.InputError as error:
+        raise SpecError(str(error)) from None
 
 
 def _contradictions(spec, path):
@@ -111,11 +127,16 @@ def _contradictions(spec, path):
     if top["ports"] != PORTS:
         raise SpecError(f"{path}: ports must be {' '.join(PORTS)} in that order, not {' '.join(map(str, top['ports']))}")
     corners, rows = locked(top["limits"])
+    if "headroom" in corners:
+        raise SpecError(f"{top['limits']} locks a corner named headroom, a name that dogmid size keeps for the "
+                        f"[headroom] corner of {path}")
     for name, corner in corners.items():
         params = corner.get("params")
         vref = params.get("vref") if isinstance(params, dict) else None
-        if not isinstance(vref, (int, float)) or not math.isclose(vref, top["vref"], abs_tol=1e-9):
-            raise SpecError(f"{path}: vref {top['vref']:g} V contradicts the locked corner {name} ({vref} V)")
+        if not inputs.number(vref):
+            raise SpecError(f"{top['limits']}: the locked corner {name}'s vref {vref!r} is not a number")
+        if not math.isclose(vref, top["vref"], abs_tol=1e-9):
+            raise SpecError(f"{path}: vref {top['vref']:g} V contradicts the locked corner {name} ({vref:g} V)")
     offset = rows.get("offset", {})
     if offset.get("max") != top["offset_limit"] or offset.get("min") != -top["offset_limit"]:
         raise SpecError(f"{path}: offset_limit {top['offset_limit']:g} mV contradicts the locked offset row")
@@ -146,6 +167,9 @@ def _contradictions(spec, path):
         raise SpecError(f"{path}: nmos must name an n-channel device and pmos a p-channel one")
     if spec["fold"]["source_sink_vds"] >= spec["headroom"]["vdd"]:
         raise SpecError(f"{path}: source_sink_vds is not below the headroom supply")
+    if spec["loop"]["resistance_current"] >= spec["output"]["quiescent"]:
+        raise SpecError(f"{path}: resistance_current {spec['loop']['resistance_current']:g} uA would cut off the X "
+                        f"sink, which carries {spec['output']['quiescent']:g} uA")
 
 
 # TABLES
@@ -275,7 +299,9 @@ class Design:
 
 
 def gm_cell_slope(cell, table, spec):
-    """Transconductance of the gm cell from X to I(P) - I(N): two pairs, each 1/(R_D + 2/gm)."""
+    """Transconductance of the gm cell from X to I(P) - I(N), with the degeneration resistance R_D and the gm of one
+    quad device at IBIAS. X drives one degenerated pair alone. A volt on X moves 1/(R_D + 2/gm) of current from one
+    of that pair's drains to the other, so I(P) - I(N) moves by 2/(R_D + 2/gm)."""
     quad = cell["quad"]
     resistance = cell["degeneration"].devices[0].squares * spec["top"]["sheet_resistance"]
     per_width = spec["top"]["ibias"] * MICRO / (quad.devices[0].w * quad.devices[0].fingers)
@@ -508,7 +534,9 @@ def size(spec, tables, chosen):
     gm_cell_area = sum(part.w * part.l * part.fingers for part in cell.devices() if hasattr(part, "fingers"))
     values = {"gm_cell_area": gm_cell_area, "slope": slope, "slope_ss": slope_ss, "resistance": resistance, "gm_input": gm_input,
               "source_stack": source_stack, "mirror_stack": mirror_stack, "miller": miller, "miller_side": side,
-              "gate_load": gate_load, "load": load, "vcn": vcn, "vdd": vdd}
+              "gate_load": gate_load, "load": load, "vcn": vcn, "vdd": vdd,
+              "resistance_current": loop["resistance_current"] * MICRO,
+              "resistance_frequency": loop["resistance_frequency"] * 1e6}
     for part in devices:
         _predict(part, tables)
     terms = offset_terms(cell, spec, slope, resistance, devices[0], next(d for d in devices if d.name == "MN1"), tt)
@@ -538,28 +566,80 @@ def supply(design, scale=1.0):
     return scale * (from_vdd + ibias)
 
 
-def loop(design, spec, tables):
-    """Unity-gain frequency and phase margin into the load, and the X resistance, at one corner."""
+def network(design, spec, tables, corner, passives, kit, current=None):
+    """The loop's small-signal network at one corner, with MXN at current (its quiescent current by default)."""
     values = design.values
-    sink = next(part for part in design.devices if part.name == "MXN")
-    ss = tables["ss", sink.model]
-    load = values["load"]
-    # cap_mim_m3_1 at high capacitance: 2.23 fF/um2 with its edges grown by 0.245 um.
-    miller = 2.23e-15 * (values["miller_side"] + 0.245) ** 2
-    capacitance = miller + values["gate_load"]
-    unity = values["slope_ss"] / 2 / (2 * math.pi * capacitance)
-    gm = _gm(ss, sink, sink.current)
-    second = gm * miller / (2 * math.pi * (values["gate_load"] * load + miller * (values["gate_load"] + load)))
+    parts = {part.name: part for part in design.devices}
+    n, p = spec["devices"]["nmos"], spec["devices"]["pmos"]
+    cell = ddcc_gm.load(spec["top"]["gm_cell"])
+    resistor = cell["degeneration"].devices[0]
+    res, cap = passives
+    sheet = loop_model.passive_ratio(kit, f"sky130_fd_pr__{re.sub(r'_[0-9]+p[0-9]+$', '', resistor.model)}_rs", res)
+    quad = cell["quad"].devices[0]
+    ibias = spec["top"]["ibias"] * MICRO
+    quad_part = Device("M3", n, quad.w, quad.l, quad.fingers, 1, "P", "Y3", "S3", "S3", current=ibias,
+                       vds=spec["fold"]["source_vsd"] + spec["fold"]["cascode_vds"], vsb=0.0)
+    quad_values = loop_model.small_signal(tables[corner, n], quad_part)
+    pair = 1 / (values["resistance"] * sheet + 2 / quad_values.gm)
+    sink = parts["MXN"]
+    miller = MIM_DENSITY * loop_model.passive_ratio(kit, "cap_mim_ca", cap) * \
+        (values["miller_side"] + MIM_GROWTH * loop_model.passive_ratio(kit, "cap_mim_dw", cap)) ** 2
+
+    # FOLD AND MIRROR AT THIS CORNER
+    # The fold sources' drain sits a cascode VSG above VCP, which the MBC diode and its sink set, and the mirror's
+    # stacks end a cascode VGS below VCN, the MBN diode's gate. Both move from the design's values over corners.
+    supply = float(locked(spec["top"]["limits"])[0][corner]["vdd"])
+    try:
+        gate = loop_model.gate_voltage(tables[corner, n], parts["MSIN"].l,
+                                       parts["MSIN"].current / parts["MSIN"].width, 0.5, 0.0)
+        vcp = loop_model.diode_meets_sink(tables[corner, p], parts["MBC"], tables[corner, n], parts["MSBC"], gate,
+                                          supply)
+        fold_drain = loop_model.cascode_source(tables[corner, p], parts["MC1"], vcp, supply, pmos=True)
+        mbn = parts["MBN"]
+        vcn = mbn.vds
+        for _ in range(40):
+            vcn = loop_model.gate_voltage(tables[corner, n], mbn.l, mbn.current / mbn.width, vcn, 0.0)
+        mirror_top = loop_model.cascode_source(tables[corner, n], parts["MN3"], vcn, supply, pmos=False)
+    except (loop_model.LoopError, lut.LutError) as error:
+        raise SpecError(f"the loop model at {corner}: {error}") from None
+    parts["MF1"] = replace(parts["MF1"], vds=supply - fold_drain)
+    parts["MN1"] = replace(parts["MN1"], vds=mirror_top)
+
+    def small(name, **bias):
+        part = parts[name]
+        return loop_model.small_signal(tables[corner, part.model], part, **bias)
+
+    try:
+        return loop_model.Network(
+            pair=pair, source=small("MF1"), cascode=small("MC1"), quad=quad_values, mirror=small("MN1"),
+            mirror_cascode=small("MN4"), sink=small("MXN", current=sink.current if current is None else current),
+            copy=small("MZN"), output_source=small("MXP"), output_cascode=small("MXPC"), miller=miller,
+            load=values["load"])
+    except (loop_model.LoopError, lut.LutError) as error:
+        raise SpecError(f"the loop model at {corner}: {error}") from None
+
+
+def loop(design, spec, tables, kit="sky130A"):
+    """Unity-gain frequency and phase margin into the load, and the X resistance at the forced currents, at tt and
+    at ss, from the loop's small-signal network."""
+    locked_corners, _ = locked(spec["top"]["limits"])
     frequency = spec["loop"]["resistance_frequency"] * 1e6
-    resistance = {}
-    for sign in (-1, +1):
-        current = sink.current + sign * spec["loop"]["resistance_current"] * MICRO
-        resistance[sign] = 2 * math.pi * frequency * capacitance / (_gm(ss, sink, current) * values["slope_ss"])
-    nominal = MIM_DENSITY * (values["miller_side"] + MIM_GROWTH) ** 2
-    unity_tt = values["slope"] / 2 / (2 * math.pi * (nominal + values["gate_load"]))
-    return {"unity_ss": unity, "unity_tt": unity_tt, "second_pole_ss": second,
-            "phase_margin_ss": 90 - math.degrees(math.atan(unity / second)), "resistance_ss": resistance,
-            "miller_ss": miller}
+    forced = spec["loop"]["resistance_current"] * MICRO
+    sink = next(part for part in design.devices if part.name == "MXN")
+    figures = {}
+    for corner in ("tt", "ss"):
+        entry = locked_corners[corner]
+        passives = (entry.get("res"), entry.get("cap"))
+        quiescent = network(design, spec, tables, corner, passives, kit)
+        try:
+            unity, margin = loop_model.unity(quiescent)
+        except loop_model.LoopError as error:
+            raise SpecError(f"the loop model at {corner}: {error}") from None
+        resistance = {str(sign): network(design, spec, tables, corner, passives, kit,
+                                         sink.current + sign * forced).resistance(frequency) for sign in (-1, 1)}
+        figures[corner] = {"unity_gain": unity, "phase_margin": margin, "resistance": resistance,
+                           "miller": quiescent.miller, "pair": quiescent.pair}
+    return figures
 
 
 def _gm(table, part, current):
@@ -585,13 +665,13 @@ def schematic(design, source):
     return netlist.subckt("ddcc", PORTS, lines, header)
 
 
-def record(design, spec, tables):
-    figures = loop(design, spec, tables)
+def record(design, spec, tables, kit="sky130A"):
+    figures = loop(design, spec, tables, kit)
     return {
         "cell": "ddcc",
         "devices": [asdict(part) for part in design.devices],
         "values": design.values,
-        "loop": {**figures, "resistance_ss": {str(key): value for key, value in figures["resistance_ss"].items()}},
+        "loop": figures,
         "supply": {"1.0": supply(design), "1.2": supply(design, 1.2)},
         "offset": [{"contributor": name, "devices": count, "area_um2": area, "sigma_mv": sigma * 1e3}
                    for name, count, area, sigma in design.offset],
@@ -615,14 +695,20 @@ def table(data):
               f"| gm cell slope at tt | {values['slope'] * 1e6:.2f} uS |",
               f"| gm cell slope at ss | {values['slope_ss'] * 1e6:.2f} uS |",
               f"| Miller capacitor | {values['miller'] / FEMTO:.0f} fF drawn as {values['miller_side']:g} um square |",
-              f"| gates on O at ss | {values['gate_load'] / FEMTO:.0f} fF |",
-              f"| unity-gain frequency at tt | {figures['unity_tt'] / 1e6:.2f} MHz |",
-              f"| unity-gain frequency at ss | {figures['unity_ss'] / 1e6:.2f} MHz |",
-              f"| second pole at ss, 1 pF | {figures['second_pole_ss'] / 1e6:.1f} MHz |",
-              f"| phase margin at ss, 1 pF, from the pole split alone | {figures['phase_margin_ss']:.0f} degrees |",
-              f"| X resistance at ss, I(X) = -20 uA | {figures['resistance_ss']['-1']:.1f} ohm |",
-              f"| X resistance at ss, I(X) = +20 uA | {figures['resistance_ss']['1']:.1f} ohm |",
-              "", "## Supply", "", "| IBIAS | I(VDD) + IBIAS |", "|---|---|",
+              f"| gates on O at ss | {values['gate_load'] / FEMTO:.0f} fF |"]
+    lines += ["", f"Into {values['load'] * 1e12:g} pF, with the X resistance at {values['resistance_frequency'] / 1e3:g} kHz "
+              f"and I(X) forced to -{values['resistance_current'] * 1e6:g} and +{values['resistance_current'] * 1e6:g} uA:",
+              "", "| figure | tt | ss |", "|---|---|---|"]
+    rows = [("unity-gain frequency (MHz)", lambda corner: f"{corner['unity_gain'] / 1e6:.2f}"),
+            ("phase margin (degrees)", lambda corner: f"{corner['phase_margin']:.1f}"),
+            (f"X resistance at I(X) = -{values['resistance_current'] * 1e6:g} uA (ohm)",
+             lambda corner: f"{corner['resistance']['-1']:.1f}"),
+            (f"X resistance at I(X) = +{values['resistance_current'] * 1e6:g} uA (ohm)",
+             lambda corner: f"{corner['resistance']['1']:.1f}"),
+            ("Miller capacitor (fF)", lambda corner: f"{corner['miller'] / FEMTO:.0f}"),
+            ("pair transconductance from X (uS)", lambda corner: f"{corner['pair'] * 1e6:.2f}")]
+    lines += [f"| {name} | {show(figures['tt'])} | {show(figures['ss'])} |" for name, show in rows]
+    lines += ["", "## Supply", "", "| IBIAS | I(VDD) + IBIAS |", "|---|---|",
               f"| 1.0 times | {data['supply']['1.0'] * 1e6:.1f} uA |",
               f"| 1.2 times | {data['supply']['1.2'] * 1e6:.1f} uA |",
               "", "## Offset at X, one sigma", "", "| contributor | devices | gate area each (um2) | sigma (mV) |",
@@ -636,6 +722,17 @@ def table(data):
     return "\n".join(lines) + "\n"
 
 
+def not_finite(data, place="record"):
+    """The place of the first number in a record that is not finite, or None."""
+    if isinstance(data, dict):
+        items = data.items()
+    elif isinstance(data, list):
+        items = enumerate(data)
+    else:
+        return place if isinstance(data, float) and not math.isfinite(data) else None
+    return next((found for key, value in items if (found := not_finite(value, f"{place}.{key}"))), None)
+
+
 def run(spec_path, kit="sky130A", output="build", report=print):
     """Size the block and return the files to write, keyed by path; nothing is written here."""
     try:
@@ -645,10 +742,12 @@ def run(spec_path, kit="sky130A", output="build", report=print):
     spec = load_spec(spec_path)
     tables, chosen = load_tables(spec, report)
     design = size(spec, tables, chosen)
-    data = record(design, spec, tables)
+    data = record(design, spec, tables, kit)
+    if place := not_finite(data):
+        raise SpecError(f"{place} of the sizing is not a finite number")
     output = Path(output)
     return {
-        output / "ddcc" / "sizes.json": json.dumps(data, indent=1) + "\n",
+        output / "ddcc" / "sizes.json": json.dumps(data, indent=1, allow_nan=False) + "\n",
         output / "netlist" / "ddcc.spice": schematic(design, Path(spec_path).as_posix()),
         output / "ddcc" / "predictions.md": table(data),
     }

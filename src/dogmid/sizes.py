@@ -1,8 +1,9 @@
-import tomllib
+import math
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from dogmid import inputs
 from dogmid.layout.rules import DRAWN, finger_width_error, length_error, segment_length_error
 
 MOS_MODELS = {"nfet_01v8", "pfet_01v8"}
@@ -77,6 +78,14 @@ class Sizes:
 # FIELDS
 
 
+def read_table(path, what):
+    """The table of a sizes file or a specification, with every fault of the file as a SizeError."""
+    try:
+        return inputs.read_toml(path, what)
+    except inputs.InputError as error:
+        raise SizeError(str(error)) from None
+
+
 def typed(table, key, kind, where, positive=True):
     """One typed entry of a TOML table, with integers taken as floats where a float is asked for."""
     if key not in table:
@@ -86,6 +95,8 @@ def typed(table, key, kind, where, positive=True):
         found = float(found)
     if not isinstance(found, kind) or isinstance(found, bool):
         raise SizeError(f"{where}: '{key}' must be {kind.__name__}, not {found!r}")
+    if kind is float and not math.isfinite(found):
+        raise SizeError(f"{where}: '{key}' must be a finite number, not {found!r}")
     if positive and kind in (int, float) and found <= 0:
         raise SizeError(f"{where}: '{key}' must be positive, not {found!r}")
     return found
@@ -180,12 +191,7 @@ def load(path, groups):
     type str names a net. Every fault stops here with one message that names the file and the key.
     """
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizeError(f"{path}: no such sizes file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizeError(f"{path}: not readable TOML: {error}") from None
+    data = read_table(path, "sizes file")
     where = str(path)
     cell = typed(data, "cell", str, where)
     if cell != path.stem:

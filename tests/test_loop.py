@@ -1,0 +1,119 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from dogmid import loop, lut, size
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "lut"
+
+
+def flat(gm=0.0, gds=0.0, capacitance=1e-18):
+    level = {"gm": gm, "gds": gds, "gmb": 0.0, "cgs": capacitance, "cgd": capacitance}
+    return loop.Small(gm=gm, gds=gds, gmb=0.0, cgg=2 * capacitance, cgd=capacitance, cgs=capacitance, levels=[level])
+
+
+def miller_network(load=1e-12, sink=5e-4):
+    """A two-stage Miller loop whose fold, mirror and quad are so fast that only Cc, C_O and the load count."""
+    return loop.Network(pair=5e-6, source=flat(gds=1e-12), cascode=flat(gm=1e-3, gds=1e-12), quad=flat(gm=1e-3),
+                        mirror=flat(gm=1e-3), mirror_cascode=flat(), sink=flat(gm=sink, capacitance=2.5e-14),
+                        copy=flat(capacitance=2.5e-14), output_source=flat(gds=1e-9), output_cascode=flat(gm=1e-3, gds=1e-9),
+                        miller=2e-13, load=load)
+
+
+# THE NETWORK BY HAND
+def test_miller_loop_by_hand():
+    # Both pairs reach O, so the loop's transconductance is 2 x 5 uS into Cc = 200 fF: f_u = 7.96 MHz. C_O is the
+    # 100 fF of the two output gates, and the second pole gm Cc / (C_O C_L + Cc (C_O + C_L)) lies at 49.7 MHz.
+    network = miller_network()
+    second = 5e-4 * 2e-13 / (1e-13 * 1e-12 + 2e-13 * 1.1e-12) / (2 * math.pi)
+    zero = 5e-4 / 2e-13 / (2 * math.pi)
+    estimate = 1e-5 / (2 * math.pi * 2e-13)
+    unity, margin = loop.unity(network)
+    assert unity == pytest.approx(estimate / math.hypot(1, estimate / second), rel=0.02)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(unity / second) + math.atan(unity / zero)), abs=1.0)
+
+
+def test_second_pole_moves_the_margin():
+    _, margin = loop.unity(miller_network())
+    _, heavier = loop.unity(miller_network(load=2e-12))
+    assert margin - heavier > 5
+
+
+@pytest.mark.parametrize("sink", [5e-4, 2.5e-4])
+def test_x_resistance_by_hand(sink):
+    # In the loop band the X resistance is omega (Cc + C_O) / (gm G): 37.7 ohm at 100 kHz with 500 uS, 75.4 with 250.
+    expected = 2 * math.pi * 1e5 * 3e-13 / (sink * 1e-5)
+    assert miller_network(sink=sink).resistance(1e5) == pytest.approx(expected, rel=0.02)
+
+
+def test_loop_without_a_crossing_fails():
+    network = miller_network()
+    network.pair = 1e-15
+    with pytest.raises(loop.LoopError, match="does not cross unity"):
+        loop.unity(network)
+
+
+# PASSIVES
+@pytest.mark.parametrize("parameter, corner, expected", [
+    ("sky130_fd_pr__res_xhigh_po_rs", "high", 2300 / 2000), ("sky130_fd_pr__res_xhigh_po_rs", "low", 1700 / 2000),
+    ("cap_mim_ca", "high", 2.23 / 2.0), ("cap_mim_dw", "high", 0.245 / 0.15), ("cap_mim_ca", None, 1.0)])
+def test_passive_ratio_from_the_kit(parameter, corner, expected):
+    assert loop.passive_ratio("sky130A", parameter, corner) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("parameter, corner, message", [
+    ("sky130_fd_pr__res_nokit_rs", "high", "does not give sw_sky130_fd_pr__res_nokit_rs"),
+    ("cap_mim_ca", "middle", "cannot read")])
+def test_passive_ratio_refuses_what_the_kit_lacks(parameter, corner, message):
+    with pytest.raises(loop.LoopError, match=message):
+        loop.passive_ratio("sky130A", parameter, corner)
+
+
+# STACKS AND BIAS NODES ON THE TABLES
+@pytest.fixture(scope="module")
+def tables():
+    return {name: lut.Table.load(TABLES / f"{name}_tt.npz") for name in ("nfet_01v8", "pfet_01v8")}
+
+
+def test_stack_levels_carry_one_current_and_add_up(tables):
+    table = tables["pfet_01v8"]
+    current = 12.5e-6 / 130
+    found = loop.levels(table, 20.0, 3, current, 0.41)
+    assert sum(level[1] for level in found) == pytest.approx(0.41, abs=1e-6)
+    for vgs, vds, vsb in found:
+        assert table.at("id", 20.0, vgs, vds, vsb) == pytest.approx(current, rel=1e-6)
+    # The drain end takes the most of the drop, since it alone runs in saturation.
+    assert found[-1][1] > found[0][1] + found[1][1]
+
+
+def test_stack_that_cannot_carry_its_current_fails(tables):
+    with pytest.raises(loop.LoopError, match="cannot carry"):
+        loop.levels(tables["pfet_01v8"], 20.0, 3, 1e-3, 0.41)
+
+
+def test_diode_meets_its_sink_where_their_currents_agree(tables):
+    diode = size.Device("MBC", "pfet_01v8", 1.0, 20.0, 1, 1, "VCP", "VCP", "VDD", "VDD", current=0.625e-6)
+    sink = size.Device("MSBC", "nfet_01v8", 5.0, 20.0, 1, 1, "VCP", "IBIAS", "VSS", "VSS", current=0.625e-6)
+    node = loop.diode_meets_sink(tables["pfet_01v8"], diode, tables["nfet_01v8"], sink, 0.668, 1.8)
+    pulled = tables["nfet_01v8"].at("id", 20.0, 0.668, node) * 5.0
+    given = tables["pfet_01v8"].at("id", 20.0, 1.8 - node, 1.8 - node) * 1.0
+    assert pulled == pytest.approx(given, rel=1e-4)
+    assert 0.025 < node < 1.8
+
+
+# THE SIZED BLOCK'S NETWORK
+def test_network_takes_the_spec_load_and_the_drawn_miller_capacitor(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    spec = size.load_spec("specs/ddcc.toml")
+    tables, chosen = size.load_tables(spec, report=lambda line: None)
+    design = size.size(spec, tables, chosen)
+    side = design.values["miller_side"]
+    typical = size.network(design, spec, tables, "tt", (None, None), "sky130A")
+    slow = size.network(design, spec, tables, "ss", ("high", "high"), "sky130A")
+    assert typical.load == slow.load == pytest.approx(spec["top"]["load"] * 1e-12)
+    assert typical.miller == pytest.approx(2e-15 * (side + 0.15) ** 2)
+    assert slow.miller == pytest.approx(2.23e-15 * (side + 0.245) ** 2)
+    # The pair at ss sees R_D 15% higher, and so gives less.
+    assert slow.pair < typical.pair

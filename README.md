@@ -57,7 +57,7 @@ On a fresh machine of the `chip` kind, from a clone of this repository:
 
 `.ci/run` installs what these need and calls `make check`.
 
-Other steps are `make build` (netlists and GDS into `build/`, the DDCC+ schematic through `dogmid size`), `make views` (copies the built netlists to their committed paths in `cells/`), `make lut` (the device tables) and `make pending`. `dogmid draw CELL` writes `build/gds/CELL.gds` and `dogmid netlist CELL` writes `build/netlist/CELL.spice`, both from `specs/CELL.toml`. Each cell is one module in `src/dogmid/cells/` that holds its own checks, schematic and layout, and `dogmid cells` and the Makefile list the cells from that folder. A sizes file that the layout cannot draw stops either command with one error and nothing written.
+Other steps are `make build` (netlists and GDS into `build/`, the DDCC+ schematic through `dogmid size`, the benches' nodesets through `dogmid state`), `make views` (copies the built netlists to their committed paths in `cells/` and the nodesets to `benches/`), `make lut` (the device tables) and `make pending`. `dogmid draw CELL` writes `build/gds/CELL.gds` and `dogmid netlist CELL` writes `build/netlist/CELL.spice`, both from `specs/CELL.toml`. Each cell is one module in `src/dogmid/cells/` that holds its own checks, schematic and layout, and `dogmid cells` and the Makefile list the cells from that folder. A sizes file that the layout cannot draw stops either command with one error and nothing written.
 
 ## The DDCC+ schematic
 
@@ -75,7 +75,21 @@ It loads each corner's table once, derives every width from its current, gm/ID a
 | IBIAS | 5 uA sunk by the block |
 | VDD, VSS | supply and ground |
 
-`dogmid predict` runs the sized netlist at tt in ngspice and lists every device's current and gm and the loop's unity-gain frequency beside their predictions. `benches/gain.sp`, `offset.sp` and `supply.sp` measure the first three binding rows for `signoff run`, and `doc/studies/ddcc_schematic.md` gives their figures, the crossings and the offset budget.
+`dogmid predict` runs the sized netlist in ngspice at tt and at ss. It lists every device's current and gm at tt, and at both corners the loop's unity-gain frequency and phase margin into the load and the X resistance at the spec's frequency and forced currents, beside their predictions. The predicted loop figures come from a small-signal network of the fold, the mirror and the output stage, read from the device tables at each corner.
+
+`benches/gain.sp`, `offset.sp` and `supply.sp` measure the first three binding rows for `signoff run`, and `doc/studies/ddcc_schematic.md` gives their figures, the crossings and the offset budget.
+
+## Operating points of the benches
+
+Every bench of the block finds its points through `benches/operating_point.ctl`, so that no run keeps a state outside the rails.
+
+| file | what it holds |
+|---|---|
+| `benches/ddcc_state.inc` | a nodeset on every node of the block at its value after a power-up run at tt, written by `dogmid state ddcc` |
+| `benches/ddcc_nodes.ctl` | the same nodes as a list for the control script, written by the same command |
+| `benches/operating_point.ctl` | `op` from the nodesets, a check of every node against VSS - 0.1 V and VDD + 0.1 V, and one restart from a power-up ramp |
+
+A point that fails the check after its restart gives no figure, so signoff fails its row. Each deck prints `restarts`, the number of restarts of its run. ngspice's own transient fallback is off. `make views` copies the two written files next to the netlists, and signoff's `[[rebuilt]]` check holds them to the schematic.
 
 ## Device tables
 

@@ -77,7 +77,7 @@ and writes its decks and logs into `build/study/gm_tempco/`. The kit's sections 
 
 With the card's coefficients the worst point moves to ff with low resistors at 125 C, where the cell keeps 0.44 of its transconductance at 0.8 IBIAS. At the kit's ss it keeps 0.64. The three kit sections agree to 0.002, because R_D rather than the devices sets the figure. The cell still balances at X = 1.4 V in every run, but the 69% above holds only while R_D stays flat. At -40 C the card's coefficients raise R_D, so the flat runs are the pessimistic ones there. This gap is listed on `signoff/pending`.
 
-The gain bench is not built yet. When it is, it adds this input combination at every corner, which `signoff/pending` holds as a rule.
+The gain bench `benches/gain.sp` takes this input combination and its mirror at every locked corner, and steps Y1 and Y2 by 0.1 V toward VREF about each. `doc/studies/ddcc_schematic.md` gives its figures at the corners and crossings.
 
 ## Case 4: headroom under the input sinks
 
