@@ -103,14 +103,19 @@ def test_a_stray_point_restarts_from_power_up(tmp_path, false_state):
     assert "Transient op" not in log and not re.search(r"(?m)^\s*Error", log)
 
 
-def test_a_point_that_stays_outside_the_rails_voids_the_run(tmp_path):
+@pytest.mark.parametrize("level, voids", [(1.89, False), (1.91, True), (-0.09, False), (-0.11, True)])
+def test_a_point_that_stays_outside_the_rails_voids_the_run(tmp_path, level, voids):
+    # A node held just inside or just past VSS - 0.1 V and VDD + 0.1 V at VDD = 1.8 V.
     nodes = block_nodes()
     deck = bench_copy(tmp_path, (BENCHES / "ddcc_state.inc").read_text() + f".param state{len(nodes)}=0\n")
-    deck = deck.replace("xdut y y y", "vtrap trap 0 1.95\nxdut y y y")
+    deck = deck.replace("xdut y y y", f"vtrap trap 0 {level}\nxdut y y y")
     (tmp_path / "ddcc_nodes.ctl").write_text(f"set blocknodes = ( {' '.join(nodes)} trap )\n")
     log = run(tmp_path, deck)
-    assert figures(log) == {"restarts": 1}
-    assert "this run gives no offset" in log
+    if voids:
+        assert figures(log) == {"restarts": 1}
+        assert "this run gives no offset" in log
+    else:
+        assert figures(log)["restarts"] == 0 and "vos_mv" in figures(log)
 
 
 # THE STATE

@@ -1,8 +1,6 @@
-import cmath
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 

@@ -3,8 +3,6 @@ import math
 import re
 from pathlib import Path
 
-import numpy as np
-
 from . import inputs, lut, spice, state
 from .loop import stack_gm
 
@@ -146,7 +144,7 @@ def deck(corner, header, data, vref=1.1):
               "  meas ac lag find phase when gain=0 fall=1", '  echo "unity = $&unity"', '  echo "lag = $&lag"', "end"]
     lines += ["* X RESISTANCE", f"foreach sign {' '.join(map(str, SIGNS))}",
               f"  let forced = $sign*{current:g}", '  set forced = "$&forced"', "  set hold = ( ix=$forced )",
-              f"  .include {BENCHES / 'operating_point.ctl'}", "  if $stray = 0", "    alter @ix[acmag]=1",
+              f"  .include {BENCHES / 'operating_point.ctl'}", "  if $stray = 0", "    alter @vinj[acmag]=0", "    alter @ix[acmag]=1",
               f"    ac lin 1 {frequency:g} {frequency:g}", "    let resistance = abs(v(x))",
               '    echo "resistance $sign = $&resistance"', "  end", "end",
               'echo "restarts = $restarts"', ".endc", ".end", ""]

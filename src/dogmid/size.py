@@ -4,8 +4,6 @@ import re
 from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
-import numpy as np
-
 from . import inputs, lut, netlist, sizes
 from . import loop as loop_model
 from .cells import ddcc_gm
@@ -219,11 +217,10 @@ def density(table, l, vgs, vds, vsb=0.0):
 
 def gate_for_density(table, l, current, vds, vsb=0.0):
     """VGS at which one device of length l carries current per um of width."""
-    curve = table.curve("id", l, vds, vsb)
-    if not curve[0] < current < curve[-1]:
-        raise SpecError(f"{table.path}: {current * 1e6:.4g} uA/um is outside what L = {l:g} um carries "
-                        f"at VDS = {vds:g} V")
-    return float(np.interp(np.log(current), np.log(curve), table.axes["vgs"]))
+    try:
+        return loop_model.gate_voltage(table, l, current, vds, vsb)
+    except loop_model.LoopError as error:
+        raise SpecError(str(error)) from None
 
 
 def size_factor(model, w, l):
@@ -566,14 +563,15 @@ def supply(design, scale=1.0):
     return scale * (from_vdd + ibias)
 
 
-def network(design, spec, tables, corner, passives, kit, current=None):
-    """The loop's small-signal network at one corner, with MXN at current (its quiescent current by default)."""
+def network(design, spec, tables, corner, entry, kit, current=None):
+    """The loop's small-signal network at one corner, whose locked entry gives its supply and passives, with MXN at
+    current (its quiescent current by default)."""
     values = design.values
     parts = {part.name: part for part in design.devices}
     n, p = spec["devices"]["nmos"], spec["devices"]["pmos"]
     cell = ddcc_gm.load(spec["top"]["gm_cell"])
     resistor = cell["degeneration"].devices[0]
-    res, cap = passives
+    res, cap = entry.get("res"), entry.get("cap")
     sheet = loop_model.passive_ratio(kit, f"sky130_fd_pr__{re.sub(r'_[0-9]+p[0-9]+$', '', resistor.model)}_rs", res)
     quad = cell["quad"].devices[0]
     ibias = spec["top"]["ibias"] * MICRO
@@ -588,7 +586,7 @@ def network(design, spec, tables, corner, passives, kit, current=None):
     # FOLD AND MIRROR AT THIS CORNER
     # The fold sources' drain sits a cascode VSG above VCP, which the MBC diode and its sink set, and the mirror's
     # stacks end a cascode VGS below VCN, the MBN diode's gate. Both move from the design's values over corners.
-    supply = float(locked(spec["top"]["limits"])[0][corner]["vdd"])
+    supply = float(entry["vdd"])
     try:
         gate = loop_model.gate_voltage(tables[corner, n], parts["MSIN"].l,
                                        parts["MSIN"].current / parts["MSIN"].width, 0.5, 0.0)
@@ -629,21 +627,16 @@ def loop(design, spec, tables, kit="sky130A"):
     figures = {}
     for corner in ("tt", "ss"):
         entry = locked_corners[corner]
-        passives = (entry.get("res"), entry.get("cap"))
-        quiescent = network(design, spec, tables, corner, passives, kit)
+        quiescent = network(design, spec, tables, corner, entry, kit)
         try:
             unity, margin = loop_model.unity(quiescent)
         except loop_model.LoopError as error:
             raise SpecError(f"the loop model at {corner}: {error}") from None
-        resistance = {str(sign): network(design, spec, tables, corner, passives, kit,
+        resistance = {str(sign): network(design, spec, tables, corner, entry, kit,
                                          sink.current + sign * forced).resistance(frequency) for sign in (-1, 1)}
         figures[corner] = {"unity_gain": unity, "phase_margin": margin, "resistance": resistance,
                            "miller": quiescent.miller, "pair": quiescent.pair}
     return figures
-
-
-def _gm(table, part, current):
-    return gm_over_id(table, part.l, current / part.width, part.vds, part.vsb)[0] * current
 
 
 # OUTPUTS

@@ -37,8 +37,8 @@ The loop closes through M4. A rise of X steers pair B's current into N, which st
 | unity-gain frequency at ss | 2.19 MHz | 1.96 MHz | 1.12 |
 | phase margin at tt | 57.8 degrees | 46.8 degrees | 1.23 |
 | phase margin at ss | 51.3 degrees | 45.5 degrees | 1.13 |
-| X resistance at tt, I(X) = -20 / +20 uA | 48.1 / 21.8 ohm | 53.1 / 24.5 ohm | 1.10 / 1.13 |
-| X resistance at ss, I(X) = -20 / +20 uA | 78.9 / 35.3 ohm | 99.2 / 41.2 ohm | 1.26 / 1.17 |
+| X resistance at tt, I(X) = -20 / +20 uA | 48.1 / 21.8 ohm | 53.0 / 24.4 ohm | 1.10 / 1.12 |
+| X resistance at ss, I(X) = -20 / +20 uA | 78.9 / 35.3 ohm | 99.1 / 41.0 ohm | 1.26 / 1.16 |
 
 The predicted loop figures come from a small-signal network of five nodes (P, N, the mirror gate DN, O and X) with every device's values read from the gm/ID tables at the corner. An earlier model took the loop's transconductance as a Miller integrator's with the pole split alone, and gave 87 degrees of phase margin at ss against 45 degrees. Three effects it left out set the loop.
 
