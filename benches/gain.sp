@@ -3,8 +3,9 @@ DDCC+ gain from each Y to X
 .include ddcc_state.inc
 * The nodesets start Newton so near the answer that ngspice's default reltol of 1e-3 stops it up to 0.3 mV short.
 .option reltol=1e-6
-* Shunt every node with 1 Tohm. Without it, Newton's first steps at some points reach voltages where the kit's
-* xhigh_po expression overflows, and ngspice's error voids the run even where the point then converges.
+* Shunt every node with 1 Tohm. tests/test_operating_point.py runs these decks on the block as it stood with R_D in
+* res_xhigh_po, where Newton's first steps reach voltages at which that resistor's expression overflows, and without
+* the shunt ngspice's error voids the run even where the point then converges.
 .option rshunt=1e12
 
 * SUPPLY AND BIAS

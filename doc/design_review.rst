@@ -29,12 +29,12 @@ First review of the plan
      - The X resistance at 100 kHz misses 50 ohm once the real Gm, the corner and the gates on O are counted.
      - binding row x_resistance
      - I_Q = 40 uA, Cc from the real Gm with C_O, f_u of 15 MHz at tt and 12 MHz at ss.
-     - Prediction part: ``tests/test_predict.py`` compares every device's current and gm at tt, and the loop's unity-gain frequency, phase margin and X resistance at 100 kHz at tt and ss, with ngspice, each within 30% (third review, T5). The sizing takes Cc from the real slope of the gm cell and the gates on O. The loop reaches 2.72 MHz at tt and 1.96 MHz at ss, not the plan's 15 and 12 MHz, and the X resistance reaches 99 ohm at ss and I(X) = -20 uA. The xres bench does not exist yet. The IBIAS crossings of the gain and supply benches are in ``doc/studies/ddcc_schematic.md``.
+     - Prediction part: ``tests/test_predict.py`` compares every device's current and gm at tt, and the loop's unity-gain frequency, phase margin and X resistance at 100 kHz at tt and ss, with ngspice, each within 30% (third review, T5). The sizing takes Cc from the real slope of the gm cell and the gates on O. The loop reaches 2.71 MHz at tt and 1.90 MHz at ss, not the plan's 15 and 12 MHz, and the X resistance reaches 102 ohm at ss and I(X) = -20 uA. The xres bench does not exist yet. The IBIAS crossings of the gain and supply benches are in ``doc/studies/ddcc_schematic.md``.
    * - R4
      - The offset budget left out the fold PMOS sources.
      - binding row offset
      - Contributor table with 1.26 mV one sigma and the sizes that give it.
-     - ``dogmid size ddcc`` redoes the table with the built gm cell and the fold, and gives 1.59 mV one sigma with stacked fold sources of 7800 um2 each (``build/ddcc/predictions.md``). The offset row of ``signoff run signoff/ddcc.toml`` meets it on the schematic at -5.61 mV, mean - 3 sigma of 30 samples, with a sigma of 1.76 mV. The comparison with a 200-sample run does not exist yet.
+     - ``dogmid size ddcc`` redoes the table with the built gm cell and the fold, and gives 1.59 mV one sigma with stacked fold sources of 7800 um2 each (``build/ddcc/predictions.md``). The offset row of ``signoff run signoff/ddcc.toml`` meets it on the schematic at -5.48 mV, mean - 3 sigma of 30 samples, with a sigma of 1.76 mV, and 100 samples at seed 1228 give -4.83 mV with a sigma of 1.59 mV. The comparison with a 200-sample run does not exist yet.
    * - R5
      - A voltage source on X opens the loop, so the Z and X resistance benches measured at an uncontrolled bias.
      - binding row z_resistance
@@ -63,8 +63,8 @@ First review of the plan
    * - R10
      - Forty squares of xhigh_po_0p69 mismatch by 1.5% a pair, so many parts exceed 1% gain error.
      - binding requirement on silicon
-     - R_D is drawn in res_xhigh_po_2p85 and the two resistors are interleaved. R_D is now 80 squares for case 1 of the second review.
-     - Built in ``ddcc_gm``: signoff's LVS of ``ddcc_gm`` holds the device type. The mismatch run of the gain bench does not exist yet.
+     - R_D was first drawn as 80 squares of res_xhigh_po_2p85 (0.25% gain error sigma), and is now 480 squares of res_high_po_0p69 in 16 segments (third review, T6), at the same 164 kohm. The two resistors are interleaved with equal centroids, second moments and mean distances.
+     - Built in ``ddcc_gm``: signoff's LVS of ``ddcc_gm`` holds the device type, and ``tests/test_ddcc_gm_layout.py`` recovers the interleave from the GDS. ``benches/study/gm_cell_mc.py --figure gain`` runs 100 samples of the gm cell at tt with its loop closed by a behavioural gain. The gain error from Y1 and Y2 has a sigma of 0.215%, against 0.251% with the old resistor and 0.017% with the resistors' mismatch set to zero (``doc/studies/gm_cell.md``). At 3 sigma that is 0.65% on top of the 0.59% that the gain bench gives for Y2 at ss, so a part at 3 sigma can pass 1% on silicon. The mismatch run of the whole block's gain bench does not exist yet.
    * - R11
      - At 125 C the Q8 emitter sat below the input window, and the zero-TC mix moves with the resistor corner.
      - stretch row sensor_error
@@ -90,8 +90,8 @@ The second review found six cases by reading the plan, without simulation. We ra
    * - 1
      - With Y1 at 1.4 V and Y2 and Y3 at 0.8 V, each pair sees 0.6 V and is fully steered, so the loop loses X.
      - yes. The plan's pair keeps 17% of its transconductance at tt and under 2% at ff (``gm_pair.sp``).
-     - R_D of 80 squares, so I_B R_D is about 0.8 V. The built cell keeps at least 69% at every corner and at 0.8 IBIAS (``gm_case1.sp``). That figure holds R_D flat over temperature, as ngspice does, and its worst point is ff with low resistors at -40 C. With the model card's tc1 and tc2 applied by scaling each segment's length, the cell keeps 0.44 at ff with low resistors at 125 C and 0.64 at the kit's ss at 125 C, both at 0.8 IBIAS (``gm_tempco.py``). The study's ss and ff carry high and low resistors, and the kit's sections carry typical ones.
-     - The study runs, and the gain bench (``benches/gain.sp``), which steps Y1 and Y2 about this point and about its mirror at every locked corner. Its crossings at 0.8 and 1.2 times IBIAS are in ``doc/studies/ddcc_schematic.md``. One of them landed on a false solver state and stands on ``signoff/pending``.
+     - R_D of 164 kohm at tt, so I_B R_D is about 0.8 V. The built cell, with R_D in res_high_po whose coefficients ngspice applies, keeps at least 69% at every corner and crossing at 0.8 IBIAS (``gm_case1.sp``). Its worst point is ff with low resistors at -40 C, 0.690, and at ff, 125 C it keeps 0.80. With R_D in res_xhigh_po, which ngspice held flat, the runner that applied the card's coefficients by scaling each segment's length gave 0.44 at ff with low resistors at 125 C.
+     - The study runs, and the gain bench (``benches/gain.sp``), which steps Y1 and Y2 about this point and about its mirror at every locked corner. Its crossings at 0.8 and 1.2 times IBIAS are in ``doc/studies/ddcc_schematic.md``. Two of them miss on Y2 and stand on ``signoff/pending``.
    * - 2
      - With X near the top at 1.62 V, MXP loses current that MZP still gives, so Z sources a false current.
      - not simulated, the mirrors do not exist.
@@ -106,7 +106,7 @@ The second review found six cases by reading the plan, without simulation. We ra
      - Current sources at gm/ID near 4 /V do not fit the headroom at ss, -40 C and 1.62 V.
      - yes for the input sinks. The plan's sink keeps 85% of its current at the 0.8 V input at ss_cold (``gm_sink.sp``).
      - Sinks of 8 fingers of 5/20 um at gm/ID 12.8 (``sink_choice.py``). Their 99.4% there is a knee figure against the saturation line through 0.5 and 0.7 V. Each sink carries 97.2% of IBIAS there, a loss common to the four sinks that costs no offset. The fold sources take the same rule when they are sized.
-     - The study runs, and ``dogmid size ddcc``, which sets the fold sources' current per width where their bias diode leaves 0.1 V to its sink at ss, -40 C and 1.62 V. At that crossing the gain bench misses by 0.19% on Y2 (``doc/studies/ddcc_schematic.md``), which stands on ``signoff/pending``.
+     - The study runs, and ``dogmid size ddcc``, which sets the fold sources' current per width where their bias diode leaves 0.1 V to its sink at ss, -40 C and 1.62 V. At that crossing the gain bench misses by 0.10% on Y2 (``doc/studies/ddcc_schematic.md``), which stands on ``signoff/pending``.
    * - 5
      - An expected curve that holds the part's own resistor corner hides a wrong trim code.
      - not simulated, the sensor does not exist.
@@ -138,7 +138,7 @@ The third review measured the sized schematic, its benches and its code with ind
    * - T2
      - The X resistance reaches 99 ohm at ss and I(X) = -20 uA, and the loop has 41 to 47 degrees of phase margin.
      - Open. The loop is to be redesigned in a later issue.
-     - ``dogmid predict`` measures both at tt and ss. ``signoff/pending`` holds the x_resistance row and the phase margin budget with their figures.
+     - ``dogmid predict`` measures both at tt and ss. ``signoff/pending`` holds the x_resistance row and the phase margin budget with their figures. With R_D in res_high_po the X resistance at ss and -20 uA is 102 ohm and the phase margins 48.9 and 47.7 degrees.
    * - T3
      - 30.6 nA flows into Z at I(X) = 0 at ss, -40 C and 1.62 V.
      - Open, with the tracking bench.
@@ -153,5 +153,5 @@ The third review measured the sized schematic, its benches and its code with ind
      - ``tests/test_predict.py``: ``test_every_device_and_loop_figure_agrees_with_ngspice`` holds the unity-gain frequency, phase margin and both X resistance points at tt and ss to 30% of ngspice, and the tolerance, swap and sign tests. ``tests/test_loop.py`` checks the network against a hand-worked Miller loop, its X resistance and its second pole, and the passive corners against the kit. The other mutants are caught by ``test_miller_capacitor_by_hand``, ``test_fold_mirror_offset_by_hand`` and ``test_positive_key_refuses_zero`` in ``tests/test_size.py`` and ``test_current_is_interpolated_in_its_logarithm`` in ``tests/test_lut.py``.
    * - T6
      - A power-up run of several cells at ss reached 3.6e7 V on one cell's R_A, and the same expression hides R_D's temperature coefficient.
-     - Open: R_D is to be drawn in res_high_po.
-     - ``signoff/pending`` holds the model gap row. The operating-point guard of T1 voids any run that still lands on such a state.
+     - R_D is drawn as 480 squares of res_high_po_0p69 in 16 segments, 164 kohm at tt as before. Its body is a plain resistor whose tc1 and tc2 ngspice applies, so R_D rises 6% at 125 C instead of being held flat. The model gap row is gone from ``signoff/pending``. The cell is 9795 um2 and passes drc, lvs, pex and rebuilt in ``signoff run signoff/ddcc.toml``.
+     - ``doc/studies/gm_cell.md`` reruns the slope and case 1 at every corner and crossing, the cell's offset over 30 samples and the gain error sigma over 100 samples. ``signoff sim signoff/ddcc.toml offset --schematic --samples 100 --seed 1228 -j 2`` meets the offset row at -4.83 mV with no restart, and no run of ``doc/studies/ddcc_schematic.md`` needed a restart. The old offset bench at the T1 seed keeps every node of the new block inside the rails. We did not rebuild the test circuit of several cells that found the power-up state, so that case itself was not rerun. ``tests/test_operating_point.py`` keeps the block with res_xhigh_po as a test case for the guard.

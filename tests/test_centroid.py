@@ -64,7 +64,7 @@ def test_no_devices_fail():
         centroid.pattern([], 4, 2)
 
 
-@pytest.mark.parametrize("segments", [4, 8, 10])
+@pytest.mark.parametrize("segments", [4, 8, 10, 16, 20])
 def test_interleaved_resistors_share_centroid_moment_and_spread(segments):
     order = centroid.interleave(["RA", "RB"], segments)
     middle = (2 * segments - 1) / 2
@@ -75,9 +75,9 @@ def test_interleaved_resistors_share_centroid_moment_and_spread(segments):
     assert not any(a == b == c for a, b, c in zip(order, order[1:], order[2:]))
 
 
-def test_built_resistor_order():
-    order = centroid.interleave(["A", "B"], 10)
-    assert "".join(order) == "ABABABBABBAABAABABAB"
+@pytest.mark.parametrize("segments, built", [(10, "ABABABBABBAABAABABAB"), (16, "AABABBABBABBABAABBABAABAABAABABB")])
+def test_built_resistor_order(segments, built):
+    assert "".join(centroid.interleave(["A", "B"], segments)) == built
 
 
 def test_interleave_honours_the_wiring_rule():

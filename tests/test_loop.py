@@ -58,6 +58,7 @@ def test_loop_without_a_crossing_fails():
 # PASSIVES
 @pytest.mark.parametrize("parameter, corner, expected", [
     ("sky130_fd_pr__res_xhigh_po_rs", "high", 2300 / 2000), ("sky130_fd_pr__res_xhigh_po_rs", "low", 1700 / 2000),
+    ("sky130_fd_pr__res_high_po_rs", "high", 370 / 325), ("sky130_fd_pr__res_high_po_rs", "low", 277 / 325),
     ("cap_mim_ca", "high", 2.23 / 2.0), ("cap_mim_dw", "high", 0.245 / 0.15), ("cap_mim_ca", None, 1.0)])
 def test_passive_ratio_from_the_kit(parameter, corner, expected):
     assert loop.passive_ratio("sky130A", parameter, corner) == pytest.approx(expected, rel=1e-9)
@@ -69,6 +70,57 @@ def test_passive_ratio_from_the_kit(parameter, corner, expected):
 def test_passive_ratio_refuses_what_the_kit_lacks(parameter, corner, message):
     with pytest.raises(loop.LoopError, match=message):
         loop.passive_ratio("sky130A", parameter, corner)
+
+
+# The kit's res_high_po body: tc1 = 0.514e-3 /K and tc2 = 1.22e-6 /K2 from a tnom of 30 C.
+def by_hand(temp, reference):
+    def value(t):
+        return 1 + 0.514e-3 * (t - 30) + 1.22e-6 * (t - 30) ** 2
+    return value(temp) / value(reference)
+
+
+@pytest.mark.parametrize("temp, reference", [(125.0, 27.0), (-40.0, 27.0), (27.0, 125.0), (27.0, 27.0)])
+def test_body_temperature_ratio_from_the_kit(temp, reference):
+    assert loop.body_temperature_ratio("sky130A", "res_high_po", temp, reference) == \
+        pytest.approx(by_hand(temp, reference), rel=1e-9)
+    assert by_hand(125.0, 27.0) == pytest.approx(1.0615, abs=1e-4)
+
+
+def test_body_written_as_an_expression_is_refused():
+    # ngspice leaves out the coefficients of res_xhigh_po, whose body is an expression of its voltage.
+    with pytest.raises(loop.LoopError, match="sky130_fd_pr__res_xhigh_po .* gives its body no plain tc1"):
+        loop.body_temperature_ratio("sky130A", "res_xhigh_po", 125.0, 27.0)
+
+
+CARD = """.param tc1body= 0.514e-3
+.param tc2body= 0.122e-5
+.subckt sky130_fd_pr__res_test r0 r1 b mult=1
+.model rbody_model r
++ rsh = 325
++ tc1 = {tc1body} tc2 = {tc2body} tnom = 30
+.ends sky130_fd_pr__res_test
+"""
+
+
+@pytest.mark.parametrize("card, message", [
+    (CARD, None),
+    (CARD.replace(".param tc2body= 0.122e-5", ".param tc2body= garbled"), "does not give tc2body as a number"),
+    (CARD.replace("tnom = 30", "tnom = thirty"), "gives its body no plain tc1"),
+    (CARD.replace("res_test r0", "res_other r0"), "has no subcircuit sky130_fd_pr__res_test"),
+    (None, "cannot read"),
+])
+def test_body_temperature_ratio_refuses_a_bad_card(tmp_path, monkeypatch, card, message):
+    kit = tmp_path / "nokit" / "libs.tech" / "combined"
+    (kit / "continuous").mkdir(parents=True)
+    (kit / "sky130.lib.spice").write_text(".lib tt\n.endl tt\n")
+    if card is not None:
+        (kit / "continuous" / "models_resistors.spice").write_text(card)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    if message is None:
+        assert loop.body_temperature_ratio("nokit", "res_test", 125.0, 27.0) == pytest.approx(by_hand(125.0, 27.0))
+    else:
+        with pytest.raises(loop.LoopError, match=message):
+            loop.body_temperature_ratio("nokit", "res_test", 125.0, 27.0)
 
 
 # STACKS AND BIAS NODES ON THE TABLES

@@ -49,7 +49,8 @@ def test_gate_areas_follow_the_sizes(cell, text):
 def test_resistor_is_a_series_chain_of_its_squares(cell, text):
     for part in cell["degeneration"].devices:
         lines = [line.split() for line in text.splitlines() if re.match(rf"X{part.name}_\d+ ", line)]
-        assert len(lines) == part.segments == 10
+        assert len(lines) == part.segments == 16
+        assert all(words[4] == "sky130_fd_pr__res_high_po_0p69" for words in lines)
         assert lines[0][1] == part.ends[0] and lines[-1][2] == part.ends[1]
         assert all(a[2] == b[1] for a, b in zip(lines, lines[1:]))
         assert all(words[3] == part.body == "VSS" for words in lines)

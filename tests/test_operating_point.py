@@ -11,25 +11,27 @@ from dogmid import lut, spice, state
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "operating_point"
+# The block as it stood with R_D in res_xhigh_po, whose expression held the T1 sample's false state up.
+XHIGH = CASES / "xhigh"
 DECKS = ["gain", "offset", "supply"]
 # The offset sample of the third review (T1) whose operating point strayed to 4.7e8 V.
 SEED = 12250069
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def block_nodes():
-    text = (BENCHES / "ddcc_nodes.ctl").read_text()
+def block_nodes(folder=BENCHES):
+    text = (folder / "ddcc_nodes.ctl").read_text()
     return re.search(r"set blocknodes = \( (.*) \)", text)[1].split()
 
 
-def run(folder, deck, seed=SEED):
+def run(folder, deck, seed=SEED, cells=ROOT / "cells"):
     """A deck at tt with the kit's mismatch models and one sample, as signoff runs it, in folder."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     library, _ = lut.library("sky130A")
     lines = deck.splitlines()
     header = [lines[0], f'.lib "{library}" tt_mm', f".option seed={seed}", ".temp 27", ".param vdd=1.8 vref=1.1",
-              f".include {ROOT / 'cells' / 'ddcc_gm.spice'}", f".include {ROOT / 'cells' / 'ddcc.spice'}"]
+              f".include {cells / 'ddcc_gm.spice'}", f".include {cells / 'ddcc.spice'}"]
     (folder / "run.sp").write_text("\n".join(header + lines[1:]) + "\n")
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
@@ -37,10 +39,11 @@ def run(folder, deck, seed=SEED):
     return done.stdout + done.stderr
 
 
-def bench_copy(folder, include):
-    """The offset bench in folder, with include in place of ddcc_state.inc."""
-    for name in ("offset.sp", "ddcc_nodes.ctl", "operating_point.ctl"):
+def bench_copy(folder, include, nodes=BENCHES):
+    """The offset bench in folder, with include in place of ddcc_state.inc and the node list of nodes."""
+    for name in ("offset.sp", "operating_point.ctl"):
         shutil.copy(BENCHES / name, folder / name)
+    shutil.copy(nodes / "ddcc_nodes.ctl", folder / "ddcc_nodes.ctl")
     (folder / "ddcc_state.inc").write_text(include)
     return (folder / "offset.sp").read_text()
 
@@ -75,14 +78,19 @@ def test_node_list_matches_the_nodesets():
     assert "x" in block_nodes() and any(name.startswith("xdut.xgm.xra_") for name in block_nodes())
 
 
+def test_kept_block_is_the_one_with_xhigh_po():
+    assert "sky130_fd_pr__res_xhigh_po_2p85" in (XHIGH / "ddcc_gm.spice").read_text()
+    assert "res_xhigh_po" not in (ROOT / "cells" / "ddcc_gm.spice").read_text()
+
+
 # THE RESTART
 @pytest.fixture(scope="module")
 def false_state(tmp_path_factory):
-    """The nodes of the T1 sample as the old offset bench left them."""
+    """The nodes of the T1 sample as the old offset bench left them, on the block with R_D in res_xhigh_po."""
     folder = tmp_path_factory.mktemp("false_state")
-    run(folder, (CASES / "false_state.sp").read_text())
+    run(folder, (CASES / "false_state.sp").read_text(), cells=XHIGH)
     vectors = spice.read_raw(folder / "false_state.raw")
-    return {name: float(vectors[f"v({name})"][-1]) for name in block_nodes()}
+    return {name: float(vectors[f"v({name})"][-1]) for name in block_nodes(XHIGH)}
 
 
 def test_old_bench_kept_a_state_outside_the_rails(false_state):
@@ -92,10 +100,11 @@ def test_old_bench_kept_a_state_outside_the_rails(false_state):
 def test_a_stray_point_restarts_from_power_up(tmp_path, false_state):
     clean = tmp_path / "clean"
     clean.mkdir()
-    reference = figures(run(clean, bench_copy(clean, (BENCHES / "ddcc_state.inc").read_text())))
+    reference = figures(run(clean, bench_copy(clean, (XHIGH / "ddcc_state.inc").read_text(), XHIGH), cells=XHIGH))
     planted = tmp_path / "planted"
     planted.mkdir()
-    log = run(planted, bench_copy(planted, state.include(false_state, "the false state of the T1 sample")))
+    include = state.include(false_state, "the false state of the T1 sample")
+    log = run(planted, bench_copy(planted, include, XHIGH), cells=XHIGH)
     found = figures(log)
     assert reference["restarts"] == 0 and found["restarts"] == 1
     assert found["vos_mv"] == pytest.approx(reference["vos_mv"], abs=1e-3)

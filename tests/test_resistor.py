@@ -9,7 +9,11 @@ from test_layout_primitives import boxes, encloses
 
 PATTERN = ["dummy", "A", "B", "A", "B", "dummy"]
 LONGER = ["dummy", "A", "B", "A", "B", "A", "B", "dummy"]
-LENGTH = 22.8  # 80 squares in 10 segments
+LENGTH = 22.8  # 80 squares of res_xhigh_po_2p85 in 10 segments
+XHIGH = "res_xhigh_po_2p85"
+HIGH = "res_high_po_0p69"
+# model: body width, implant, implant not drawn, length of a segment of the built cell
+MODELS = {XHIGH: (2.85, "urpm", "rpm", LENGTH), HIGH: (0.69, "rpm", "urpm", 20.7)}
 METALS = ("li", "met1", "met2")
 CUTS = {"mcon": ("li", "met1"), "via": ("met1", "met2")}
 
@@ -83,39 +87,60 @@ def jumper_layers(cell, pattern, name, end):
 # SEGMENT
 
 
-def test_segment_draws_poly_of_width_and_body_of_length():
+@pytest.mark.parametrize("model", MODELS)
+def test_segment_draws_poly_of_width_and_body_of_length(model):
+    width, _, _, length = MODELS[model]
     cell = gdstk.Cell("segment")
-    resistor.segment(cell, "A", 1.0, 2.0, LENGTH)
+    resistor.segment(cell, "A", 1.0, 2.0, length, width)
     (poly,) = boxes(cell, "poly")
     (body,) = boxes(cell, "poly_res")
-    assert resistor.WIDTH == 2.85
-    assert route.width(poly) == pytest.approx(resistor.WIDTH)
-    assert route.height(poly) == pytest.approx(LENGTH + 2 * resistor.HEAD)
-    assert body == pytest.approx((1.0, 2.0 + resistor.HEAD, 1.0 + resistor.WIDTH, 2.0 + resistor.HEAD + LENGTH))
+    assert route.width(poly) == pytest.approx(width)
+    assert route.height(poly) == pytest.approx(length + 2 * resistor.HEAD)
+    assert body == pytest.approx((1.0, 2.0 + resistor.HEAD, 1.0 + width, 2.0 + resistor.HEAD + length))
 
 
-def test_segment_slots_lie_in_the_heads_off_the_body():
+# The kit's cifoutput lays slots across a head of 2.014 um or more, and along a narrower one.
+@pytest.mark.parametrize("model, size, count", [(XHIGH, (2.0, 0.19), 3), (HIGH, (0.19, 2.0), 1)])
+def test_segment_slots_lie_in_the_heads_off_the_body(model, size, count):
+    width, _, _, length = MODELS[model]
     cell = gdstk.Cell("segment")
-    segment = resistor.segment(cell, "A", 1.0, 2.0, LENGTH)
+    segment = resistor.segment(cell, "A", 1.0, 2.0, length, width)
     (poly,) = boxes(cell, "poly")
     (body,) = boxes(cell, "poly_res")
     slots = boxes(cell, "licon")
+    assert len(slots) == 2 * count
     for head in segment.heads:
-        assert any(encloses(head, s, 0) for s in slots)
+        assert sum(encloses(head, s, 0) for s in slots) == count
     for s in slots:
-        assert (route.width(s), route.height(s)) == pytest.approx(resistor.SLOT)
-        assert any(encloses(head, s, 0) for head in segment.heads)
+        assert (route.width(s), route.height(s)) == pytest.approx(size)
         assert encloses(poly, s, resistor.SLOT_BORDER)
         assert s[3] <= body[1] + 1e-9 or s[1] >= body[3] - 1e-9
+
+
+@pytest.mark.parametrize("model", MODELS)
+def test_array_draws_its_own_implant_around_the_poly(model):
+    _, implant, other, length = MODELS[model]
+    cell = gdstk.Cell("array")
+    resistor.array(cell, model, PATTERN, length)
+    poly = route.union(*boxes(cell, "poly"))
+    (drawn,) = boxes(cell, implant)
+    assert encloses(drawn, poly, resistor.IMPLANT_ENCLOSURE)
+    assert not boxes(cell, other)
+
+
+def test_array_refuses_a_resistor_we_do_not_draw():
+    with pytest.raises(ValueError, match="unknown resistor 'res_nokit_po'"):
+        resistor.array(gdstk.Cell("x"), "res_nokit_po", PATTERN, LENGTH)
 
 
 # ARRAY
 
 
+@pytest.mark.parametrize("model", MODELS)
 @pytest.mark.parametrize("pattern", [PATTERN, LONGER], ids=["two each", "three each"])
-def test_array_joins_each_name_in_series_apart_from_the_others(pattern):
+def test_array_joins_each_name_in_series_apart_from_the_others(pattern, model):
     cell = gdstk.Cell("array")
-    resistor.array(cell, pattern, LENGTH)
+    resistor.array(cell, model, pattern, MODELS[model][3])
     net = extract(cell)
     edges = [(net("li", bottom), net("li", top)) for bottom, top in heads(cell)]
     nets = {}
@@ -127,19 +152,21 @@ def test_array_joins_each_name_in_series_apart_from_the_others(pattern):
     assert not nets["A"] & nets["B"] and not dummies & (nets["A"] | nets["B"])
 
 
-def test_array_dummy_heads_are_joined():
+@pytest.mark.parametrize("model", MODELS)
+def test_array_dummy_heads_are_joined(model):
     cell = gdstk.Cell("array")
-    resistor.array(cell, PATTERN, LENGTH)
+    resistor.array(cell, model, PATTERN, MODELS[model][3])
     net = extract(cell)
     for (bottom, top), name in zip(heads(cell), PATTERN):
         if name == "dummy":
             assert net("li", bottom) is not None and net("li", bottom) == net("li", top)
 
 
+@pytest.mark.parametrize("model", MODELS)
 @pytest.mark.parametrize("pattern", [PATTERN, LONGER], ids=["two each", "three each"])
-def test_array_terminals_are_on_met2_at_the_chain_ends(pattern):
+def test_array_terminals_are_on_met2_at_the_chain_ends(pattern, model):
     cell = gdstk.Cell("array")
-    drawn = resistor.array(cell, pattern, LENGTH)
+    drawn = resistor.array(cell, model, pattern, MODELS[model][3])
     net = extract(cell)
     edges = [(net("li", bottom), net("li", top)) for bottom, top in heads(cell)]
     for name, r in drawn.resistors.items():
@@ -150,7 +177,7 @@ def test_array_terminals_are_on_met2_at_the_chain_ends(pattern):
 
 def test_two_names_jump_on_different_metals_at_each_end():
     cell = gdstk.Cell("array")
-    resistor.array(cell, LONGER, LENGTH)
+    resistor.array(cell, XHIGH, LONGER, LENGTH)
     for end in (0, 1):
         a, b = (jumper_layers(cell, LONGER, name, end) for name in ("A", "B"))
         assert len(a) == len(b) == 1 and a != b
@@ -158,24 +185,26 @@ def test_two_names_jump_on_different_metals_at_each_end():
 
 def test_each_name_jumps_on_both_metals():
     cell = gdstk.Cell("array")
-    resistor.array(cell, LONGER, LENGTH)
+    resistor.array(cell, XHIGH, LONGER, LENGTH)
     for name in ("A", "B"):
         assert jumper_layers(cell, LONGER, name, 0) | jumper_layers(cell, LONGER, name, 1) == {"met1", "met2"}
 
 
 def test_array_refuses_three_names():
     with pytest.raises(ValueError, match="at most 2"):
-        resistor.array(gdstk.Cell("x"), ["dummy", "A", "B", "C", "dummy"], LENGTH)
+        resistor.array(gdstk.Cell("x"), XHIGH, ["dummy", "A", "B", "C", "dummy"], LENGTH)
 
 
-@pytest.mark.parametrize("squares, segments, length", [(80, 8, 28.5), (80, 10, 22.8)])
-def test_length_splits_squares_on_the_grid(squares, segments, length):
-    assert resistor._length(squares, segments) == pytest.approx(length)
+@pytest.mark.parametrize("model, squares, segments, length", [
+    (XHIGH, 80, 8, 28.5), (XHIGH, 80, 10, 22.8), (HIGH, 480, 16, 20.7), (HIGH, 488, 16, 21.045)])
+def test_length_splits_squares_on_the_grid(model, squares, segments, length):
+    assert resistor._length(model, squares, segments) == pytest.approx(length)
 
 
-def test_length_refuses_squares_off_the_grid():
-    with pytest.raises(ValueError, match="81 squares"):
-        resistor._length(81, 8)
+@pytest.mark.parametrize("model, squares, segments", [(XHIGH, 81, 8), (HIGH, 484, 16)])
+def test_length_refuses_squares_off_the_grid(model, squares, segments):
+    with pytest.raises(ValueError, match=f"{squares} squares"):
+        resistor._length(model, squares, segments)
 
 
 # WIRING RULE
@@ -186,18 +215,19 @@ def test_a_met2_jumper_over_a_terminal_is_refused():
     assert resistor.wireable(pattern, start=0)
     assert not resistor.wireable(pattern, start=1)
     with pytest.raises(ValueError, match="met2 jumper would run over a terminal"):
-        resistor.array(gdstk.Cell("x"), ["dummy", *pattern, "dummy"], LENGTH, start=1)
+        resistor.array(gdstk.Cell("x"), XHIGH, ["dummy", *pattern, "dummy"], LENGTH, start=1)
 
 
 @pytest.mark.parametrize("start", [0, 1])
 def test_terminals_lie_at_the_heads_that_start_names(start):
-    drawn = resistor.array(gdstk.Cell("array"), PATTERN, LENGTH, start=start)
+    drawn = resistor.array(gdstk.Cell("array"), XHIGH, PATTERN, LENGTH, start=start)
     for r in drawn.resistors.values():
         body = r.segments[0].poly
         above = [route.center(box)[1] > route.center(body)[1] for _, box in r.terminals]
         assert above == [bool(start)] * 2
 
 
-def test_interleaved_takes_the_built_order():
-    drawn = resistor.interleaved(gdstk.Cell("pair"), 80, 10, names=("RA", "RB"), start=1)
-    assert [len(r.segments) for r in drawn.resistors.values()] == [10, 10]
+@pytest.mark.parametrize("model, squares, segments", [(XHIGH, 80, 10), (HIGH, 480, 16)])
+def test_interleaved_takes_the_built_order(model, squares, segments):
+    drawn = resistor.interleaved(gdstk.Cell("pair"), model, squares, segments, names=("RA", "RB"), start=1)
+    assert [len(r.segments) for r in drawn.resistors.values()] == [segments, segments]

@@ -1,7 +1,7 @@
 import pytest
 
 from dogmid import lut
-from dogmid.layout.rules import DRAWN, RULES, finger_width_error, length_error, segment_length_error
+from dogmid.layout.rules import DRAWN, RESISTORS, RULES, finger_width_error, length_error, segment_length_error
 from dogmid.layout.tech import GRID
 
 
@@ -29,13 +29,21 @@ def test_longest_gate_is_the_top_of_the_tables():
     assert DRAWN["length_max"] == max(lut.LENGTHS) == 20.0
 
 
-@pytest.mark.parametrize("squares, segments", [(80, 8), (80, 10)])
-def test_squares_that_split_on_the_grid(squares, segments):
-    assert segment_length_error(squares, segments) is None
+@pytest.mark.parametrize("squares, segments, width", [(80, 8, 2.85), (80, 10, 2.85), (480, 16, 0.69)])
+def test_squares_that_split_on_the_grid(squares, segments, width):
+    assert segment_length_error(squares, segments, width) is None
 
 
-def test_squares_that_do_not_split_on_the_grid():
-    assert "81 squares" in segment_length_error(81, 8)
+@pytest.mark.parametrize("squares, segments, width", [(81, 8, 2.85), (481, 16, 0.69), (484, 16, 0.69)])
+def test_squares_that_do_not_split_on_the_grid(squares, segments, width):
+    assert f"{squares} squares" in segment_length_error(squares, segments, width)
+
+
+def test_resistor_widths_are_the_kits_device_widths():
+    # The kit's Magic device rules accept 0.35, 0.69, 1.41, 2.85 and 5.73 um bodies.
+    assert {width for width, _ in RESISTORS.values()} <= {0.35, 0.69, 1.41, 2.85, 5.73}
+    assert {name: implant for name, (_, implant) in RESISTORS.items()} == {
+        "res_high_po_0p69": "rpm", "res_high_po_1p41": "rpm", "res_high_po_2p85": "rpm", "res_xhigh_po_2p85": "urpm"}
 
 
 def test_least_ring_width_holds_a_contact_row():

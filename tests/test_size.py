@@ -274,7 +274,7 @@ def past(section, key):
 
 
 @pytest.mark.parametrize("section,key,value", [
-    ("", "load", 1e-12), ("", "sheet_resistance", 2.045), ("loop", "unity_gain", 0.003), ("fold", "stack_limit", 1000000),
+    ("", "load", 1e-12), ("", "sheet_resistance", 0.3425), ("loop", "unity_gain", 0.003), ("fold", "stack_limit", 1000000),
     *[(section, key, value) for section, key in NUMERIC for value in past(section, key)],
 ])
 def test_value_past_its_range_stops(capsys, tmp_path, section, key, value):

@@ -4,10 +4,11 @@ import pytest
 
 from dogmid import sizes
 
-GROUPS = {"pair": ({"nfet_01v8", "pfet_01v8"}, {}), "load": ({"res_xhigh_po_2p85"}, {})}
+GROUPS = {"pair": ({"nfet_01v8", "pfet_01v8"}, {}), "load": ({"res_xhigh_po_2p85", "res_high_po_0p69"}, {})}
 
 
-def write(tmp_path, w="1.0", l="0.5", squares="10", segments="2", ports='["A", "B", "G", "VSS"]', extra=""):
+def write(tmp_path, w="1.0", l="0.5", squares="10", segments="2", ports='["A", "B", "G", "VSS"]', extra="",
+          resistor="res_xhigh_po_2p85"):
     path = tmp_path / "pair.toml"
     path.write_text(f'''cell = "pair"
 ports = {ports}
@@ -23,7 +24,7 @@ source = "T"
 devices = [{{name = "MA", drain = "A"}}, {{name = "MB", drain = "B"}}]
 
 [load]
-model = "res_xhigh_po_2p85"
+model = "{resistor}"
 squares = {squares}
 segments = {segments}
 body = "VSS"
@@ -53,11 +54,16 @@ def test_each_limit_just_inside_and_just_past(tmp_path, key, value, accepted):
             sizes.load(path, GROUPS)
 
 
-@pytest.mark.parametrize("squares,segments,accepted", [("10", "2", True), ("10.001", "2", False), ("80", "10", True), ("81", "8", False)])
-def test_resistor_segments_on_the_grid(tmp_path, squares, segments, accepted):
-    path = write(tmp_path, squares=squares, segments=segments)
+@pytest.mark.parametrize("resistor,squares,segments,accepted", [
+    ("res_xhigh_po_2p85", "10", "2", True), ("res_xhigh_po_2p85", "10.001", "2", False),
+    ("res_xhigh_po_2p85", "80", "10", True), ("res_xhigh_po_2p85", "81", "8", False),
+    ("res_high_po_0p69", "480", "16", True), ("res_high_po_0p69", "484", "16", False)])
+def test_resistor_segments_on_the_grid(tmp_path, resistor, squares, segments, accepted):
+    path = write(tmp_path, squares=squares, segments=segments, resistor=resistor)
     if accepted:
-        sizes.load(path, GROUPS)
+        (device,) = sizes.load(path, GROUPS)["load"].devices
+        assert device.segment_length == pytest.approx(float(squares) * device.width / int(segments))
+        assert device.width == {"res_xhigh_po_2p85": 2.85, "res_high_po_0p69": 0.69}[resistor]
     else:
         with pytest.raises(sizes.SizeError, match="do not split"):
             sizes.load(path, GROUPS)

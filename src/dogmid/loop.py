@@ -232,6 +232,36 @@ def passive_ratio(kit, parameter, corner):
     return (float(match[1]) + float(match[2])) / float(match[1])
 
 
+def body_temperature_ratio(kit, family, temp, reference):
+    """A resistor body's value at temp over its value at reference, from the tc1, tc2 and tnom of the plain model
+    that the kit's subcircuit sky130_fd_pr__<family> gives its body in continuous/models_resistors.spice. A body
+    written as an expression has no such model, and ngspice then leaves its coefficients out."""
+    path = lut.library(kit)[0].parent / "continuous" / "models_resistors.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LoopError(f"cannot read {path}: {error.strerror}") from None
+    body = re.search(rf"(?ms)^\.subckt\s+sky130_fd_pr__{re.escape(family)}\s.*?^\.ends", text)
+    if not body:
+        raise LoopError(f"{path} has no subcircuit sky130_fd_pr__{family}")
+    number = r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?"
+    model = re.search(r"(?m)^\+\s*tc1 = \{?(\w+)\}? tc2 = \{?(\w+)\}? tnom = (" + number + r")\s*$", body[0])
+    if not model:
+        raise LoopError(f"sky130_fd_pr__{family} in {path} gives its body no plain tc1, tc2 and tnom")
+
+    def value(word):
+        if re.fullmatch(number, word):
+            return float(word)
+        found = re.search(rf"(?m)^\.param\s+{re.escape(word)}\s*=\s*({number})\s*$", text)
+        if not found:
+            raise LoopError(f"{path} does not give {word} as a number")
+        return float(found[1])
+
+    tc1, tc2, nominal = value(model[1]), value(model[2]), float(model[3])
+    return (1 + tc1 * (temp - nominal) + tc2 * (temp - nominal) ** 2) / \
+        (1 + tc1 * (reference - nominal) + tc2 * (reference - nominal) ** 2)
+
+
 # THE LOOP
 @dataclass
 class Network:

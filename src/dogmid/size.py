@@ -55,7 +55,7 @@ GM_ID = (1.0, 40.0, "1/V")
 RANGES = {
     "": {"vref": (0.1, 1.8, "V"), "ibias": CURRENT, "load": (0.01, 100.0, "pF"), "offset_limit": (0.1, 100.0, "mV"),
          "offset_sigma": (0.01, 30.0, "mV"), "supply_limit": (1.0, 10000.0, "uA"),
-         "sheet_resistance": (500.0, 5000.0, "ohm per square")},
+         "sheet_resistance": (100.0, 5000.0, "ohm per square")},
     "headroom": {"temp": (-55.0, 150.0, "C"), "vdd": (1.2, 2.0, "V")},
     "bias": {"finger_w": LENGTH, "finger_l": LENGTH, "diode_fingers": (1, 64, "fingers")},
     # The stack search tries every pair of counts up to stack_limit, so its run time grows as the square of it.
@@ -531,7 +531,7 @@ def size(spec, tables, chosen):
     gm_cell_area = sum(part.w * part.l * part.fingers for part in cell.devices() if hasattr(part, "fingers"))
     values = {"gm_cell_area": gm_cell_area, "slope": slope, "slope_ss": slope_ss, "resistance": resistance, "gm_input": gm_input,
               "source_stack": source_stack, "mirror_stack": mirror_stack, "miller": miller, "miller_side": side,
-              "gate_load": gate_load, "load": load, "vcn": vcn, "vdd": vdd,
+              "gate_load": gate_load, "load": load, "vcn": vcn, "vdd": vdd, "temp": chosen["tt"].temp,
               "resistance_current": loop["resistance_current"] * MICRO,
               "resistance_frequency": loop["resistance_frequency"] * 1e6}
     for part in devices:
@@ -572,7 +572,10 @@ def network(design, spec, tables, corner, entry, kit, current=None):
     cell = ddcc_gm.load(spec["top"]["gm_cell"])
     resistor = cell["degeneration"].devices[0]
     res, cap = entry.get("res"), entry.get("cap")
-    sheet = loop_model.passive_ratio(kit, f"sky130_fd_pr__{re.sub(r'_[0-9]+p[0-9]+$', '', resistor.model)}_rs", res)
+    family = re.sub(r"_[0-9]+p[0-9]+$", "", resistor.model)
+    # The spec's sheet resistance is the typical one at tt, so the body's coefficients count from tt's temperature.
+    sheet = loop_model.passive_ratio(kit, f"sky130_fd_pr__{family}_rs", res) * \
+        loop_model.body_temperature_ratio(kit, family, float(entry["temp"]), values["temp"])
     quad = cell["quad"].devices[0]
     ibias = spec["top"]["ibias"] * MICRO
     quad_part = Device("M3", n, quad.w, quad.l, quad.fingers, 1, "P", "Y3", "S3", "S3", current=ibias,

@@ -4,10 +4,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from dogmid import inputs
-from dogmid.layout.rules import DRAWN, finger_width_error, length_error, segment_length_error
+from dogmid.layout.rules import RESISTORS, finger_width_error, length_error, segment_length_error
 
 MOS_MODELS = {"nfet_01v8", "pfet_01v8"}
-RESISTOR_MODELS = {"res_xhigh_po_2p85": DRAWN["xhigh_po_width"]}
+RESISTOR_MODELS = {name: width for name, (width, _) in RESISTORS.items()}
 MOS_NETS = ("drain", "gate", "source", "body")
 RESISTOR_NETS = ("ends", "body")
 

@@ -6,14 +6,14 @@ import gdstk
 from dogmid import netlist, sizes
 from dogmid.layout import guard, mirror, quad, resistor, route
 from dogmid.layout.route import union
-from dogmid.layout.rules import length_error
+from dogmid.layout.rules import RESISTORS, length_error
 from dogmid.layout.tech import snap
 from dogmid.sizes import SizeError
 
 GROUPS = {
     "quad": ({"nfet_01v8"}, {"islands": int, "dummies": int, "well": str}),
     "sinks": ({"nfet_01v8"}, {"rows": int, "dummy_l": float}),
-    "degeneration": ({"res_xhigh_po_2p85"}, {}),
+    "degeneration": (set(RESISTORS), {}),
 }
 HEADER = ["Linearised transconductor of the DDCC+: input quad, its sinks and the two degeneration resistors."]
 
@@ -140,7 +140,8 @@ def _blocks(library, cell):
 
     resistor_cell = library.new_cell(f"{name}_resistors")
     parts = cell["degeneration"].devices
-    pair = resistor.interleaved(resistor_cell, parts[0].squares, parts[0].segments, names=[part.name for part in parts], start=1)
+    pair = resistor.interleaved(resistor_cell, parts[0].model, parts[0].squares, parts[0].segments,
+                                names=[part.name for part in parts], start=1)
     pair_ring = guard.ring(resistor_cell, "p", pair.guard)
     for box in pair.dummies:
         left = box[0] - pair.guard[0] < pair.guard[2] - box[2]

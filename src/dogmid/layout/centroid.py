@@ -1,5 +1,3 @@
-from itertools import combinations
-
 DUMMY = "dummy"
 SEARCH_LIMIT = 200_000  # placements tried before a search gives up
 
@@ -84,22 +82,44 @@ def interleave(names, segments, allowed=lambda order: True):
 
     No three segments of one resistor stand side by side, so that both sample the row evenly.
     allowed tells whether the caller can wire an order; the first order it accepts is taken.
+    The first resistor's spots are searched in increasing order, so the orders come in the order of their
+    sorted spots and one set of sizes always gives one order.
     """
     names = list(names)
     if len(names) != 2:
         raise PatternError(f"interleaving takes two resistors, not {len(names)}")
     count = 2 * segments
-    spots = range(count)
-    half_moment = sum(spot * spot for spot in spots)
-    half_distance = sum(abs(2 * spot - (count - 1)) for spot in spots)
-    for first in combinations(spots, segments):
-        if first[0] != 0 or 2 * sum(first) != sum(spots) or 2 * sum(spot * spot for spot in first) != half_moment:
-            continue
-        if 2 * sum(abs(2 * spot - (count - 1)) for spot in first) != half_distance:
-            continue
-        order = [names[0] if spot in first else names[1] for spot in spots]
-        if any(order[spot] == order[spot + 1] == order[spot + 2] for spot in range(count - 2)):
-            continue
+    measures = [(spot, spot * spot, abs(2 * spot - (count - 1))) for spot in range(count)]
+    target = [sum(values) for values in zip(*measures)]
+    if any(value % 2 for value in target):
+        raise PatternError(f"no order of two resistors of {segments} segments shares centroid and spread")
+    target = [value // 2 for value in target]
+
+    def reachable(sums, first, left):
+        """True when left more spots from first on can bring each sum to its target."""
+        for axis in range(3):
+            rest = sorted(measure[axis] for measure in measures[first:])
+            need = target[axis] - sums[axis]
+            if left > len(rest) or need < sum(rest[:left]) or need > sum(rest[len(rest) - left:]):
+                return False
+        return True
+
+    def orders(chosen, sums):
+        last = chosen[-1]
+        if len(chosen) == segments:
+            if count - 1 - last <= 2:
+                yield chosen
+            return
+        for spot in range(last + 1, min(last + 4, count)):
+            # Three of the first resistor in a row, or three of the second between two of its spots, are refused.
+            if spot == last + 1 and len(chosen) > 1 and chosen[-2] == last - 1:
+                continue
+            step = [total + measure for total, measure in zip(sums, measures[spot])]
+            if reachable(step, spot + 1, segments - len(chosen) - 1):
+                yield from orders(chosen + [spot], step)
+
+    for first in orders([0], list(measures[0])):
+        order = [names[0] if spot in first else names[1] for spot in range(count)]
         if allowed(order):
             return order
     raise PatternError(f"no order of two resistors of {segments} segments shares centroid and spread")

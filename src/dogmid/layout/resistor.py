@@ -2,23 +2,24 @@ from dataclasses import dataclass, field
 
 from dogmid.layout import centroid, guard, route
 from dogmid.layout.route import grow, rect, union
-from dogmid.layout.rules import DRAWN, RULES, segment_length_error
+from dogmid.layout.rules import RESISTORS, RULES, segment_length_error
 from dogmid.layout.tech import snap
 
 # RULES
-# Values from the uhrpoly rules, cifinput and cifoutput of libs.tech/magic/sky130A.tech
+# Values from the rpm and urpm rules, cifinput and cifoutput of libs.tech/magic/sky130A.tech
 # and libs.tech/klayout/drc/sky130A_mr.drc, in um.
-WIDTH = DRAWN["xhigh_po_width"]  # device rsubcircuit ... w>2.84 w<2.86
 HEAD = 2.08  # poly beyond POLYRES; with CONTACT_OVERLAP the xpc extends 2.16 (licon.1c + li.5)
 CONTACT_OVERLAP = 0.08  # POLYRES runs this far into the head, up to the contact slots
 SPACE = RULES["poly.2"]  # precision resistor to precision resistor
-URPM_ENCLOSURE = 0.2  # cifoutput URPM: grow 200
-URPM_WIDTH = RULES["urpm.1a"]
+IMPLANT_ENCLOSURE = 0.2  # cifoutput RPM and URPM: grow 200
+IMPLANT_WIDTH = {"rpm": RULES["rpm.1a"], "urpm": RULES["urpm.1a"]}
 PSDM_ENCLOSURE = 0.11  # cifoutput basePSDM: grow 110
 NPC_ENCLOSURE = 0.095  # cifoutput NPC: grow 95
-SLOT = (RULES["licon.1b"], RULES["licon.1c"])
+SLOT = (RULES["licon.1b"], RULES["licon.1c"])  # (long, short)
 SLOT_BORDER = RULES["licon.8a"]  # cifoutput slots border
-SLOT_SPACE = 0.52  # cifoutput slots spacing
+SLOT_SPACE = (0.35, 0.52)  # cifoutput slots spacing beside the long side and beside the short side
+# Heads at least this wide take slots lying across the resistor, narrower heads slots along it (cifoutput xpc_horiz).
+ACROSS = 2.014
 IMPLANT_SPACE = RULES["nsdm.2"]  # psdm spacing too
 TO_DIFF = RULES["poly.9"]
 # A tap must also keep its psdm IMPLANT_SPACE from the resistor's psdm.
@@ -27,6 +28,13 @@ JUMPER = 0.5  # met1 jumper width beyond the heads
 
 DUMMY = "dummy"
 LAYERS = ("met1", "met2")
+
+
+def model_of(name):
+    """Body width and implant layer of a resistor model we draw."""
+    if name not in RESISTORS:
+        raise ValueError(f"unknown resistor '{name}'; we draw {', '.join(sorted(RESISTORS))}")
+    return RESISTORS[name]
 
 
 @dataclass
@@ -54,20 +62,21 @@ class Array:
 # SEGMENT
 
 
-def segment(cell, name, x, y, length):
+def segment(cell, name, x, y, length, width):
     """One body of length along y with contact heads; lower left corner of the poly at (x, y)."""
-    poly = rect(cell, "poly", (x, y, x + WIDTH, y + 2 * HEAD + length))
-    body = rect(cell, "poly_res", (x, y + HEAD, x + WIDTH, y + HEAD + length))
+    poly = rect(cell, "poly", (x, y, x + width, y + 2 * HEAD + length))
+    body = rect(cell, "poly_res", (x, y + HEAD, x + width, y + HEAD + length))
     heads = (
-        (x, y, x + WIDTH, body[1] + CONTACT_OVERLAP),
-        (x, body[3] - CONTACT_OVERLAP, x + WIDTH, poly[3]),
+        (x, y, x + width, body[1] + CONTACT_OVERLAP),
+        (x, body[3] - CONTACT_OVERLAP, x + width, poly[3]),
     )
+    size, space = (SLOT, SLOT_SPACE) if width >= ACROSS else (SLOT[::-1], SLOT_SPACE[::-1])
     for head, outer in zip(heads, (poly[1], poly[3])):
         low = outer + SLOT_BORDER if outer == poly[1] else body[3]
         high = body[1] if outer == poly[1] else outer - SLOT_BORDER
-        xs = route.rows(x, x + WIDTH, SLOT[0], 0)[0]
-        for ys in route.rows(low, high, SLOT[1], SLOT_SPACE):
-            rect(cell, "licon", (xs, ys, xs + SLOT[0], ys + SLOT[1]))
+        for xs in route.rows(x + SLOT_BORDER, x + width - SLOT_BORDER, size[0], space[0]):
+            for ys in route.rows(low, high, size[1], space[1]):
+                rect(cell, "licon", (xs, ys, xs + size[0], ys + size[1]))
         rect(cell, "li", head)
     return Segment(name, poly, heads)
 
@@ -75,10 +84,11 @@ def segment(cell, name, x, y, length):
 # ARRAY
 
 
-def _length(squares, segments):
-    if error := segment_length_error(squares, segments, WIDTH):
+def _length(model, squares, segments):
+    width = model_of(model)[0]
+    if error := segment_length_error(squares, segments, width):
         raise ValueError(error)
-    return snap(squares * WIDTH / segments)
+    return snap(squares * width / segments)
 
 
 def _ends(count, start):
@@ -104,7 +114,7 @@ def wireable(pattern, start=0):
     return True
 
 
-def array(cell, pattern, length, origin=(0.0, 0.0), start=0):
+def array(cell, model, pattern, length, origin=(0.0, 0.0), start=0):
     """Segments side by side in the order of pattern, each name joined in series.
 
     Each chain's terminals lie at the bottom heads (start=0) or the top heads (start=1), and
@@ -119,9 +129,10 @@ def array(cell, pattern, length, origin=(0.0, 0.0), start=0):
         raise ValueError(f"at most {len(LAYERS)} interleaved resistors, not {len(names)}")
     if not wireable(pattern, start):
         raise ValueError(f"a met2 jumper would run over a terminal in {pattern}")
+    width, implant = model_of(model)
     x, y = origin
-    pitch = snap(WIDTH + SPACE)
-    segments = [segment(cell, n, snap(x + i * pitch), y, length) for i, n in enumerate(pattern)]
+    pitch = snap(width + SPACE)
+    segments = [segment(cell, n, snap(x + i * pitch), y, length, width) for i, n in enumerate(pattern)]
     poly = union(*(s.poly for s in segments))
     resistors = {n: Resistor(n, [s for s in segments if s.name == n]) for n in names}
     metals = []
@@ -156,7 +167,7 @@ def array(cell, pattern, length, origin=(0.0, 0.0), start=0):
                 contact(head, "met1")
             dummies.append(rect(cell, "met1", (s.poly[0], s.heads[0][1], s.poly[2], s.heads[1][3])))
     implants = [
-        rect(cell, "urpm", route.at_least(grow(poly, URPM_ENCLOSURE), URPM_WIDTH)),
+        rect(cell, implant, route.at_least(grow(poly, IMPLANT_ENCLOSURE), IMPLANT_WIDTH[implant])),
         rect(cell, "psdm", grow(poly, PSDM_ENCLOSURE)),
         rect(cell, "npc", grow(poly, NPC_ENCLOSURE)),
     ]
@@ -165,8 +176,9 @@ def array(cell, pattern, length, origin=(0.0, 0.0), start=0):
     return Array(resistors, dummies, box, keep)
 
 
-def interleaved(cell, squares, segments, names=("A", "B"), origin=(0.0, 0.0), start=0):
+def interleaved(cell, model, squares, segments, names=("A", "B"), origin=(0.0, 0.0), start=0):
     """Two resistors of squares each in an order of equal centroid and spread, one dummy at each end."""
+    length = _length(model, squares, segments)
     order = centroid.interleave(names, segments, lambda order: wireable(order, start))
     pattern = [DUMMY, *order, DUMMY]
-    return array(cell, pattern, _length(squares, segments), origin, start)
+    return array(cell, model, pattern, length, origin, start)

@@ -31,6 +31,7 @@ RULES = {
     "nwell.5a": 0.4,  # nwell over the deep n-well edge, outside
     "nwell.6": 1.03,  # deep n-well enclosure of a hole in the nwell
     "dnwell.2": 3.0,  # deep n-well width
+    "rpm.1a": 1.27,  # rpm width
     "urpm.1a": 1.27,  # urpm width
     "li.1": 0.17,  # li width
     "li.3": 0.17,  # li to li
@@ -69,7 +70,16 @@ DRAWN = {
     "length_max": 20.0,  # longest gate we draw, the top of the swept device tables
     "ring_width": 0.34,  # default tap ring width
     "ring_width_min": 0.25,  # licon with licon.5a each side, or met1 over mcon with m1.4 each side
-    "xhigh_po_width": 2.85,  # res_xhigh_po_2p85 body width, as the kit's Magic device rule reads it
+}
+
+# POLY RESISTORS
+# Body width and implant of each precision poly resistor we draw. The widths are those the kit's Magic device
+# rules accept for the model (w>0.68 w<0.70 for res_high_po_0p69), and the two kinds differ only in the implant.
+RESISTORS = {
+    "res_high_po_0p69": (0.69, "rpm"),
+    "res_high_po_1p41": (1.41, "rpm"),
+    "res_high_po_2p85": (2.85, "rpm"),
+    "res_xhigh_po_2p85": (2.85, "urpm"),
 }
 
 
@@ -97,7 +107,7 @@ def length_error(l):
     return None
 
 
-def segment_length_error(squares, segments, width=DRAWN["xhigh_po_width"]):
+def segment_length_error(squares, segments, width):
     """Why squares of a resistor do not split into segments of one length on the grid, or None."""
     length = squares * width / segments
     if not on_grid(length):

@@ -16,8 +16,8 @@ load = 1.0
 offset_limit = 6.0
 offset_sigma = 2.0
 supply_limit = 150.0
-# res_xhigh_po_2p85 per square at tt: 16.36 kohm for 8 squares in benches/study/res_temp.sp.
-sheet_resistance = 2045.0
+# res_high_po_0p69 per square at tt, heads included: 10.27 kohm for a segment of 30 squares in benches/study/res_temp.sp.
+sheet_resistance = 342.5
 
 [devices]
 nmos = "nfet_01v8"

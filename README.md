@@ -2,7 +2,7 @@
 
 dogmid goes from a specification file to sized, laid-out and signed-off analog blocks on SKY130. The first block is the DDCC+ (differential difference current conveyor) of "A New CMOS Structure for the Differential Difference Current Conveyor" by Ibrahim and Kuntman, at one 1.8 V supply. The proving block is a PTAT temperature sensor front end built around it.
 
-The DDCC+ obeys V(X) = V(Y1) - V(Y2) + V(Y3) and I(Z) = +I(X), with its signals held about VREF = 1.1 V. We build it from the kit's nfet_01v8, pfet_01v8, res_xhigh_po_2p85 and cap_mim_m3_1 only, drawn with our own gdstk primitives.
+The DDCC+ obeys V(X) = V(Y1) - V(Y2) + V(Y3) and I(Z) = +I(X), with its signals held about VREF = 1.1 V. We build it from the kit's nfet_01v8, pfet_01v8, res_high_po_0p69 and cap_mim_m3_1 only, drawn with our own gdstk primitives.
 
 ## What is built
 
@@ -34,14 +34,14 @@ The sizes live in `specs/ddcc_gm.toml`, and both the schematic and the layout ar
 |---|---|---|
 | M1 to M4 | input quad, each in its own isolated p-well | 16 fingers of W/L = 5/1 um, 80 um2 a device |
 | MB1 to MB4 | 5 uA sinks, common centroid in 8 rows of two units | 8 fingers of W/L = 5/20 um, 800 um2 a device |
-| RA, RB | degeneration R_D, interleaved | 80 squares of res_xhigh_po_2p85 in 10 segments |
+| RA, RB | degeneration R_D, interleaved | 480 squares of res_high_po_0p69 in 16 segments |
 
 ## Layout of ddcc_gm
 
-The cell is 164.6 x 61.6 um, 10141 um2 in signoff's run. The sinks stand at the left, a routing channel holds the met3 trunks of VBN and the four source nets, and a column at the right holds the resistors under the quad.
+The cell is 164.6 x 59.5 um, 9795 um2 in signoff's run. The sinks stand at the left, a routing channel holds the met3 trunks of VBN and the four source nets, and a column at the right holds the resistors under the quad.
 
 - The sinks lie in 8 rows of two units, each row on one diffusion between two dummy fingers of 1 um tied to VSS, with a p tap under every source bar. Every device has four units, one in each of four rows, all at a row end, with the same centroid and spread as the others.
-- RA and RB share one row of 20 segments in the order ABABABBABBAABAABABAB, in which both have the same centroid, second moment and mean distance from the centre. No three segments of one resistor stand side by side.
+- RA and RB share one row of 32 segments in the order ABAABBABBABABBAABABBAABAABABAABB, in which both have the same centroid, second moment and mean distance from the centre. No three segments of one resistor stand side by side. The resistor primitive also draws res_high_po at 1.41 and 2.85 um and res_xhigh_po_2p85, which differ in width and implant.
 - The quad keeps its eight isolated p-wells in one deep n-well, with a VSS p-tap ring round the well.
 - Every pin lies on the top edge, in the order VBN, Y1, Y2, Y3, X, VSS, P, N, VDD. The VSS pin and a VSS bus level shield the outputs from the inputs.
 - VSS straps join the rings of the three blocks, and a prBoundary covers the cell.

@@ -4,7 +4,7 @@
 
 ## The design
 
-The block keeps the gm cell `ddcc_gm` as issue 7 built it. Around it the sizing adds four parts.
+The block keeps the gm cell `ddcc_gm` as issue 7 built it, with R_D redrawn in res_high_po_0p69 at the same 164 kohm (`doc/studies/gm_cell.md`). Around it the sizing adds four parts.
 
 | part | devices | what they do |
 |---|---|---|
@@ -33,12 +33,14 @@ The loop closes through M4. A rise of X steers pair B's current into N, which st
 | MF1 current | 12.5 uA | 12.6 uA | 1.008 |
 | MF1 gm (stack of three) | 57.0 uS | 56.8 uS | 1.003 |
 | MXN gm | 599 uS | 604 uS | 1.008 |
-| unity-gain frequency at tt | 3.23 MHz | 2.72 MHz | 1.19 |
-| unity-gain frequency at ss | 2.19 MHz | 1.96 MHz | 1.12 |
-| phase margin at tt | 57.8 degrees | 46.8 degrees | 1.23 |
-| phase margin at ss | 51.3 degrees | 45.5 degrees | 1.13 |
-| X resistance at tt, I(X) = -20 / +20 uA | 48.1 / 21.8 ohm | 53.0 / 24.4 ohm | 1.10 / 1.12 |
-| X resistance at ss, I(X) = -20 / +20 uA | 78.9 / 35.3 ohm | 99.1 / 41.0 ohm | 1.26 / 1.16 |
+| unity-gain frequency at tt | 3.23 MHz | 2.71 MHz | 1.19 |
+| unity-gain frequency at ss | 2.12 MHz | 1.90 MHz | 1.12 |
+| phase margin at tt | 57.8 degrees | 48.9 degrees | 1.18 |
+| phase margin at ss | 51.8 degrees | 47.7 degrees | 1.09 |
+| X resistance at tt, I(X) = -20 / +20 uA | 48.2 / 21.8 ohm | 53.1 / 24.4 ohm | 1.10 / 1.12 |
+| X resistance at ss, I(X) = -20 / +20 uA | 82.6 / 37.0 ohm | 102.2 / 42.3 ohm | 1.24 / 1.14 |
+
+At ss, 125 C, R_D is 6% above its value at 27 C, since ngspice applies res_high_po's coefficients, and the network takes the same factor from the kit's card. With R_D in res_xhigh_po, which ngspice held flat, the X resistance at ss and -20 uA was 99.1 ohm and the phase margins 46.8 and 45.5 degrees.
 
 The predicted loop figures come from a small-signal network of five nodes (P, N, the mirror gate DN, O and X) with every device's values read from the gm/ID tables at the corner. An earlier model took the loop's transconductance as a Miller integrator's with the pole split alone, and gave 87 degrees of phase margin at ss against 45 degrees. Three effects it left out set the loop.
 
@@ -50,25 +52,27 @@ The remaining errors have the same sign: the model is about 20% fast and about 1
 
 ## Offset
 
-The contributor table refers every source to X. A quad device's threshold error goes straight to X. A current source's error goes through the gm cell's slope, so an input sink's share is its relative mismatch times I_B R_D / 2 and a fold source's its relative mismatch times 12.5 uA over 11.06 uS. Threshold mismatch is 3.356 mV um for nfet_01v8, with the card's size factor, and 5.856 mV um for pfet_01v8.
+The contributor table refers every source to X. A quad device's threshold error goes straight to X. A current source's error goes through the gm cell's slope, so an input sink's share is its relative mismatch times I_B R_D / 2 and a fold source's its relative mismatch times 12.5 uA over 11.01 uS. Threshold mismatch is 3.356 mV um for nfet_01v8, with the card's size factor, and 5.856 mV um for pfet_01v8.
 
 | contributor | devices | gate area each | one sigma at X |
 |---|---|---|---|
 | input quad M1 to M4 | 4 | 80 um2 | 0.812 mV |
-| input sinks MB1 to MB4 | 4 | 800 um2 | 1.261 mV |
-| fold sources MF1, MF2 | 2 | 7800 um2 | 0.483 mV |
-| fold mirror MN1, MN2 | 2 | 540 um2 | 0.231 mV |
-| total | | | 1.592 mV |
+| input sinks MB1 to MB4 | 4 | 800 um2 | 1.267 mV |
+| fold sources MF1, MF2 | 2 | 7800 um2 | 0.485 mV |
+| fold mirror MN1, MN2 | 2 | 540 um2 | 0.232 mV |
+| total | | | 1.598 mV |
 
 The gm cell alone gives 1.50 mV of it. The spec file asks for 1.6 mV rather than 1.7 mV, so that mean +- 3 sigma stays inside 6 mV while the 30-sample estimate reads up to 25% high. With two stacked devices in each fold source the table gave 1.68 mV at 3400 um2 a source.
 
 | run | samples | mean | sigma | mean - 3 sigma | mean + 3 sigma | restarts |
 |---|---|---|---|---|---|---|
-| `signoff run signoff/ddcc.toml` | 30, fixed seeds | -0.36 mV | 1.73 mV | -5.55 mV | 4.83 mV | 0 |
-| `signoff sim signoff/ddcc.toml offset --schematic --samples 100 --seed 1225 -j 2` | 100 | -0.25 mV | 1.73 mV | -5.44 mV | 4.94 mV | 0 |
-| the same with `--seed 1226` | 100 | 0.07 mV | 1.62 mV | -4.78 mV | 4.93 mV | 0 |
+| `signoff run signoff/ddcc.toml` | 30, fixed seeds | -0.19 mV | 1.76 mV | -5.48 mV | 5.10 mV | 0 |
+| `signoff sim signoff/ddcc.toml offset --schematic --samples 100 --seed 1228 -j 2` | 100 | -0.06 mV | 1.59 mV | -4.83 mV | 4.70 mV | 0 |
+| with R_D in res_xhigh_po: `signoff run` | 30, fixed seeds | -0.36 mV | 1.73 mV | -5.55 mV | 4.83 mV | 0 |
+| with R_D in res_xhigh_po: `--seed 1225` | 100 | -0.25 mV | 1.73 mV | -5.44 mV | 4.94 mV | 0 |
+| with R_D in res_xhigh_po: `--seed 1226` | 100 | 0.07 mV | 1.62 mV | -4.78 mV | 4.93 mV | 0 |
 
-The row holds in all three, with 0.45 mV of margin in the worst. The sigma is 9% above the table, inside the spread of 30 samples. The input sinks of the gm cell are the largest term. Growing them would take a stacked sink in the gm cell's layout.
+The row holds in every run, with 0.52 mV of margin in the worst run of the built block. The 100-sample run at seed 1228 took 65 s on this machine while other jobs shared it, and no sample needed a restart. The sigma is 9% above the table, inside the spread of 30 samples. The input sinks of the gm cell are the largest term. Growing them would take a stacked sink in the gm cell's layout.
 
 ## Supply current
 
@@ -85,11 +89,11 @@ The gain bench steps each Y alone by -0.3 to +0.3 V. It also steps Y1 and Y2 by 
 
 | row | tt | ss | ff |
 |---|---|---|---|
-| gain_error_y1 | 0.010% | 0.021% | 0.012% |
-| gain_error_y2 | 0.32% | 0.52% | 0.17% |
-| gain_error_y3 | 0.003% | 0.009% | 0.003% |
+| gain_error_y1 | 0.005% | 0.015% | 0.009% |
+| gain_error_y2 | 0.35% | 0.59% | 0.19% |
+| gain_error_y3 | 0.002% | 0.009% | 0.002% |
 
-Y2 has the largest error at every corner. We have not yet traced which part of the block sets it.
+Y2 has the largest error at every corner, at its steps about case 1 and its mirror. With R_D in res_xhigh_po it read 0.32%, 0.52% and 0.17%. On the gm cell alone, with the loop closed by a behavioural gain, the step of Y2 about case 1 already gives 0.80% at tt and 0.87% at ss, both at 1.2 IBIAS, so the cell's own operating point in case 1 sets most of it (`doc/studies/gm_cell.md`). Mismatch of R_D adds 0.22% one sigma on silicon, which these rows do not see.
 
 ## Crossings
 
@@ -102,19 +106,19 @@ Each crossing ran once on the committed schematic, outside CI, from a copy of th
 
 | crossing | Y1 | Y2 | Y3 | supply at 1.0 and 1.2 times | restarts of the gain run |
 |---|---|---|---|---|---|
-| ss, -40 C, 1.62 V | 0.011% | 1.19% | 0.004% | 115.1 and 135.8 uA | 2 |
-| ff, 125 C, 1.62 V | 0.032% | 0.21% | 0.005% | 120.3 and 144.0 uA | 1 |
-| tt, 0.8 IBIAS | 0.012% | 0.08% | 0.002% | 95.8 uA | 1 |
-| tt, 1.2 IBIAS | 0.010% | 0.76% | 0.003% | | 3 |
-| ss, 0.8 IBIAS | 0.015% | 0.18% | 0.003% | 96.2 uA | 0 |
-| ss, 1.2 IBIAS | 0.030% | 0.95% | 0.019% | | 1 |
-| ff, 0.8 IBIAS | 0.027% | 0.36% | 0.002% | 95.6 uA | 2 |
-| ff, 1.2 IBIAS | 0.010% | 0.60% | 0.003% | | 3 |
+| ss, -40 C, 1.62 V | 0.006% | 1.10% | 0.004% | 115.1 and 135.8 uA | 0 |
+| ff, 125 C, 1.62 V | 0.025% | 0.32% | 0.005% | 120.3 and 144.0 uA | 0 |
+| tt, 0.8 IBIAS | 0.009% | 0.05% | 0.002% | 95.8 uA | 0 |
+| tt, 1.2 IBIAS | 0.005% | 0.79% | 0.003% | | 0 |
+| ss, 0.8 IBIAS | 0.011% | 0.24% | 0.003% | 96.2 uA | 0 |
+| ss, 1.2 IBIAS | 0.025% | 1.04% | 0.019% | | 0 |
+| ff, 0.8 IBIAS | 0.023% | 0.34% | 0.002% | 95.6 uA | 0 |
+| ff, 1.2 IBIAS | 0.006% | 0.62% | 0.003% | | 0 |
 
 The supply deck measures at its IBIAS and 1.2 times that, so the 0.8 rows give the 0.8 figure in the table. The 1.2 times figure of the locked corners stands in the previous section.
 
-- At ss, -40 C and 1.62 V, Y2 misses by 0.19%. The worst steps are those of Y2 about case 1 and about its mirror, where one device of the quad leaves an input of 0.8 V. This is the corner that case 4 of the review names, where 0.21 V is left under the input sinks at an input of 0.8 V.
-- At ss and 1.2 times IBIAS, Y2 comes within 0.05% of the limit.
+- At ss, -40 C and 1.62 V, Y2 misses by 0.10%. The worst steps are those of Y2 about case 1 and about its mirror, where one device of the quad leaves an input of 0.8 V. This is the corner that case 4 of the review names, where 0.21 V is left under the input sinks at an input of 0.8 V. With R_D in res_xhigh_po it missed by 0.19%.
+- At ss and 1.2 times IBIAS, Y2 misses by 0.04% at the same steps. With R_D in res_xhigh_po it read 0.95%. R_D there is 6% above its value at 27 C, and on the gm cell alone the error grows with R_D by about 0.015% a percent (`doc/studies/gm_cell.md`). Both misses stand on `signoff/pending`.
 - The two points that earlier runs of this note read as 799% (tt, 0.8 IBIAS, Y1 = 1.0 V) and 359% (ff, 125 C, 1.62 V, Y2 = 1.3 V) were states of the solver, not of the circuit. With the operating points of the next section they read as the rows above.
 
 ## Operating points
@@ -127,12 +131,12 @@ Every bench of the block finds each point in the same way, through `benches/oper
 - A point that fails the check again voids its run. The gain deck prints it as void and `benches/gain.py` then fails, and the offset and supply decks print no figure, so signoff fails the row.
 - Each deck prints `restarts`, the number of restarts of the run.
 
-The false states that earlier runs kept are the model's, not the circuit's. The kit writes the res_xhigh_po body as rbody (1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2)) with bp2 = -0.1228, so a 22.8 um segment's resistance turns negative once it carries about 150 V. Once Newton's iterations reach such a voltage, the negative segments hold the state up, and ngspice's transient operating point started from there kept it too. One offset sample of the third review (seed 12250069) sat with R_A's inner nodes at 4.7e8 V. The junction areas that every finger now carries are right, but they were not the cause.
+The false states that earlier runs kept were the model's, not the circuit's. The kit writes the res_xhigh_po body as rbody (1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2)) with bp2 = -0.1228, so a 22.8 um segment's resistance turns negative once it carries about 150 V. Once Newton's iterations reach such a voltage, the negative segments hold the state up, and ngspice's transient operating point started from there kept it too. One offset sample of the third review (seed 12250069) sat with R_A's inner nodes at 4.7e8 V. The junction areas that every finger now carries are right, but they were not the cause. R_D is now drawn in res_high_po, a plain resistor, and the old offset bench at that seed keeps every node of the new block inside the rails, the highest at 1.75 V. No run of this note needed a restart.
 
-`tests/test_operating_point.py` rebuilds that state with the offset deck as it stood before, plants its node values as the nodesets, and checks that the bench restarts once and reads the same offset, -1.00 mV, as the bench with its committed nodesets, which needs no restart. It also plants a node held outside the rails and checks that the run gives no figure.
+`tests/test_operating_point.py` rebuilds that state on the block as it stood with res_xhigh_po, kept in `tests/cases/operating_point/xhigh/`, with the offset deck as it stood before, plants its node values as the nodesets, and checks that the bench restarts once and reads the same offset, -1.00 mV, as the bench with its committed nodesets, which needs no restart. It also plants a node held outside the rails and checks that the run gives no figure.
 
-Two options stay in each deck. With the nodesets so near the answer, ngspice's default reltol of 1e-3 stopped Newton up to 0.3 mV short of it, which read as 0.27% of gain error on Y1, so the decks solve to 1e-6. And a shunt of 1 Tohm on every node keeps Newton's first steps away from the voltages where the same xhigh_po expression overflows. Without it one point of the gain run at ss and 0.8 IBIAS printed ngspice's overflow error, which voids the run, although the point then converged.
+Two options stay in each deck. With the nodesets so near the answer, ngspice's default reltol of 1e-3 stopped Newton up to 0.3 mV short of it, which read as 0.27% of gain error on Y1, so the decks solve to 1e-6. And a shunt of 1 Tohm on every node kept Newton's first steps away from the voltages where the same xhigh_po expression overflows. Without it one point of the gain run at ss and 0.8 IBIAS printed ngspice's overflow error, which voids the run, although the point then converged. We keep the shunt, which draws under 2 pA from any node, because the test above still runs the benches on the block with res_xhigh_po.
 
 ## What the sizing costs
 
-The gate area of the block is 25408 um2 before layout, against the 20000 um2 stretch area of the whole block. The two fold sources take 15600 um2 of it for the offset, the gm cell 3520 um2 and the X and Z cascodes 1920 um2. The Miller capacitor is 219 fF, drawn as a square of 10.32 um.
+The gate area of the block is 25408 um2 before layout, against the 20000 um2 stretch area of the whole block. The two fold sources take 15600 um2 of it for the offset, the gm cell 3520 um2 and the X and Z cascodes 1920 um2. The Miller capacitor is 218 fF, drawn as a square of 10.3 um.

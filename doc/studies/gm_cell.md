@@ -2,7 +2,7 @@
 
 We sized the degeneration and the sinks of `ddcc_gm` against cases 1 and 4 of the second review of the plan. This note gives the runs and their figures, and what the choice costs in offset and area.
 
-The cell as built has the input quad at 16 fingers of 5/1 um each (80 um2 a device), the sinks MB1 to MB4 at 8 fingers of 5/20 um each (800 um2 a device) and two R_D of 80 squares of res_xhigh_po_2p85 in 10 segments each. The plan had sinks of 256 um2 at gm/ID near 4 /V and R_D of 40 squares.
+The cell as built has the input quad at 16 fingers of 5/1 um each (80 um2 a device), the sinks MB1 to MB4 at 8 fingers of 5/20 um each (800 um2 a device) and two R_D of 480 squares of res_high_po_0p69 in 16 segments each, 164 kohm at tt. The plan had sinks of 256 um2 at gm/ID near 4 /V and R_D of 40 squares of res_xhigh_po. The first builds drew R_D as 80 squares of res_xhigh_po_2p85, also 164 kohm at tt, and the section on the resistor gives why it changed.
 
 ## How the runs were made
 
@@ -10,9 +10,9 @@ Every simulated figure below comes from a deck in `benches/study/`, run from tha
 
     ngspice -b corner_CORNER.sp DECK.sp
 
-with one thread per run. The corner files load the kit's continuous models with its corner parameters, from the kit under `$PDK_ROOT`, which ngspice expands in `.include`. The decks written by a Python script (`sink_choice.py`, `gm_cell_mc.py`) write into `build/study/` and are run the same way. Mismatch runs use `corner_tt_mm.sp` and `.option seed=1`. `gm_tempco.py` writes and runs its own decks, as the section on case 1 says.
+with one thread per run. The corner files load the kit's continuous models with its corner parameters, from the kit under `$PDK_ROOT`, which ngspice expands in `.include`. The decks written by a Python script (`sink_choice.py`, `gm_cell_mc.py`) write into `build/study/` and are run the same way. Mismatch runs use `corner_tt_mm.sp` and `.option seed=1` unless `--seed` gives another.
 
-Some figures are hand arithmetic on the kit's mismatch model rather than deck output. They are the offsets of the quad, the sinks and the cell (0.75, 1.37 and 1.56 mV, or 0.81, 1.38 and 1.60 mV with the kit's size factor) and the hand column of the sink mismatch table, and each is called a hand figure where it stands.
+Some figures are hand arithmetic on the kit's models rather than deck output. They are the offsets of the quad, the sinks and the cell (0.75, 1.37 and 1.56 mV, or 0.81, 1.38 and 1.60 mV with the kit's size factor), the hand column of the sink mismatch table and the resistor figures of the next section, and each is called a hand figure where it stands.
 
 | corner | devices | R and C | supply | temperature | locked |
 |---|---|---|---|---|---|
@@ -26,11 +26,37 @@ The two extra corners are the ones the review names. ff_hot gives the lowest R_D
 
 The study's ss and ff pair the devices with high and low resistors. The kit's own sections tt, ss and ff all carry typical resistors, so a figure at the kit's ss is not one at the study's ss.
 
+## The degeneration resistor
+
+The kit's res_xhigh_po writes its body as rbody (1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2)) with bp2 = -0.1228. That expression turns negative once a 22.8 um segment carries about 150 V, and every false solver state found in the third review sat on it. It is also why ngspice drops the body's tc1 and tc2, so every run held R_D flat over temperature, while the card gives 22% less at 125 C. res_high_po is a plain resistor model of 325 ohm a square at tt with tc1 = 0.514e-3 /K and tc2 = 1.22e-6 /K2 from 30 C, which ngspice applies. Each segment also has one head of 345.8 ohm over (W + 0.156 um) that has no coefficient.
+
+`res_temp.sp` runs one segment of each over temperature:
+
+| corner | 8 squares of res_xhigh_po_2p85 at -40 / 27 / 125 C | 30 squares of res_high_po_0p69 at -40 / 27 / 125 C |
+|---|---|---|
+| tt | 16.36 / 16.36 / 16.35 kohm | 9.99 / 10.27 / 10.88 kohm |
+| ss, high resistors | 18.81 / 18.82 / 18.80 kohm | 11.19 / 11.51 / 12.19 kohm |
+| ff, low resistors | 13.91 / 13.91 / 13.90 kohm | 8.66 / 8.91 / 9.43 kohm |
+
+The res_high_po figure at tt and 125 C agrees with the hand figure from the card, 409 ohm of head plus 9.88 kohm of body times 1.060, to 0.01%.
+
+We kept R_D at the old 164 kohm at tt, so that the slope and the offset table stay where they were, and chose the width from matching and area. The kit gives the body a mismatch of 2.06% um over the square root of its area, and each head 6.3% over the square root of its width in um. For 164 kohm in 16 segments the hand figures are:
+
+| resistor | squares | body area a resistor | sigma of one R_D, body / heads / both | fits 11,500 um2 |
+|---|---|---|---|---|
+| res_xhigh_po_2p85, 10 segments (before) | 80 | 650 um2 | 0.179% / 0.005% / 0.179% | yes, 10141 um2 |
+| res_high_po_0p69, 16 segments (built) | 480 | 228 um2 | 0.131% / 0.076% / 0.151% | yes, 9795 um2 |
+| res_high_po_1p41, 10 segments | 496 | 988 um2 | 0.066% / 0.023% / 0.069% | no |
+
+res_high_po_1p41 would halve the mismatch, but its 70 um segments, or 35 um segments in a row of 20 that outgrows the quad's width, make the column of the floorplan taller than the sinks. By a hand estimate of the floorplan the cell then passes 11,500 um2. res_high_po_0p69 matches better than the old resistor at a third of its body area. In 16 segments its squares must be a multiple of 8 for each segment to land on the grid. 16 segments of 20.7 um keep the block shorter than the old one, and more segments add heads, whose mismatch is already half the body's. 480 squares give 164.4 kohm at tt by hand and in `res_temp.sp`, 0.4% above the old resistor.
+
+The drawn cell is 9795 um2 in `signoff run signoff/ddcc.toml`, which passes drc, lvs, pex and rebuilt. The two chains use the order ABAABBABBABABBAABABBAABAABABAABB between two dummies, with equal centroids, second moments and mean distances, which `tests/test_ddcc_gm_layout.py` recovers from the drawn GDS.
+
 ## Case 1: control of X with all inputs in the window
 
 With Y1 = 1.4 V and Y2 = Y3 = 0.8 V, X must settle at 1.4 V, and each pair then carries 0.6 V of differential input. We judge the pair by its incremental transconductance there, as a fraction of its value at zero input. A fraction near zero means the pair is fully steered and the loop has lost X.
 
-`gm_pair.sp` sweeps one pair at a time. Pair a is the plan's (80/1 input, 40 squares, gm/ID 4 sink). Pair f has the built R_D of 80 squares with the 35/31 um sink `sink10` of `gm_parts.sp`, which is larger than the built sink. The built cell itself is run in `gm_case1.sp` below.
+`gm_pair.sp` sweeps one pair at a time, with R_D in res_xhigh_po_2p85 as the first builds drew it. Pair a is the plan's (80/1 input, 40 squares, gm/ID 4 sink). Pair f has 80 squares with the 35/31 um sink `sink10` of `gm_parts.sp`, which is larger than the built sink. The built cell itself is run in `gm_case1.sp` below.
 
 | corner | IBIAS | pair a, 40 squares | pair f, 80 squares |
 |---|---|---|---|
@@ -45,37 +71,21 @@ With Y1 = 1.4 V and Y2 = Y3 = 0.8 V, X must settle at 1.4 V, and each pair then 
 
 So the case held for the plan. At tt the plan's pair keeps 17% of its transconductance, and at ff under 2%.
 
-`gm_case1.sp` then runs the built cell itself, from `cells/ddcc_gm.spice`, with P and N held at 1.5 V and the sinks biased by a diode of their own size. It takes the slope of I(P) - I(N) against X, with both currents taken into the cell as the deck's `i(vn) - i(vp)` gives them, first with all inputs at VREF, then with the case's inputs at the balance point, X = 1.4 V. The slope is negative, since a rise of X steers current into N.
+`gm_case1.sp` then runs the built cell itself, from `cells/ddcc_gm.spice`, with P and N held at 1.5 V and the sinks biased by a diode of their own size. It takes the slope of I(P) - I(N) against X, with both currents taken into the cell as the deck's `i(vn) - i(vp)` gives them, first with all inputs at VREF, then with the case's inputs at the balance point, X = 1.4 V. The slope is negative, since a rise of X steers current into N. ngspice applies res_high_po's temperature coefficients in these runs.
 
 | corner | slope at VREF, IBIAS 1.0 | slope ratio, IBIAS 1.0 | IBIAS 0.8 | IBIAS 1.2 |
 |---|---|---|---|---|
-| tt | -11.1 uS | 0.94 | 0.85 | 0.96 |
-| ss | -9.6 uS | 0.95 | 0.91 | 0.97 |
-| ff | -13.1 uS | 0.89 | 0.70 | 0.95 |
-| ff_hot | -12.4 uS | 0.88 | 0.74 | 0.93 |
-| ss_cold | -10.0 uS | 0.96 | 0.92 | 0.98 |
+| tt | -11.08 uS | 0.94 | 0.86 | 0.97 |
+| ss | -9.26 uS | 0.96 | 0.92 | 0.98 |
+| ff | -13.16 uS | 0.89 | 0.69 | 0.95 |
+| ff_hot | -11.59 uS | 0.91 | 0.80 | 0.95 |
+| ss_cold | -10.45 uS | 0.96 | 0.90 | 0.97 |
 
-The table comes from the cell as built, with R_D in 10 segments. The first build's 8 segments gave 0.69 at ff and 0.73 at ff_hot at 0.8 IBIAS, and the same figures elsewhere.
+The corners ff_hot and ss_cold are the two supply and temperature crossings of `doc/studies/ddcc_schematic.md`, and the three IBIAS columns its IBIAS crossings. The loop keeps at least 69% of its transconductance at the case's inputs in every run. Its worst point is ff with low resistors at -40 C, 0.690 at 0.8 IBIAS, where R_D is 3% under its value at 27 C. At ff, 125 C and 0.8 IBIAS the cell keeps 0.80, because R_D rises by 6% there.
 
-The loop keeps at least 69% of its transconductance at the case's inputs in every run. These runs hold R_D flat over temperature, as ngspice does for this resistor, and their worst point is ff with low resistors at -40 C. R_D at tt is 163 kohm, and I_B R_D is about 0.8 V, against the 0.6 V the case needs.
+With R_D in res_xhigh_po_2p85 the same deck gave 0.696 at ff and 0.73 at ff_hot, both at 0.8 IBIAS, but only because ngspice held R_D flat. A stand-in runner, `gm_tempco.py`, scaled each segment's length by the card's tc1 and tc2 and ran the case at 125 C. It gave 0.64 at the kit's tt, ss and ff sections with typical resistors, 0.76 at ss with high resistors and 0.44 at ff with low resistors. That runner and its test went with the last res_xhigh_po cell, since no block draws that resistor now.
 
-ngspice leaves out the temperature coefficients of the kit's xhigh_po body resistance, because the kit writes that resistance as an expression (`res_temp.sp` gives 16.36 kohm for 8 squares at -40, 27 and 125 C alike). The model card (`models_resistors.spice` under `$PDK_ROOT/sky130A/libs.tech/combined/continuous`, subcircuit `sky130_fd_pr__res_xhigh_po`) gives tc1 = -1.47e-3 - 5e-7 x the sheet resistance, which is -2.47e-3 /K with typical resistors, and tc2 = 2.7e-6 /K2, both referred to a tnom of 25 C. They make R_D 22% lower at 125 C.
-
-`gm_tempco.py` stands in for the missing coefficients. It reads the cell from `cells/ddcc_gm.spice`, scales the length of each R_D segment by R(125 C)/R(25 C) from the card's tc1 and tc2 at the run's resistor corner, counting from tnom because ngspice's flat value is the card's value there, and runs the case-1 bench `gm_tempco.sp` on that cell at 125 C. It is run from the top of the repository as
-
-    .venv/bin/python benches/study/gm_tempco.py
-
-and writes its decks and logs into `build/study/gm_tempco/`. The kit's sections run at 1.8 V and the study's corners at their own 1.62 V. VDD only ties the deep n-well.
-
-| run | devices | resistors | R_D scale | slope ratio, IBIAS 1.0 | IBIAS 0.8 | IBIAS 1.2 |
-|---|---|---|---|---|---|---|
-| kit tt | tt | typical | 0.780 | 0.84 | 0.64 | 0.91 |
-| kit ss | ss | typical | 0.780 | 0.84 | 0.64 | 0.91 |
-| kit ff | ff | typical | 0.780 | 0.84 | 0.64 | 0.91 |
-| study ss | ss | high | 0.765 | 0.89 | 0.76 | 0.94 |
-| study ff_hot | ff | low | 0.795 | 0.73 | 0.44 | 0.86 |
-
-With the card's coefficients the worst point moves to ff with low resistors at 125 C, where the cell keeps 0.44 of its transconductance at 0.8 IBIAS. At the kit's ss it keeps 0.64. The three kit sections agree to 0.002, because R_D rather than the devices sets the figure. The cell still balances at X = 1.4 V in every run, but the 69% above holds only while R_D stays flat. At -40 C the card's coefficients raise R_D, so the flat runs are the pessimistic ones there. This gap is listed on `signoff/pending`.
+A width of R_D does little for the other edge of case 1. On the gm cell alone at ss and 1.2 IBIAS, with the loop closed by a behavioural gain, a step of Y2 from 0.8 to 0.9 V gives a gain error of 0.83% to 0.92% for R_D from 0.97 to 1.03 times the built one, and 0.79% with the old resistor. The case-1 retention at ff over the same range goes from 0.64 to 0.74, so R_D stays at 480 squares.
 
 The gain bench `benches/gain.sp` takes this input combination and its mirror at every locked corner, and steps Y1 and Y2 by 0.1 V toward VREF about each. `doc/studies/ddcc_schematic.md` gives its figures at the corners and crossings.
 
@@ -122,10 +132,25 @@ For two sinks of n fingers of W x L, the hand figure of sigma of (Ia - Ib)/I is 
 
 With 30 pairs the estimated sigma has a spread of about 13% of its own, and the runs differ from the hand figures by up to 30% either way. So we rank the candidates by the hand figure. A second run of 200 pairs of the two built sinks (`sink_choice.py --mismatch --pairs 200 --only first_build,w5l20x8`) gives 0.487% for the first build and 0.232% for 5/20 um x 8, within 3% and 8% of the hand figures.
 
-The cell's offset at X refers each sink's current error through (R_D + 2/gm) / 2, as the plan's offset table does. The built cell's slope at VREF, 11.1 uS in magnitude, gives R_D + 2/gm = 180 kohm at tt. By hand and without the size factor, the quad gives 0.75 mV (16 fingers of 5 um2, four devices) and the four sinks 1.37 mV, 1.56 mV together. With the size factor the hand figures are 0.81 mV for the quad and 1.38 mV for the sinks, 1.60 mV together. `gm_cell_mc.py` runs 30 copies of the built cell at tt_mm, each held at balance by a behavioural gain on I(P) - I(N). On the cell with R_D in 8 segments it gave 1.38 mV one sigma with a mean of 0.13 mV. On the cell as built, with 10 segments, the same deck and seed give 1.64 mV with a mean of -0.43 mV. The two cells draw different samples, since the segment count changes the order of the draws, and a 30-sample sigma spreads about 13% on its own.
+The cell's offset at X refers each sink's current error through (R_D + 2/gm) / 2, as the plan's offset table does. The built cell's slope at VREF, 11.08 uS in magnitude, gives R_D + 2/gm = 180 kohm at tt. By hand and without the size factor, the quad gives 0.75 mV (16 fingers of 5 um2, four devices) and the four sinks 1.37 mV, 1.56 mV together. With the size factor the hand figures are 0.81 mV for the quad and 1.38 mV for the sinks, 1.60 mV together. `gm_cell_mc.py` runs 30 copies of the built cell at tt_mm, each held at balance by a behavioural gain on I(P) - I(N). On the cell with R_D in 8 segments it gave 1.38 mV one sigma with a mean of 0.13 mV. On the cell with 10 segments of res_xhigh_po_2p85 the same deck and seed gave 1.64 mV with a mean of -0.43 mV, and on the cell as built, with 16 segments of res_high_po_0p69, they give 1.20 mV with a mean of 0.23 mV. The cells draw different samples, since the segments change the order of the draws, and a 30-sample sigma spreads about 13% on its own. The hand figure, 1.60 mV, does not depend on the resistor.
+
+## Gain error from the match of R_D (review R10)
+
+The gain from Y1 or Y2 to X is the ratio of the two pairs' transconductances, 1/(R_D + 2/gm) each, so a mismatch of the two R_D reaches the gain times R_D/(R_D + 2/gm) = 0.91. By hand that is 0.91 x sqrt(2) x 0.151% = 0.195% one sigma with res_high_po_0p69, against 0.23% with the old resistor.
+
+`gm_cell_mc.py --figure gain` writes a deck of copies of the cell, each held at balance by a behavioural gain as in the offset run, and takes each copy's gain from Y1 and from Y2 between VREF - 0.1 V and VREF + 0.1 V. One ngspice run of 100 copies needs more than 8 GB, so we ran five decks of 20 copies at seeds 1 to 5 at tt_mm and pooled them with `gm_cell_mc.py --summary`. `--no-resistor-mismatch` sets the kit's mismatch coefficients of both resistor bodies and of the heads to zero, and leaves every draw in its place. `--cell` runs the res_xhigh_po cell kept in `tests/cases/operating_point/xhigh/`.
+
+| cell | mismatch | gain error from Y1, mean / sigma | from Y2, mean / sigma |
+|---|---|---|---|
+| res_high_po_0p69 (built) | all | 0.005% / 0.215% | 0.020% / 0.215% |
+| res_high_po_0p69 (built) | devices only | -0.009% / 0.017% | 0.006% / 0.016% |
+| res_xhigh_po_2p85 (before) | all | -0.018% / 0.251% | -0.006% / 0.251% |
+| res_xhigh_po_2p85 (before) | devices only | -0.009% / 0.015% | 0.003% / 0.015% |
+
+R_D sets the sigma, and the new resistor lowers it by 14%. The runs read about 10% above the hand figures, within the spread of a 100-sample sigma. At 3 sigma the match gives 0.65% of gain error, on top of the 0.59% that the gain bench gives for Y2 at ss without mismatch, so a part at 3 sigma can pass 1% on silicon. The signoff rows run without mismatch and cannot show it.
 
 ## What the choice costs
 
 - Doubling R_D doubles every current-source term of the plan's offset table. The sinks alone now give about 1.38 mV by hand against the plan's 0.41 mV, although their gate area is three times the plan's. The fold sources and mirrors will double likewise, and case 4 also lowers their gm/ID headroom. The plan's total of 1.26 mV cannot hold, and the offset budget must be redone with the fold. This stands on `signoff/pending`.
-- The cell is 10141 um2 in its signoff run, against 20000 um2 of stretch area for the whole DDCC+. The sinks take 87 x 54 um of it. The first build, with the sinks in 4 rows, was 16746 um2.
-- A larger R_D (96 squares) would keep 0.87 at ff and 0.8 IBIAS, and would raise the sink term to about 1.6 mV by hand. We kept 80 squares because the offset is the tighter of the two.
+- The cell is 9795 um2 in its signoff run, against 20000 um2 of stretch area for the whole DDCC+. The sinks take 87 x 55 um of it. With R_D in res_xhigh_po_2p85 it was 10141 um2, and the first build, with the sinks in 4 rows, was 16746 um2.
+- A larger R_D would keep more of case 1 at ff and 0.8 IBIAS (96 squares of res_xhigh_po_2p85 kept 0.87 with R_D flat), and would raise the sink term in step with it. We kept 164 kohm because the offset is the tighter of the two.
