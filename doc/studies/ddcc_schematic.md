@@ -72,7 +72,7 @@ The gm cell alone gives 1.50 mV of it. The spec file asks for 1.6 mV rather than
 | with R_D in res_xhigh_po: `--seed 1225` | 100 | -0.25 mV | 1.73 mV | -5.44 mV | 4.94 mV | 0 |
 | with R_D in res_xhigh_po: `--seed 1226` | 100 | 0.07 mV | 1.62 mV | -4.78 mV | 4.93 mV | 0 |
 
-The row holds in every run, with 0.52 mV of margin in the worst run of the built block. The 100-sample run at seed 1228 took 65 s on this machine while other jobs shared it, and no sample needed a restart. The sigma is 9% above the table, inside the spread of 30 samples. The input sinks of the gm cell are the largest term. Growing them would take a stacked sink in the gm cell's layout.
+The row holds in every run, with 0.52 mV of margin in the worst run of the built block. The 100-sample run at seed 1228 took 65 s on this machine while other jobs shared it, and no sample needed a restart. The 30-sample sigma is 10% above the table, inside the spread of 30 samples, and the 100-sample sigma at seed 1228 is 1% under it. The input sinks of the gm cell are the largest term. Growing them would take a stacked sink in the gm cell's layout.
 
 ## Supply current
 
@@ -93,7 +93,7 @@ The gain bench steps each Y alone by -0.3 to +0.3 V. It also steps Y1 and Y2 by 
 | gain_error_y2 | 0.35% | 0.59% | 0.19% |
 | gain_error_y3 | 0.002% | 0.009% | 0.002% |
 
-Y2 has the largest error at every corner, at its steps about case 1 and its mirror. With R_D in res_xhigh_po it read 0.32%, 0.52% and 0.17%. On the gm cell alone, with the loop closed by a behavioural gain, the step of Y2 about case 1 already gives 0.80% at tt and 0.87% at ss, both at 1.2 IBIAS, so the cell's own operating point in case 1 sets most of it (`doc/studies/gm_cell.md`). Mismatch of R_D adds 0.22% one sigma on silicon, which these rows do not see.
+Y2 has the largest error at every corner, at its steps about case 1 and its mirror. With R_D in res_xhigh_po it read 0.32%, 0.52% and 0.17%. On the gm cell alone, with the loop closed by a behavioural gain, the step of Y2 about case 1 already gives 0.80% at tt and 0.88% at ss, both at 1.2 IBIAS (`benches/study/gm_case1_y2.sp`), so the cell's own operating point in case 1 sets most of it (`doc/studies/gm_cell.md`). Mismatch of R_D adds 0.22% one sigma on silicon, which these rows do not see.
 
 ## Crossings
 

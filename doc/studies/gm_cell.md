@@ -40,7 +40,7 @@ The kit's res_xhigh_po writes its body as rbody (1 - bp2 + bp2 sqrt(1 + (bq2 |V|
 
 The res_high_po figure at tt and 125 C agrees with the hand figure from the card, 409 ohm of head plus 9.88 kohm of body times 1.060, to 0.01%.
 
-We kept R_D at the old 164 kohm at tt, so that the slope and the offset table stay where they were, and chose the width from matching and area. The kit gives the body a mismatch of 2.06% um over the square root of its area, and each head 6.3% over the square root of its width in um. For 164 kohm in 16 segments the hand figures are:
+We kept R_D at the old 164 kohm at tt, so that the slope and the offset table stay where they were, and chose the width from matching and area. The kit gives the body a mismatch of 2.06% um over the square root of its area, and each head 6.3% over the square root of its width in um. For 164 kohm the hand figures are:
 
 | resistor | squares | body area a resistor | sigma of one R_D, body / heads / both | fits 11,500 um2 |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ We kept R_D at the old 164 kohm at tt, so that the slope and the offset table st
 | res_high_po_0p69, 16 segments (built) | 480 | 228 um2 | 0.131% / 0.076% / 0.151% | yes, 9795 um2 |
 | res_high_po_1p41, 10 segments | 496 | 988 um2 | 0.066% / 0.023% / 0.069% | no |
 
-res_high_po_1p41 would halve the mismatch, but its 70 um segments, or 35 um segments in a row of 20 that outgrows the quad's width, make the column of the floorplan taller than the sinks. By a hand estimate of the floorplan the cell then passes 11,500 um2. res_high_po_0p69 matches better than the old resistor at a third of its body area. In 16 segments its squares must be a multiple of 8 for each segment to land on the grid. 16 segments of 20.7 um keep the block shorter than the old one, and more segments add heads, whose mismatch is already half the body's. 480 squares give 164.4 kohm at tt by hand and in `res_temp.sp`, 0.4% above the old resistor.
+res_high_po_1p41 would halve the mismatch, but its 70 um segments, or 35 um segments in a row of 20 that outgrows the quad's width, make the column of the floorplan taller than the sinks. By a hand estimate of the floorplan the cell then passes 11,500 um2. res_high_po_0p69 matches better than the old resistor at a third of its body area. In 16 segments its squares must be a multiple of 8 for each segment to land on the grid. 16 segments of 20.7 um keep the block shorter than the old one, and more segments would add heads, whose mismatch is already more than half the body's. 480 squares give 164.4 kohm at tt by hand and in `res_temp.sp`, 0.4% above the old resistor.
 
 The drawn cell is 9795 um2 in `signoff run signoff/ddcc.toml`, which passes drc, lvs, pex and rebuilt. The two chains use the order ABAABBABBABABBAABABBAABAABABAABB between two dummies, with equal centroids, second moments and mean distances, which `tests/test_ddcc_gm_layout.py` recovers from the drawn GDS.
 
@@ -85,7 +85,7 @@ The corners ff_hot and ss_cold are the two supply and temperature crossings of `
 
 With R_D in res_xhigh_po_2p85 the same deck gave 0.696 at ff and 0.73 at ff_hot, both at 0.8 IBIAS, but only because ngspice held R_D flat. A stand-in runner, `gm_tempco.py`, scaled each segment's length by the card's tc1 and tc2 and ran the case at 125 C. It gave 0.64 at the kit's tt, ss and ff sections with typical resistors, 0.76 at ss with high resistors and 0.44 at ff with low resistors. That runner and its test went with the last res_xhigh_po cell, since no block draws that resistor now.
 
-A width of R_D does little for the other edge of case 1. On the gm cell alone at ss and 1.2 IBIAS, with the loop closed by a behavioural gain, a step of Y2 from 0.8 to 0.9 V gives a gain error of 0.83% to 0.92% for R_D from 0.97 to 1.03 times the built one, and 0.79% with the old resistor. The case-1 retention at ff over the same range goes from 0.64 to 0.74, so R_D stays at 480 squares.
+The value of R_D does little for the other edge of case 1. `gm_case1_y2.sp` steps Y2 from 0.8 to 0.9 V on the gm cell alone at 1.2 IBIAS, with the loop closed by a behavioural gain. It gives a gain error of 0.80% at tt and 0.88% at ss. We ran it at ss on copies of the cell with the segments at 20.01 and 21.39 um, R_D at 0.97 and 1.03 times the built one, and on the kept res_xhigh_po cell of `tests/cases/operating_point/xhigh/`. They give 0.83%, 0.92% and 0.79%. `gm_case1.sp` on the same two copies gives a case-1 retention at ff and 0.8 IBIAS of 0.64 and 0.74, so R_D stays at 480 squares.
 
 The gain bench `benches/gain.sp` takes this input combination and its mirror at every locked corner, and steps Y1 and Y2 by 0.1 V toward VREF about each. `doc/studies/ddcc_schematic.md` gives its figures at the corners and crossings.
 
@@ -138,7 +138,7 @@ The cell's offset at X refers each sink's current error through (R_D + 2/gm) / 2
 
 The gain from Y1 or Y2 to X is the ratio of the two pairs' transconductances, 1/(R_D + 2/gm) each, so a mismatch of the two R_D reaches the gain times R_D/(R_D + 2/gm) = 0.91. By hand that is 0.91 x sqrt(2) x 0.151% = 0.195% one sigma with res_high_po_0p69, against 0.23% with the old resistor.
 
-`gm_cell_mc.py --figure gain` writes a deck of copies of the cell, each held at balance by a behavioural gain as in the offset run, and takes each copy's gain from Y1 and from Y2 between VREF - 0.1 V and VREF + 0.1 V. One ngspice run of 100 copies needs more than 8 GB, so we ran five decks of 20 copies at seeds 1 to 5 at tt_mm and pooled them with `gm_cell_mc.py --summary`. `--no-resistor-mismatch` sets the kit's mismatch coefficients of both resistor bodies and of the heads to zero, and leaves every draw in its place. `--cell` runs the res_xhigh_po cell kept in `tests/cases/operating_point/xhigh/`.
+`gm_cell_mc.py --figure gain` writes a deck of copies of the cell, each held at balance by a behavioural gain as in the offset run, and takes each copy's gain from Y1 and from Y2 between VREF - 0.1 V and VREF + 0.1 V. One ngspice run of 100 copies needs more than 8 GB, so we ran five decks of 20 copies at seeds 1 to 5 at tt_mm and pooled them with `gm_cell_mc.py --summary`. `--no-resistor-mismatch` sets the kit's mismatch coefficients of both resistor bodies and of the heads to zero. The kit's expressions still make their random draws, so the devices keep their samples: ten offset samples at seed 1 agree with and without it to within 4 uV. `--cell` runs the res_xhigh_po cell kept in `tests/cases/operating_point/xhigh/`.
 
 | cell | mismatch | gain error from Y1, mean / sigma | from Y2, mean / sigma |
 |---|---|---|---|
