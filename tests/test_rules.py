@@ -43,7 +43,7 @@ def test_resistor_widths_are_the_kits_device_widths():
     # The kit's Magic device rules accept 0.35, 0.69, 1.41, 2.85 and 5.73 um bodies.
     assert {width for width, _ in RESISTORS.values()} <= {0.35, 0.69, 1.41, 2.85, 5.73}
     assert {name: implant for name, (_, implant) in RESISTORS.items()} == {
-        "res_high_po_0p69": "rpm", "res_high_po_1p41": "rpm", "res_high_po_2p85": "rpm", "res_xhigh_po_2p85": "urpm"}
+        "res_high_po_0p69": "rpm", "res_xhigh_po_2p85": "urpm"}
 
 
 def test_least_ring_width_holds_a_contact_row():

@@ -7,6 +7,9 @@ import numpy as np
 from . import lut
 
 
+NUMBER = r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?"
+
+
 class LoopError(ValueError):
     pass
 
@@ -213,20 +216,23 @@ def cascode_source(table, cascode, gate, supply, pmos):
 
 
 # PASSIVES
+def _continuous(kit, name):
+    """The path and text of one file of the kit's continuous models."""
+    path = lut.library(kit)[0].parent / "continuous" / name
+    try:
+        return path, path.read_text()
+    except OSError as error:
+        raise LoopError(f"cannot read {path}: {error.strerror}") from None
+
+
 def passive_ratio(kit, parameter, corner):
     """A passive's value at the corner's passive section over its nominal one, from the kit's parameter files:
     sw_<parameter> = {nominal+corner_factor*shift}."""
     if corner is None:
         return 1.0
-    folder = lut.library(kit)[0].parent / "continuous"
     kind = "res" if parameter.startswith("sky130_fd_pr__res") else "cap"
-    path = folder / f"parameters_{kind}_{corner}.spice"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LoopError(f"cannot read {path}: {error.strerror}") from None
-    number = r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?"
-    match = re.search(rf"(?m)^\.param sw_{re.escape(parameter)} = \{{({number})\+corner_factor\*({number})\}}", text)
+    path, text = _continuous(kit, f"parameters_{kind}_{corner}.spice")
+    match = re.search(rf"(?m)^\.param sw_{re.escape(parameter)} = \{{({NUMBER})\+corner_factor\*({NUMBER})\}}", text)
     if not match:
         raise LoopError(f"{path} does not give sw_{parameter} as nominal+corner_factor*shift")
     return (float(match[1]) + float(match[2])) / float(match[1])
@@ -236,23 +242,18 @@ def body_temperature_ratio(kit, family, temp, reference):
     """A resistor body's value at temp over its value at reference, from the tc1, tc2 and tnom of the plain model
     that the kit's subcircuit sky130_fd_pr__<family> gives its body in continuous/models_resistors.spice. A body
     written as an expression has no such model, and ngspice then leaves its coefficients out."""
-    path = lut.library(kit)[0].parent / "continuous" / "models_resistors.spice"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LoopError(f"cannot read {path}: {error.strerror}") from None
+    path, text = _continuous(kit, "models_resistors.spice")
     body = re.search(rf"(?ms)^\.subckt\s+sky130_fd_pr__{re.escape(family)}\s.*?^\.ends", text)
     if not body:
         raise LoopError(f"{path} has no subcircuit sky130_fd_pr__{family}")
-    number = r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?"
-    model = re.search(r"(?m)^\+\s*tc1 = \{?(\w+)\}? tc2 = \{?(\w+)\}? tnom = (" + number + r")\s*$", body[0])
+    model = re.search(rf"(?m)^\+\s*tc1 = \{{?(\w+)\}}? tc2 = \{{?(\w+)\}}? tnom = ({NUMBER})\s*$", body[0])
     if not model:
         raise LoopError(f"sky130_fd_pr__{family} in {path} gives its body no plain tc1, tc2 and tnom")
 
     def value(word):
-        if re.fullmatch(number, word):
+        if re.fullmatch(NUMBER, word):
             return float(word)
-        found = re.search(rf"(?m)^\.param\s+{re.escape(word)}\s*=\s*({number})\s*$", text)
+        found = re.search(rf"(?m)^\.param\s+{re.escape(word)}\s*=\s*({NUMBER})\s*$", text)
         if not found:
             raise LoopError(f"{path} does not give {word} as a number")
         return float(found[1])

@@ -73,12 +73,11 @@ DRAWN = {
 }
 
 # POLY RESISTORS
-# Body width and implant of each precision poly resistor we draw. The widths are those the kit's Magic device
-# rules accept for the model (w>0.68 w<0.70 for res_high_po_0p69), and the two kinds differ only in the implant.
+# Body width and implant of each precision poly resistor we draw, one entry for each that a cell has taken through
+# signoff's DRC and LVS. The widths are those the kit's Magic device rules accept for the model (w>0.68 w<0.70 for
+# res_high_po_0p69), and the two kinds differ only in the implant.
 RESISTORS = {
     "res_high_po_0p69": (0.69, "rpm"),
-    "res_high_po_1p41": (1.41, "rpm"),
-    "res_high_po_2p85": (2.85, "rpm"),
     "res_xhigh_po_2p85": (2.85, "urpm"),
 }
 

@@ -41,7 +41,7 @@ The sizes live in `specs/ddcc_gm.toml`, and both the schematic and the layout ar
 The cell is 164.6 x 59.5 um, 9795 um2 in signoff's run. The sinks stand at the left, a routing channel holds the met3 trunks of VBN and the four source nets, and a column at the right holds the resistors under the quad.
 
 - The sinks lie in 8 rows of two units, each row on one diffusion between two dummy fingers of 1 um tied to VSS, with a p tap under every source bar. Every device has four units, one in each of four rows, all at a row end, with the same centroid and spread as the others.
-- RA and RB share one row of 32 segments in the order ABAABBABBABABBAABABBAABAABABAABB, in which both have the same centroid, second moment and mean distance from the centre. No three segments of one resistor stand side by side. The resistor primitive also draws res_high_po at 1.41 and 2.85 um and res_xhigh_po_2p85, which differ in width and implant.
+- RA and RB share one row of 32 segments in the order ABAABBABBABABBAABABBAABAABABAABB, in which both have the same centroid, second moment and mean distance from the centre. No three segments of one resistor stand side by side. The resistor primitive also draws res_xhigh_po_2p85, the first builds' R_D, which differs in width and implant.
 - The quad keeps its eight isolated p-wells in one deep n-well, with a VSS p-tap ring round the well.
 - Every pin lies on the top edge, in the order VBN, Y1, Y2, Y3, X, VSS, P, N, VDD. The VSS pin and a VSS bus level shield the outputs from the inputs.
 - VSS straps join the rings of the three blocks, and a prBoundary covers the cell.
