@@ -24,12 +24,12 @@ First review of the plan
      - A PMOS-side regulated cascode cannot regulate inside the Z window, so the PMOS half of Z falls to 0.4 to 2.2 Mohm.
      - binding row z_resistance
      - Long-L PMOS cascode with a fixed gate at X and Z; the regulated cascode stays on the NMOS side.
-     - Not built yet. The zres bench and the sizing test of the PMOS half do not exist yet.
+     - Built in the schematic: MXP has a cascode of 48 fingers of 5/4 um with its gate at VCX, fixed by the diode MBXC. MZP has the same cascode, whose gate MZD and MZE drive so that MZP's drain follows MXP's (second review, case 2). ``benches/zres.sp`` measures the nine points at every locked corner, and the smallest is 401 Mohm at tt, 13.1 Mohm at ss and 608 Mohm at ff (``doc/studies/ddcc_schematic.md``). At the crossing of ss with 1.2 times IBIAS it falls to 1.98 Mohm with Z at VREF + 0.15 V, where MZP and its cascode carry 49 uA in 0.37 V. That miss stands on ``signoff/pending``. The sizing test of the PMOS half does not exist, since ``dogmid size`` predicts no Z resistance.
    * - R3
      - The X resistance at 100 kHz misses 50 ohm once the real Gm, the corner and the gates on O are counted.
      - binding row x_resistance
      - I_Q = 40 uA, Cc from the real Gm with C_O, f_u of 15 MHz at tt and 12 MHz at ss.
-     - Prediction part: ``tests/test_predict.py`` compares every device's current and gm at tt, and the loop's unity-gain frequency, phase margin and X resistance at 100 kHz at tt and ss, with ngspice, each within 30% (third review, T5). The sizing takes Cc from the real slope of the gm cell and the gates on O. The loop reaches 2.71 MHz at tt and 1.90 MHz at ss, not the plan's 15 and 12 MHz, and the X resistance reaches 102 ohm at ss and I(X) = -20 uA. The xres bench does not exist yet. The IBIAS crossings of the gain and supply benches are in ``doc/studies/ddcc_schematic.md``.
+     - ``benches/xres.sp`` at every locked corner, and ``benches/stability.py`` for the phase margin into 1 pF, a row of ``signoff/ddcc.toml`` with the plan's 60 degrees. ``tests/test_predict.py`` compares every device's current and gm at tt, and the loop's unity-gain frequency, phase margin and X resistance at 100 kHz at tt and ss, with ngspice (third review, T5), and ``test_loop_predictions_agree_with_the_benches`` holds the same loop figures to 30% of the xres and stability benches. The sizing takes Cc from the real slope of the gm cell and the gates on O. The loop reaches 2.71 MHz at tt and 1.89 MHz at ss, not the plan's 15 and 12 MHz. The xres bench gives 53.1 ohm at tt and 102.1 ohm at ss at I(X) = -20 uA, and misses at six of eight crossings, worst 153.5 ohm at ss with 0.8 times IBIAS. The phase margin is 40.8 to 49.6 degrees. All stand on ``signoff/pending``, and the loop is to be redesigned.
    * - R4
      - The offset budget left out the fold PMOS sources.
      - binding row offset
@@ -39,7 +39,7 @@ First review of the plan
      - A voltage source on X opens the loop, so the Z and X resistance benches measured at an uncontrolled bias.
      - binding row z_resistance
      - I(X) is forced by a current source and the loop holds X.
-     - Not built yet. The zres and xres benches do not exist yet.
+     - ``benches/xres.sp`` and ``benches/zres.sp`` force I(X) with a current source and put no source on X. Both print X and the currents of MXN and MZN at every point. ``tests/test_benches.py`` checks at tt that MXN and MZN step by 20 uA within 1% between the three points and that X stays within 1 mV of VREF at each of them (``test_xres_points_differ_by_twenty_microamps``, ``test_zres_holds_x_and_sets_z_at_each_of_nine_points``). Across the three corners X moves by at most 0.21 mV.
    * - R6
      - NMOS switches in the trim string have megohms of on resistance at ss, and the expected current had the wrong sign.
      - stretch row sensor_error
@@ -54,7 +54,7 @@ First review of the plan
      - Starving the Z regulated cascode's amplifier leaves rz in the gigaohms unless its bias is cut to zero.
      - planted fault
      - The patch cuts the bias to zero, and a second entry holds it against iz_ix_error.
-     - Not built yet. The two fault entries do not exist yet.
+     - ``tests/faults/starve_z_rgc.patch`` puts the gates of MZL, the amplifier's current source, at VDD, and ``signoff/ddcc.toml`` holds it against z_resistance and against iz_ix_error. We ran both rows on a clean and a patched copy at the three corners (``doc/studies/ddcc_schematic.md``). The Z resistance still holds with the fault, smallest 11.0 Mohm at ss against 13.1 Mohm clean, because MZC turns off and the PMOS cascode alone holds Z. The tracking error reaches 4148% at tt, but the clean row already misses at ss. Both entries stand on ``signoff/pending``, and the cascode was not weakened.
    * - R9
      - Class A X and Z copies miss 2% tracking at 1 uA on most parts once mismatch is counted.
      - binding requirement on silicon
@@ -96,7 +96,7 @@ The second review found six cases by reading the plan, without simulation. We ra
      - With X near the top at 1.62 V, MXP loses current that MZP still gives, so Z sources a false current.
      - not simulated, the mirrors do not exist.
      - Rule for the mirrors: MZP's drain is held at MXP's drain voltage, and the tracking bench also runs with X at VREF - 0.3 V and VREF + 0.3 V.
-     - Built in the schematic: MZD and MZE drive MZP's cascode so that its drain follows MXP's. The tracking bench does not exist yet. On ``signoff/pending``.
+     - Built in the schematic: MZD and MZE drive MZP's cascode so that its drain follows MXP's. ``benches/tracking.sp`` runs every forced current with X at VREF and with Y1 taking X to VREF - 0.3 V and VREF + 0.3 V, at every locked corner. At ss, 1.62 V, with X at VREF + 0.3 V, 22.2 nA still flows into Z at I(X) = 0, and the row misses at 2.22%. On ``signoff/pending``.
    * - 3
      - Mismatch of the 40 uA class A copies is far above the 20 nA that 2% at 1 uA allows.
      - not simulated, the copies do not exist.
@@ -138,11 +138,11 @@ The third review measured the sized schematic, its benches and its code with ind
    * - T2
      - The X resistance reaches 99 ohm at ss and I(X) = -20 uA, and the loop has 41 to 47 degrees of phase margin.
      - Open. The loop is to be redesigned in a later issue.
-     - ``dogmid predict`` measures both at tt and ss. ``signoff/pending`` holds the x_resistance row and the phase margin budget with their figures. With R_D in res_high_po the X resistance at ss and -20 uA is 102 ohm and the phase margins 48.9 and 47.7 degrees.
+     - The xres bench and the stability row measure both at every locked corner, and the xres bench at the crossings. At ss and -20 uA the X resistance is 102.1 ohm, and the phase margin is 46.9, 45.3 and 40.8 degrees at tt, ss and ff. ``signoff/pending`` holds both rows with their figures.
    * - T3
      - 30.6 nA flows into Z at I(X) = 0 at ss, -40 C and 1.62 V.
-     - Open, with the tracking bench.
-     - ``signoff/pending`` holds the iz_ix_error row.
+     - Open. The tracking bench is built, and the Z copies are to be redesigned with the loop.
+     - ``benches/tracking.sp`` at the crossings: at ss, -40 C and 1.62 V it reads 30.6 nA with X at VREF and 5.12% tracking error. ``signoff/pending`` holds the iz_ix_error row and the crossing.
    * - T4
      - ``dogmid size`` accepted NaN and values in the wrong unit, ``dogmid predict`` accepted an empty device list and wrong field types, and the gain post script passed stale, halved and duplicated points.
      - Every spec key has a plausible range and must be finite. The prediction record is checked field by field and the netlists, corners and ngspice before anything runs. ``benches/gain.py`` checks every printed input against its plan. Each failure is one line and exit 2, with nothing written.

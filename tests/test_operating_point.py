@@ -13,7 +13,7 @@ BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "operating_point"
 # The block as it stood with R_D in res_xhigh_po, whose expression held the T1 sample's false state up.
 XHIGH = CASES / "xhigh"
-DECKS = ["gain", "offset", "supply"]
+DECKS = ["gain", "offset", "supply", "xres", "zres", "tracking", "bw", "thd", "stability"]
 # The offset sample of the third review (T1) whose operating point strayed to 4.7e8 V.
 SEED = 12250069
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -59,7 +59,7 @@ def test_bench_finds_its_point_through_the_guard(name):
     control = deck[deck.index(".control"):]
     assert ".include ddcc_state.inc" in deck and ".option reltol=1e-6" in deck and ".option rshunt=1e12" in deck
     assert ".include ddcc_nodes.ctl" in control and ".include operating_point.ctl" in control
-    assert re.search(r"(?m)^xdut \S+ \S+ \S+ x z ibias vdd 0 ddcc$", deck)
+    assert re.search(r"(?m)^xdut \S+ \S+ \S+ x z ibias vdd 0 (xf )?ddcc$", deck)
     assert 'echo "restarts = $restarts"' in control
     for own in (".nodeset", "optran", "\nop\n"):
         assert own not in deck
@@ -153,12 +153,38 @@ def test_state_check_refuses_an_empty_or_portless_run():
 def test_include_and_node_list_keep_one_order():
     nodes = {"xdut.b": 0.25, "x": 1.1004, "xdut.a": -0.0001}
     include = state.include(nodes, "a test")
-    listed = re.search(r"\( (.*) \)", state.node_list(nodes, "a test"))[1].split()
+    listed = re.search(r"blocknodes = \( (.*) \)", state.node_list(nodes, "a test", OUTPUT_STAGE))[1].split()
     assert listed == ["x", "xdut.a", "xdut.b"]
     assert re.findall(r"(?m)^\.nodeset v\((\S+)\)=\{state_scale\*state(\d)\}$", include) == \
         [("x", "0"), ("xdut.a", "1"), ("xdut.b", "2")]
     assert re.findall(r"(?m)^\.param (state\d)=(\S+)$", include) == \
         [("state0", "1.100"), ("state1", "0.000"), ("state2", "0.250")]
+
+
+OUTPUT_STAGE = """XMXN_1 XD O VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.5
+XMXN_2 XD O VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.5
+XMXNC_1 X XG XD VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.5
+XMZN_1 ZD O VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.5
+"""
+
+
+def test_node_list_names_every_finger_of_the_output_devices():
+    text = state.node_list({"x": 1.1}, "a test", OUTPUT_STAGE)
+    assert "set mxn = ( m.xdut.xmxn_1.msky130_fd_pr__nfet_01v8 m.xdut.xmxn_2.msky130_fd_pr__nfet_01v8 )" in text
+    assert "set mzn = ( m.xdut.xmzn_1.msky130_fd_pr__nfet_01v8 )" in text
+
+
+def test_node_list_refuses_a_netlist_without_an_output_device():
+    with pytest.raises(state.StateError, match="no device MZN"):
+        state.node_list({"x": 1.1}, "a test", OUTPUT_STAGE.replace("XMZN_1", "XMZQ_1"))
+
+
+def test_committed_node_list_names_the_sized_fingers():
+    text = (BENCHES / "ddcc_nodes.ctl").read_text()
+    netlist = (ROOT / "cells" / "ddcc.spice").read_text()
+    for device in ("mxn", "mzn"):
+        listed = re.search(rf"(?m)^set {device} = \( (.*) \)$", text)[1].split()
+        assert len(listed) == len(re.findall(rf"(?m)^X{device.upper()}_\d+ ", netlist)) > 0
 
 
 @pytest.mark.parametrize("argv, message", [

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+import bench_run
 from dogmid import cli, loop, predict, size
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -243,7 +244,7 @@ def test_predict_command_stops_with_one_line_and_writes_nothing(tmp_path, capsys
 
 # AGAINST NGSPICE
 @pytest.fixture(scope="module")
-def sized(tmp_path_factory):
+def sizing(tmp_path_factory):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     folder = tmp_path_factory.mktemp("sized")
@@ -251,9 +252,30 @@ def sized(tmp_path_factory):
     for path, text in files.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
-    data = predict.load(folder / "ddcc" / "sizes.json")
+    shutil.copy(GM_CELL, folder / "netlist" / "ddcc_gm.spice")
+    return folder, predict.load(folder / "ddcc" / "sizes.json")
+
+
+@pytest.fixture(scope="module")
+def sized(sizing):
+    folder, data = sizing
     return data, predict.measure(folder / "netlist" / "ddcc.spice", GM_CELL, data, folder / "run",
                                  limits=ROOT / "signoff" / "ddcc.limits.toml")
+
+
+@pytest.fixture(scope="module")
+def benched(sizing):
+    """The xres deck and the stability command of signoff/ddcc.toml on the sized netlist at tt and ss."""
+    folder, _ = sizing
+    found = {}
+    for corner in predict.CORNERS:
+        log = bench_run.run_deck(folder / "bench" / corner / "xres", "xres", corner, cells=folder / "netlist")
+        status, output = bench_run.run_stability(folder / "bench" / corner / "stability", corner, cells=folder / "netlist")
+        assert status == 0, output
+        found[corner] = {"resistance": bench_run.values(log, "rx_ohm"),
+                         "unity_gain": [value * 1e6 for value in bench_run.values(output, "unity_mhz")],
+                         "phase_margin": bench_run.values(output, "phase_margin_deg")}
+    return found
 
 
 def test_every_device_and_loop_figure_agrees_with_ngspice(sized):
@@ -268,6 +290,20 @@ def test_loop_holds_x_at_vref_without_a_restart(sized):
     for corner in ("tt", "ss"):
         assert found[corner]["loop"]["vx"] == pytest.approx(1.1, abs=2e-3)
         assert found[corner]["loop"]["restarts"] == 0
+
+
+def test_loop_predictions_agree_with_the_benches(sizing, benched):
+    _, data = sizing
+    for corner in predict.CORNERS:
+        predicted, bench = data["loop"][corner], benched[corner]
+        assert len(bench["resistance"]) == len(bench["unity_gain"]) == len(bench["phase_margin"]) == 3
+        # The benches force I(X) to -20, 0 and +20 uA in that order; the loop is predicted at I(X) = 0.
+        pairs = [(predicted["resistance"]["-1"], bench["resistance"][0], "resistance"),
+                 (predicted["resistance"]["1"], bench["resistance"][2], "resistance"),
+                 (predicted["unity_gain"], bench["unity_gain"][1], "unity_gain"),
+                 (predicted["phase_margin"], bench["phase_margin"][1], "phase_margin")]
+        for expected, found, key in pairs:
+            assert predict.ratio(found, expected) <= predict.TOLERANCE[key], (corner, key, expected, found)
 
 
 def test_weak_direction_has_the_higher_resistance(sized):

@@ -66,7 +66,8 @@ def settled(args):
     nodes = state.settle(args.netlist, args.gm_cell, output / "run", kit=args.kit)
     state.check(nodes)
     source = f"{Path(args.netlist).as_posix()} and {Path(args.gm_cell).as_posix()}"
-    for name, text in (("ddcc_state.inc", state.include(nodes, source)), ("ddcc_nodes.ctl", state.node_list(nodes, source))):
+    listed = state.node_list(nodes, source, Path(args.netlist).read_text())
+    for name, text in (("ddcc_state.inc", state.include(nodes, source)), ("ddcc_nodes.ctl", listed)):
         _write(output / name, lambda target, text=text: target.write_text(text))
 
 

@@ -227,7 +227,7 @@ def measure(netlist, gm_cell, data, folder, limits="signoff/ddcc.limits.toml", k
         (run / "ddcc_gm.spice").write_text(texts[Path(gm_cell)])
         (run / "ddcc_cut.spice").write_text(cut(texts[Path(netlist)], netlist))
         (run / "ddcc_state.inc").write_text(state.include(nodes, netlist))
-        (run / "ddcc_nodes.ctl").write_text(state.node_list(nodes, netlist))
+        (run / "ddcc_nodes.ctl").write_text(state.node_list(nodes, netlist, texts[Path(netlist)]))
         vref = corners[name].get("params", {}).get("vref", 1.1)
         (run / "predict.sp").write_text(deck(name, corner_header(kit, {"name": name, **corners[name]}), data, vref))
         status = spice.run(run / "predict.sp", run, separate=True)

@@ -1,0 +1,151 @@
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+import bench_run
+from bench_run import BENCHES, CELLS, NUMBER, values
+
+VREF = 1.1
+POINT = re.compile(rf"(?m)^point (\S+) x ({NUMBER}) mxn ({NUMBER}) mzn ({NUMBER})\s*$")
+ZPOINT = re.compile(rf"(?m)^point (\S+) (\S+) x ({NUMBER}) z ({NUMBER}) mxn ({NUMBER}) mzn ({NUMBER})\s*$")
+TPOINT = re.compile(rf"(?m)^point (\S+) (\S+) x ({NUMBER}) iz_na ({NUMBER})\s*$")
+FORCED = {"-20u": -20e-6, "0": 0.0, "20u": 20e-6, "-1u": -1e-6, "1u": 1e-6, "-2u": -2e-6, "2u": 2e-6,
+          "-5u": -5e-6, "5u": 5e-6, "-10u": -10e-6, "10u": 10e-6}
+
+
+@pytest.fixture(scope="module")
+def logs(tmp_path_factory):
+    """Each deck of the block run once at tt."""
+    return {bench: bench_run.run_deck(tmp_path_factory.mktemp(bench), bench)
+            for bench in ("xres", "zres", "tracking", "bw", "thd")}
+
+
+# X RESISTANCE
+def test_xres_points_differ_by_twenty_microamps(logs):
+    points = POINT.findall(logs["xres"])
+    assert [point[0] for point in points] == ["-20u", "0", "20u"]
+    for column in (2, 3):
+        currents = [float(point[column]) for point in points]
+        assert currents[1] - currents[0] == pytest.approx(20.0, rel=0.01)
+        assert currents[2] - currents[1] == pytest.approx(20.0, rel=0.01)
+    assert all(abs(float(point[1]) - VREF) < 1e-3 for point in points)
+
+
+def test_xres_is_highest_where_x_sources_current(logs):
+    resistances = values(logs["xres"], "rx_ohm")
+    assert len(resistances) == 3
+    assert resistances[0] > resistances[1] > resistances[2] > 0
+    assert values(logs["xres"], "restarts") == [0]
+
+
+# Z RESISTANCE
+def test_zres_holds_x_and_sets_z_at_each_of_nine_points(logs):
+    points = ZPOINT.findall(logs["zres"])
+    assert [(point[0], point[1]) for point in points] == [(forced, level) for forced in ("-20u", "0", "20u")
+                                                          for level in ("-0.15", "0", "0.15")]
+    for forced, level, x, z, *_ in points:
+        assert abs(float(x) - VREF) < 1e-3
+        assert float(z) == pytest.approx(VREF + float(level), abs=1e-6)
+    assert len(values(logs["zres"], "rz_mohm")) == 9
+
+
+def test_zres_step_agrees_with_a_small_signal_run(logs, tmp_path):
+    deck = (BENCHES / "zres.sp").read_text()
+    deck = deck.replace("vzm zset z 0\n", "vzm zset z 0 ac 1\n")
+    deck = deck[:deck.index(".control")] + "\n".join([
+        ".control", ".include ddcc_nodes.ctl", "set restarts = 0", "set hold = ( ix=0 vstep=0 )",
+        ".include operating_point.ctl", "ac lin 1 1 1", "let resistance = 1/abs(i(vzm))/1e6",
+        'echo "small_mohm = $&resistance"', ".endc", ".end", ""])
+    small = values(bench_run.run_deck(tmp_path, "zres", deck=deck), "small_mohm")
+    assert len(small) == 1
+    step = values(logs["zres"], "rz_mohm")[4]
+    assert step == pytest.approx(small[0], rel=0.05)
+
+
+# TRACKING
+def test_tracking_error_is_the_printed_z_current_over_the_forced_one(logs):
+    points = TPOINT.findall(logs["tracking"])
+    assert len(points) == 33
+    errors = iter(values(logs["tracking"], "error_pct"))
+    offsets = iter(values(logs["tracking"], "offset_na"))
+    for move, forced, x, current in points:
+        assert abs(float(x) - VREF - float(move)) < 2e-3
+        if FORCED[forced] == 0:
+            assert next(offsets) == pytest.approx(float(current), abs=1e-3)
+            continue
+        ratio = float(current) * 1e-9 / FORCED[forced]
+        assert ratio > 0
+        # The printed current has six digits, so at 20 uA it carries 1e-3 % of the error.
+        assert next(errors) == pytest.approx(abs(ratio - 1) * 100, rel=1e-3, abs=2e-3)
+    assert next(errors, None) is None and next(offsets, None) is None
+
+
+# BANDWIDTH
+def test_bw_gives_one_edge_for_each_input(logs):
+    edges = values(logs["bw"], "f3db_mhz")
+    assert len(edges) == 3
+    assert all(1 < edge < 100 for edge in edges)
+
+
+# DISTORTION
+def test_thd_agrees_with_ngspice_fourier_of_the_same_waveform(logs):
+    transform = values(logs["thd"], "thd_pct")
+    fourier = [float(value) for value in re.findall(rf"THD: ({NUMBER}) %", logs["thd"])]
+    assert len(transform) == 1 and len(fourier) == 1
+    assert transform[0] == pytest.approx(fourier[0], rel=0.2)
+
+
+# STABILITY
+NETLIST = """.subckt ddcc Y1 Y2 Y3 X Z IBIAS VDD VSS
+Xgm Y1 Y2 Y3 X P N IBIAS VDD VSS ddcc_gm
+.ends ddcc
+"""
+
+
+def cut(text):
+    sys.path.insert(0, str(BENCHES))
+    try:
+        import stability
+    finally:
+        sys.path.remove(str(BENCHES))
+    return stability.cut(text), stability.BenchError
+
+
+def test_cut_brings_the_gate_of_m4_out_as_a_port():
+    text, _ = cut(NETLIST)
+    assert text.split("\n")[:2] == [".subckt ddcc Y1 Y2 Y3 X Z IBIAS VDD VSS XF", "Xgm Y1 Y2 Y3 XF P N IBIAS VDD VSS ddcc_gm"]
+
+
+@pytest.mark.parametrize("text", [NETLIST.replace("Xgm", "Xother"), NETLIST + NETLIST.split("\n")[1] + "\n", ""])
+def test_cut_refuses_a_netlist_without_one_of_each_line(text):
+    _, error = cut(NETLIST)
+    with pytest.raises(error, match="does not hold the line"):
+        cut(text)
+
+
+def test_stability_command_fails_without_signoff_settings(tmp_path):
+    done = subprocess.run([sys.executable, str(BENCHES / "stability.py")], cwd=tmp_path, capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode == 2 and "SIGNOFF_DIR is not set" in done.stderr
+
+
+def test_stability_command_fails_on_a_broken_block(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    shutil.copy(CELLS / "ddcc_gm.spice", cells / "ddcc_gm.spice")
+    text = (CELLS / "ddcc.spice").read_text()
+    (cells / "ddcc.spice").write_text(text.replace("XCC O X sky130_fd_pr__cap_mim_m3_1", "XCC O X no_such_model"))
+    status, output = bench_run.run_stability(tmp_path / "run", cells=cells)
+    assert status != 0 and "ngspice failed" in output
+
+
+def test_stability_prints_a_margin_and_unity_gain_at_each_point(tmp_path):
+    status, output = bench_run.run_stability(tmp_path)
+    assert status == 0, output
+    margins, unity = values(output, "phase_margin_deg"), values(output, "unity_mhz")
+    assert len(margins) == len(unity) == 3
+    assert all(0 < margin < 90 for margin in margins) and all(0.5 < one < 50 for one in unity)
+    assert (tmp_path / "ddcc_cut.spice").read_text().count(" XF P N ") == 1

@@ -9,7 +9,7 @@ The DDCC+ obeys V(X) = V(Y1) - V(Y2) + V(Y3) and I(Z) = +I(X), with its signals 
 | cell | what it is | state |
 |---|---|---|
 | `ddcc_gm` | linearised transconductor: input quad M1 to M4 in isolated p-wells, sinks MB1 to MB4, two degeneration resistors | schematic and layout, judged by drc, lvs and pex |
-| `ddcc` | the DDCC+: the gm cell, a folded gain stage, a class A X follower, Z copies and the bias tree | schematic sized by `dogmid size ddcc`, measured by the gain, offset and supply benches; no layout |
+| `ddcc` | the DDCC+: the gm cell, a folded gain stage, a class A X follower, Z copies and the bias tree | schematic sized by `dogmid size ddcc`, measured by the nine benches below; no layout |
 | `tsense` | the sensor front end | not built |
 
 What is not built or not met stands on `signoff/pending`, each item with its reason. No release is cut while it holds a row.
@@ -77,7 +77,25 @@ It loads each corner's table once, derives every width from its current, gm/ID a
 
 `dogmid predict` runs the sized netlist in ngspice at tt and at ss. It lists every device's current and gm at tt, and at both corners the loop's unity-gain frequency and phase margin into the load and the X resistance at the spec's frequency and forced currents, beside their predictions. The predicted loop figures come from a small-signal network of the fold, the mirror and the output stage, read from the device tables at each corner.
 
-`benches/gain.sp`, `offset.sp` and `supply.sp` measure the first three binding rows for `signoff run`, and `doc/studies/ddcc_schematic.md` gives their figures, the crossings and the offset budget.
+## Benches of the DDCC+
+
+Each bench is a `[[bench]]` of `signoff/ddcc.toml`, and `signoff run` measures every row on the schematic at the three locked corners until the block has a layout. A bench that forces I(X) does so with a current source, so the loop holds X and no voltage source sits on it.
+
+| bench | row | what it does |
+|---|---|---|
+| `gain.sp` with `gain.py` | gain_error_y1, _y2, _y3 | each Y stepped alone, and case 1 of the second review with steps about it |
+| `offset.sp` | offset | V(X) - VREF with every Y at VREF, over 30 samples |
+| `supply.sp` | supply_current | I(VDD) plus IBIAS, at IBIAS and 1.2 times |
+| `xres.sp` | x_resistance | I(X) forced to -20, 0 and +20 uA, the largest abs(V(X)) for 1 A into X from 10 Hz to 100 kHz. It prints X and the currents of MXN and MZN at each point |
+| `zres.sp` | z_resistance | the same three currents, Z at VREF - 0.15, VREF and VREF + 0.15 V, and rz from a step of 10 mV either side |
+| `tracking.sp` | iz_ix_error | I(Z)/I(X) at +-1 to +-20 uA with Z at VREF, and with Y1 moving X to VREF - 0.3 V and VREF + 0.3 V (second review, case 2). It also prints the Z current at I(X) = 0 |
+| `bw.sp` | bandwidth (stretch) | the -3 dB point from each Y into 1 pF at X |
+| `thd.sp` | thd (stretch) | 0.4 Vpp at 10 kHz on Y1, and harmonics 2 to 9 against the fundamental from one transform of five periods, as ngspice's fourier counts the first nine |
+| `stability.py` with `stability.sp` | phase_margin (our own row, 60 degrees) | the loop gain into 1 pF at the three forced currents, with the loop cut at the gate of M4 in a copy of signoff's netlist |
+
+`doc/studies/ddcc_schematic.md` gives their figures, the crossings, the faults and the offset budget. The phase margin row is the plan's budget, which the locked table does not hold, so it lives in `signoff/ddcc.toml`.
+
+The stability bench is a command because ngspice cannot open a loop inside a subcircuit. It reads the netlist that signoff hands it, brings the gate of M4 out as a port, and puts a 0 V source with the test signal between X and that port, which keeps the loop's DC point.
 
 ## Operating points of the benches
 

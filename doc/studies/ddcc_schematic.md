@@ -1,6 +1,6 @@
 # Study of the DDCC+ schematic
 
-`dogmid size ddcc --spec specs/ddcc.toml` sizes the whole block from the gm/ID tables and writes its schematic, `cells/ddcc.spice` once `make views` has copied it. This note gives the design as sized, how its predictions compare with ngspice, the offset budget, the gain, offset and supply benches at the locked corners and at the crossings, and how the benches find their operating points.
+`dogmid size ddcc --spec specs/ddcc.toml` sizes the whole block from the gm/ID tables and writes its schematic, `cells/ddcc.spice` once `make views` has copied it. This note gives the design as sized, how its predictions compare with ngspice, the offset budget, every bench of `signoff/ddcc.toml` at the locked corners and at the crossings, the planted faults, and how the benches find their operating points.
 
 ## The design
 
@@ -95,6 +95,54 @@ The gain bench steps each Y alone by -0.3 to +0.3 V. It also steps Y1 and Y2 by 
 
 Y2 has the largest error at every corner, at its steps about case 1 and its mirror. With R_D in res_xhigh_po it read 0.32%, 0.52% and 0.17%. On the gm cell alone, with the loop closed by a behavioural gain, the step of Y2 about case 1 already gives 0.80% at tt and 0.88% at ss, both at 1.2 IBIAS (`benches/study/gm_case1_y2.sp`), so the cell's own operating point in case 1 sets most of it (`doc/studies/gm_cell.md`). Mismatch of R_D adds 0.22% one sigma on silicon, which these rows do not see.
 
+## X and Z at the locked corners
+
+The xres, zres and tracking benches force I(X) with a current source, so the loop holds X, and Z is held by a source. These figures are from `signoff run signoff/ddcc.toml` on the committed schematic, without mismatch.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| X resistance at I(X) = -20 / 0 / +20 uA, largest from 10 Hz to 100 kHz | 53.1 / 31.9 / 24.4 ohm | 102.1 / 57.1 / 42.3 ohm | 35.4 / 21.2 / 16.1 ohm |
+| Z resistance, smallest of nine points | 401 Mohm | 13.1 Mohm | 608 Mohm |
+| tracking error, worst of 30 points | 0.73% | 2.22% | 0.70% |
+| Z current at I(X) = 0, X at VREF / VREF - 0.3 V / VREF + 0.3 V | 6.7 / 7.2 / 6.6 nA | 10.9 / 16.0 / 22.2 nA | 6.6 / 7.0 / 6.4 nA |
+
+- The X resistance is largest at 100 kHz and at I(X) = -20 uA in every run, where MXN keeps 20 uA. It misses 50 ohm at tt and ss. The loop's unity-gain frequency (next section) is a sixth of the plan's, which the X resistance follows.
+- The smallest Z resistance at ss is at I(X) = +20 uA with Z at VREF + 0.15 V. Every point at tt and ff is above 400 Mohm.
+- The tracking error is largest at I(X) = +-1 uA, where the quiescent Z current counts against 1 uA. At ss with X at VREF + 0.3 V, MXP and its cascode have 0.22 V, and 22.2 nA flows into Z (second review, case 2). The row misses there by 0.22%.
+- X moves by at most 0.21 mV across the forced currents, at ss, and MXN and MZN step by 20.0 uA between the points at every corner. `tests/test_benches.py` checks both at tt.
+
+The zres bench takes rz from two operating points 20 mV apart, so each change of I(Z) is a few tens of pA on 20 to 60 uA. The deck subtracts the currents from the two points' plots, since a control variable keeps only six digits. At tt, I(X) = 0 and Z at VREF the step gives 1104 Mohm, and a small-signal run at 1 Hz agrees within 5% (`test_zres_step_agrees_with_a_small_signal_run`).
+
+## The loop at the locked corners
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| phase margin into 1 pF at I(X) = -20 / 0 / +20 uA | 46.9 / 48.9 / 49.6 degrees | 45.3 / 47.4 / 48.2 degrees | 40.8 / 43.0 / 43.7 degrees |
+| loop unity-gain frequency at I(X) = 0 | 2.71 MHz | 1.89 MHz | 3.29 MHz |
+| bandwidth from Y1 / Y2 / Y3 into 1 pF | 5.22 / 4.79 / 5.22 MHz | 3.58 / 3.30 / 3.57 MHz | 6.18 / 5.83 / 6.17 MHz |
+| THD, 0.4 Vpp at 10 kHz on Y1 | 0.0018% | 0.0032% | 0.0012% |
+
+The stability bench cuts the loop at the gate of M4 in a copy of the netlist that signoff hands it and puts the test source there, as `dogmid predict` does. Its phase margin at I(X) = 0 agrees with `dogmid predict` within 0.3 degrees at both corners. `test_loop_predictions_agree_with_the_benches` holds `dogmid size`'s unity-gain frequency, phase margin and both X resistance points at tt and ss to 30% of the stability and xres benches. The phase margin misses the plan's 60 degrees at every corner, and the bandwidth misses the 5 MHz stretch row at tt and ss.
+
+The thd bench lets four periods settle and transforms the next five, kept as 8192 samples, so that each harmonic falls in its own bin without a window. With two periods of settling, X still moved by about 30 uV in the third period and the transform read 0.019% at tt. In the run of `tests/test_benches.py` at tt the transform gives 0.00179% and ngspice's own fourier of the last period gives 0.00177%. The test holds the two within 20%.
+
+## Faults
+
+`signoff/ddcc.toml` plants the specification's first two faults, each a patch of `cells/ddcc.spice` in `tests/faults/`. We ran each bench on a clean and on a patched copy of the project at the three locked corners, as
+
+    signoff sim signoff/ddcc.toml xres --schematic --corner CORNER
+    signoff sim signoff/ddcc.toml zres tracking --schematic --corner CORNER
+
+| fault | row | tt clean / faulted | ss clean / faulted | ff clean / faulted |
+|---|---|---|---|---|
+| halve_x_follower: 8 of the 16 fingers of MXP removed | x_resistance | 53.1 / 4688 ohm | 102.1 / 19979 ohm | 35.4 / 2185 ohm |
+| starve_z_rgc: the gates of MZL at VDD | z_resistance | 401 / 333 Mohm | 13.1 / 11.0 Mohm | 608 / 744 Mohm |
+| starve_z_rgc_tracking: the same patch | iz_ix_error | 0.73% / 4148% | 2.22% / 1404% | 0.70% / 4134% |
+
+- Halving MXP halves I_Q, so at I(X) = -20 uA MXN carries nothing and the loop loses X. The row fails at every corner with the fault, but it also fails at tt and ss without it, so signoff's faults check cannot count the catch until the loop meets 50 ohm.
+- With the amplifier's bias cut, ZG falls, MZC turns off and Z sources the whole of MZP's current. The PMOS cascode alone then holds Z above 5 Mohm, so z_resistance passes with the fault, as review R8 foresaw. The case stays a listed miss, and the cascode was not weakened to catch it.
+- The tracking entry fails with the fault at every corner, but the clean row fails at ss, so signoff cannot count this catch either.
+
 ## Crossings
 
 Each crossing ran once on the committed schematic, outside CI, from a copy of the project, as
@@ -121,6 +169,31 @@ The supply deck measures at its IBIAS and 1.2 times that, so the 0.8 rows give t
 - At ss and 1.2 times IBIAS, Y2 misses by 0.04% at the same steps. With R_D in res_xhigh_po it read 0.95%. R_D there is 6% above its value at 27 C, and on the gm cell alone the error grows with R_D by about 0.015% a percent (`doc/studies/gm_cell.md`). Both misses stand on `signoff/pending`.
 - The two points that earlier runs of this note read as 799% (tt, 0.8 IBIAS, Y1 = 1.0 V) and 359% (ff, 125 C, 1.62 V, Y2 = 1.3 V) were states of the solver, not of the circuit. With the operating points of the next section they read as the rows above.
 
+### Crossings of the X and Z benches
+
+The xres, zres and tracking benches ran once at each crossing on the committed schematic, outside CI, from a copy of the project, as
+
+    signoff sim signoff/ddcc.toml xres zres tracking --schematic --corner ss --at temp=-40 -j 3
+    signoff sim signoff/ddcc.toml xres zres tracking --schematic --corner ff --at temp=125 --at vdd=1.62 -j 3
+    signoff sim signoff/ddcc.toml xres zres tracking --schematic --corner CORNER --at ibias_scale=0.8,1.2 -j 3
+
+| crossing | X resistance at I(X) = -20 / 0 / +20 uA | smallest Z resistance | worst tracking error | Z current at I(X) = 0, X at VREF / VREF - 0.3 V / VREF + 0.3 V |
+|---|---|---|---|---|
+| ss, -40 C, 1.62 V | 60.4 / 35.9 / 27.4 ohm | 12.7 Mohm | 5.12% | 30.6 / 50.5 / 22.0 nA |
+| ff, 125 C, 1.62 V | 71.6 / 38.2 / 27.6 ohm | 23.2 Mohm | 2.25% | 9.6 / 10.3 / 22.4 nA |
+| tt, 0.8 IBIAS | 82.8 / 38.6 / 27.7 ohm | 648 Mohm | 0.61% | 5.8 / 6.1 / 5.7 nA |
+| tt, 1.2 IBIAS | 40.9 / 27.9 / 22.3 ohm | 204 Mohm | 0.92% | 8.0 / 9.1 / 7.9 nA |
+| ss, 0.8 IBIAS | 153.5 / 65.3 / 45.5 ohm | 57 Mohm | 1.51% | 7.0 / 8.2 / 15.1 nA |
+| ss, 1.2 IBIAS | 79.3 / 51.7 / 40.4 ohm | 1.98 Mohm | 3.55% | 22.2 / 34.9 / 31.4 nA |
+| ff, 0.8 IBIAS | 55.8 / 25.7 / 18.3 ohm | 758 Mohm | 0.62% | 5.9 / 6.2 / 5.8 nA |
+| ff, 1.2 IBIAS | 26.6 / 18.2 / 14.5 ohm | 486 Mohm | 0.78% | 7.2 / 7.8 / 7.0 nA |
+
+No run restarted. Every miss stands on `signoff/pending`.
+
+- The X resistance misses 50 ohm at six of the eight crossings, always at I(X) = -20 uA. At 0.8 IBIAS I_Q falls to 32 uA, so MXN keeps 12.5 uA there, and at ss it reaches 153.5 ohm.
+- At ss, -40 C and 1.62 V, 30.6 nA flows into Z with X at VREF and 50.5 nA with X at VREF - 0.3 V, so tracking reads 5.12% at +-1 uA (third review, T3). At ff, 125 C and 1.62 V the Z current reaches 22.4 nA with X at VREF + 0.3 V, and tracking reads 2.25%. At ss with 1.2 IBIAS it passes 20 nA at every level of X, and tracking reads 3.55%.
+- At ss with 1.2 IBIAS the Z resistance falls to 1.98 Mohm with Z at VREF + 0.15 V, and to about 2 Mohm at all three forced currents there. The NMOS half changes with I(X) and the PMOS half does not, so the fall points to MZP and its cascode, which carry 49 uA in the 0.37 V that the plan leaves them at 1.62 V (review R2). Every other point of that run is above 17 Mohm.
+
 ## Operating points
 
 Every bench of the block finds each point in the same way, through `benches/operating_point.ctl`.
@@ -136,6 +209,10 @@ The false states that earlier runs kept were the model's, not the circuit's. The
 `tests/test_operating_point.py` rebuilds that state on the block as it stood with res_xhigh_po, kept in `tests/cases/operating_point/xhigh/`, with the offset deck as it stood before, plants its node values as the nodesets, and checks that the bench restarts once and reads the same offset, -1.00 mV, as the bench with its committed nodesets, which needs no restart. It also plants a node held outside the rails and checks that the run gives no figure.
 
 Two options stay in each deck. With the nodesets so near the answer, ngspice's default reltol of 1e-3 stopped Newton up to 0.3 mV short of it, which read as 0.27% of gain error on Y1, so the decks solve to 1e-6. And a shunt of 1 Tohm on every node kept Newton's first steps away from the voltages where the same xhigh_po expression overflows. Without it one point of the gain run at ss and 0.8 IBIAS printed ngspice's overflow error, which voids the run, although the point then converged. We keep the shunt, which draws under 2 pA from any node, because the test above still runs the benches on the block with res_xhigh_po.
+
+The decks added for X and Z keep the shunt for a reason of their own. The starve_z_rgc fault cuts MZL off, which leaves the amplifier's drain ZG with no DC path, and without the shunt the zres and tracking benches on the patched copy found no operating point at tt. A run that fails so would be a crash, not a catch.
+
+signoff starts ngspice with `ng_nomodcheck`. Without it, ngspice's model check stops every run at ss, because the pfet bin of MBC (1 um by 20 um) has Pclm = -0.0088 there. MBC is the diode that sets VCP. We have not measured what the negative Pclm does to VCP at ss. `tests/bench_run.py` starts ngspice with the same lines as signoff.
 
 ## What the sizing costs
 
