@@ -6,9 +6,10 @@ import sys
 import pytest
 
 import bench_run
-from bench_run import BENCHES, CELLS, NUMBER, values
+from bench_run import BENCHES, CELLS, NUMBER, ROOT, values
 
 VREF = 1.1
+FAULTS = ROOT / "tests" / "faults"
 POINT = re.compile(rf"(?m)^point (\S+) x ({NUMBER}) mxn ({NUMBER}) mzn ({NUMBER})\s*$")
 ZPOINT = re.compile(rf"(?m)^point (\S+) (\S+) x ({NUMBER}) z ({NUMBER}) mxn ({NUMBER}) mzn ({NUMBER})\s*$")
 TPOINT = re.compile(rf"(?m)^point (\S+) (\S+) x ({NUMBER}) iz_na ({NUMBER})\s*$")
@@ -149,3 +150,30 @@ def test_stability_prints_a_margin_and_unity_gain_at_each_point(tmp_path):
     assert len(margins) == len(unity) == 3
     assert all(0 < margin < 90 for margin in margins) and all(0.5 < one < 50 for one in unity)
     assert (tmp_path / "ddcc_cut.spice").read_text().count(" XF P N ") == 1
+
+
+# PLANTED FAULTS
+def patched(tmp_path, name):
+    """cells/ddcc.spice after one patch of tests/faults, applied to a copy as signoff applies it."""
+    (tmp_path / "cells").mkdir()
+    shutil.copy(CELLS / "ddcc.spice", tmp_path / "cells" / "ddcc.spice")
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(FAULTS / f"{name}.patch")], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return (tmp_path / "cells" / "ddcc.spice").read_text()
+
+
+@pytest.mark.parametrize("name", ["halve_x_follower", "starve_z_rgc"])
+def test_fault_patch_says_it_is_deliberate(name):
+    assert "Deliberate test bug" in (FAULTS / f"{name}.patch").read_text().split("\n")[0]
+
+
+def test_halve_x_follower_takes_out_half_of_mxp(tmp_path):
+    fingers = len(re.findall(r"(?m)^XMXP_\d+ ", (CELLS / "ddcc.spice").read_text()))
+    assert len(re.findall(r"(?m)^XMXP_\d+ XP VBX VDD VDD ", patched(tmp_path, "halve_x_follower"))) * 2 == fingers
+
+
+def test_starve_z_rgc_turns_the_amplifier_bias_off(tmp_path):
+    text = patched(tmp_path, "starve_z_rgc")
+    assert re.findall(r"(?m)^XMZL_\d+_1 \S+ (\S+) ", text) == ["VDD", "VDD"]
+    assert re.findall(r"(?m)^XMZL_\d+_1 \S+ (\S+) ", (CELLS / "ddcc.spice").read_text()) == ["VBX", "VBX"]

@@ -97,6 +97,8 @@ Each bench is a `[[bench]]` of `signoff/ddcc.toml`, and `signoff run` measures e
 
 The stability bench is a command because ngspice cannot open a loop inside a subcircuit. It reads the netlist that signoff hands it, brings the gate of M4 out as a port, and puts a 0 V source with the test signal between X and that port, which keeps the loop's DC point.
 
+Two parts of these benches read the schematic's own names, so they must change when the block has a layout and signoff hands them an extracted netlist. The stability bench finds the gm cell's instance line to cut, and stops with an error where that line is missing. The xres and zres benches add up the fingers of MXN and MZN by the names that `dogmid state ddcc` lists in `benches/ddcc_nodes.ctl`.
+
 ## Operating points of the benches
 
 Every bench of the block finds its points through `benches/operating_point.ctl`, so that no run keeps a state outside the rails.

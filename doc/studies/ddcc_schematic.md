@@ -106,7 +106,7 @@ The xres, zres and tracking benches force I(X) with a current source, so the loo
 | tracking error, worst of 30 points | 0.73% | 2.22% | 0.70% |
 | Z current at I(X) = 0, X at VREF / VREF - 0.3 V / VREF + 0.3 V | 6.7 / 7.2 / 6.6 nA | 10.9 / 16.0 / 22.2 nA | 6.6 / 7.0 / 6.4 nA |
 
-- The X resistance is largest at 100 kHz and at I(X) = -20 uA in every run, where MXN keeps 20 uA. It misses 50 ohm at tt and ss. The loop's unity-gain frequency (next section) is a sixth of the plan's, which the X resistance follows.
+- The X resistance is largest at 100 kHz and at I(X) = -20 uA in every run, where MXN keeps 20 uA. It misses 50 ohm at tt and ss. The loop's unity-gain frequency (next section) is about a sixth of the plan's, and the X resistance follows it.
 - The smallest Z resistance at ss is at I(X) = +20 uA with Z at VREF + 0.15 V. Every point at tt and ff is above 400 Mohm.
 - The tracking error is largest at I(X) = +-1 uA, where the quiescent Z current counts against 1 uA. At ss with X at VREF + 0.3 V, MXP and its cascode have 0.22 V, and 22.2 nA flows into Z (second review, case 2). The row misses there by 0.22%.
 - X moves by at most 0.21 mV across the forced currents, at ss, and MXN and MZN step by 20.0 uA between the points at every corner. `tests/test_benches.py` checks both at tt.
@@ -124,7 +124,7 @@ The zres bench takes rz from two operating points 20 mV apart, so each change of
 
 The stability bench cuts the loop at the gate of M4 in a copy of the netlist that signoff hands it and puts the test source there, as `dogmid predict` does. Its phase margin at I(X) = 0 agrees with `dogmid predict` within 0.3 degrees at both corners. `test_loop_predictions_agree_with_the_benches` holds `dogmid size`'s unity-gain frequency, phase margin and both X resistance points at tt and ss to 30% of the stability and xres benches. The phase margin misses the plan's 60 degrees at every corner, and the bandwidth misses the 5 MHz stretch row at tt and ss.
 
-The thd bench lets four periods settle and transforms the next five, kept as 8192 samples, so that each harmonic falls in its own bin without a window. With two periods of settling, X still moved by about 30 uV in the third period and the transform read 0.019% at tt. In the run of `tests/test_benches.py` at tt the transform gives 0.00179% and ngspice's own fourier of the last period gives 0.00177%. The test holds the two within 20%.
+The thd bench lets four periods settle and transforms the next five, kept as 8192 samples, so that each harmonic falls in its own bin without a window. With two periods of settling, X still moved by about 30 uV in the third period and the transform read 0.019% at tt. In `signoff run` ngspice's own fourier of the last period, printed in the same log, gives 0.00177%, 0.00318% and 0.00115% at tt, ss and ff against the transform's 0.00179%, 0.00322% and 0.00115%. `tests/test_benches.py` holds the two within 20% at tt.
 
 ## Faults
 
@@ -139,8 +139,8 @@ The thd bench lets four periods settle and transforms the next five, kept as 819
 | starve_z_rgc: the gates of MZL at VDD | z_resistance | 401 / 333 Mohm | 13.1 / 11.0 Mohm | 608 / 744 Mohm |
 | starve_z_rgc_tracking: the same patch | iz_ix_error | 0.73% / 4148% | 2.22% / 1404% | 0.70% / 4134% |
 
-- Halving MXP halves I_Q, so at I(X) = -20 uA MXN carries nothing and the loop loses X. The row fails at every corner with the fault, but it also fails at tt and ss without it, so signoff's faults check cannot count the catch until the loop meets 50 ohm.
-- With the amplifier's bias cut, ZG falls, MZC turns off and Z sources the whole of MZP's current. The PMOS cascode alone then holds Z above 5 Mohm, so z_resistance passes with the fault, as review R8 foresaw. The case stays a listed miss, and the cascode was not weakened to catch it.
+- Halving MXP halves I_Q, so at I(X) = -20 uA MXN carries 0.25 uA at tt and the loop loses X. The row fails at every corner with the fault, but it also fails at tt and ss without it, so signoff's faults check cannot count the catch until the loop meets 50 ohm.
+- With the amplifier's bias cut, ZG falls to 0.36 V at tt, MZC turns off and Z sources the whole of MZP's current, 40.5 uA. The PMOS cascode alone then holds Z above 5 Mohm, so z_resistance passes with the fault, as review R8 foresaw. The case stays a listed miss, and the cascode was not weakened to catch it.
 - The tracking entry fails with the fault at every corner, but the clean row fails at ss, so signoff cannot count this catch either.
 
 ## Crossings
