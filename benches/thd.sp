@@ -26,8 +26,8 @@ set restarts = 0
 if $stray = 0
   * Four periods settle, and the five after them are kept as 8192 samples, whose last one falls a step short of the
   * end. ngspice pads any other count to a power of two, which smears the harmonics. Five whole periods put
-  * harmonic k of 10 kHz in bin 5k of the transform, so no window is needed. X still moves by about 30 uV in the
-  * third period, which alone would read as 0.02% of distortion.
+  * harmonic k of 10 kHz in bin 5k of the transform, so no window is needed. X still moves by about 30 uV between
+  * 300 us and 400 us, which read as 0.02% of distortion in five periods from 200 us.
   tran 61.03515625n 899.93896484375u 400u 61.03515625n
   fourier 10k v(x)
   linearize v(x)

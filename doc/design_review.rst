@@ -54,7 +54,7 @@ First review of the plan
      - Starving the Z regulated cascode's amplifier leaves rz in the gigaohms unless its bias is cut to zero.
      - planted fault
      - The patch cuts the bias to zero, and a second entry holds it against iz_ix_error.
-     - ``tests/faults/starve_z_rgc.patch`` puts the gates of MZL, the amplifier's current source, at VDD, and ``signoff/ddcc.toml`` holds it against z_resistance and against iz_ix_error. We ran both rows on a clean and a patched copy at the three corners (``doc/studies/ddcc_schematic.md``). The Z resistance still holds with the fault, smallest 11.0 Mohm at ss against 13.1 Mohm clean, because MZC turns off and the PMOS cascode alone holds Z. The tracking error reaches 4148% at tt, but the clean row already misses at ss. Both entries stand on ``signoff/pending``, and the cascode was not weakened.
+     - ``tests/faults/starve_z_rgc.patch`` puts the gates of MZL, the amplifier's current source, at VDD, and ``signoff/ddcc.toml`` holds it against z_resistance and against iz_ix_error. We ran both rows on a clean and a patched copy at the three corners (``doc/studies/ddcc_schematic.md``). The Z resistance still holds with the fault, smallest 11.0 Mohm at ss against 13.1 Mohm clean, because MZC turns off and the PMOS cascode alone holds Z. The tracking error reaches 4148% at tt, but the clean row already misses at ss. Both entries stand on ``signoff/pending``, and the cascode was not weakened. ``tests/test_benches.py`` checks that the patch applies to the committed schematic and leaves both MZL devices with their gates at VDD.
    * - R9
      - Class A X and Z copies miss 2% tracking at 1 uA on most parts once mismatch is counted.
      - binding requirement on silicon

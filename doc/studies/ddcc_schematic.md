@@ -124,7 +124,7 @@ The zres bench takes rz from two operating points 20 mV apart, so each change of
 
 The stability bench cuts the loop at the gate of M4 in a copy of the netlist that signoff hands it and puts the test source there, as `dogmid predict` does. Its phase margin at I(X) = 0 agrees with `dogmid predict` within 0.3 degrees at both corners. `test_loop_predictions_agree_with_the_benches` holds `dogmid size`'s unity-gain frequency, phase margin and both X resistance points at tt and ss to 30% of the stability and xres benches. The phase margin misses the plan's 60 degrees at every corner, and the bandwidth misses the 5 MHz stretch row at tt and ss.
 
-The thd bench lets four periods settle and transforms the next five, kept as 8192 samples, so that each harmonic falls in its own bin without a window. With two periods of settling, X still moved by about 30 uV in the third period and the transform read 0.019% at tt. In `signoff run` ngspice's own fourier of the last period, printed in the same log, gives 0.00177%, 0.00318% and 0.00115% at tt, ss and ff against the transform's 0.00179%, 0.00322% and 0.00115%. `tests/test_benches.py` holds the two within 20% at tt.
+The thd bench lets four periods settle and transforms the next five, kept as 8192 samples, so that each harmonic falls in its own bin without a window. With two periods of settling the transform read 0.019% at tt, since X still moved by about 30 uV between 300 us and 400 us. In `signoff run` ngspice's own fourier of the last period, printed in the same log, gives 0.00177%, 0.00318% and 0.00115% at tt, ss and ff against the transform's 0.00179%, 0.00322% and 0.00115%. `tests/test_benches.py` holds the two within 20% at tt.
 
 ## Faults
 
