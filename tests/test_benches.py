@@ -100,37 +100,21 @@ def test_thd_agrees_with_ngspice_fourier_of_the_same_waveform(logs):
 
 
 # STABILITY
-NETLIST = """.subckt ddcc Y1 Y2 Y3 X Z IBIAS VDD VSS
-Xgm Y1 Y2 Y3 X P N IBIAS VDD VSS ddcc_gm
-.ends ddcc
-"""
-
-
-def cut(text):
-    sys.path.insert(0, str(BENCHES))
-    try:
-        import stability
-    finally:
-        sys.path.remove(str(BENCHES))
-    return stability.cut(text), stability.BenchError
-
-
-def test_cut_brings_the_gate_of_m4_out_as_a_port():
-    text, _ = cut(NETLIST)
-    assert text.split("\n")[:2] == [".subckt ddcc Y1 Y2 Y3 X Z IBIAS VDD VSS XF", "Xgm Y1 Y2 Y3 XF P N IBIAS VDD VSS ddcc_gm"]
-
-
-@pytest.mark.parametrize("text", [NETLIST.replace("Xgm", "Xother"), NETLIST + NETLIST.split("\n")[1] + "\n", ""])
-def test_cut_refuses_a_netlist_without_one_of_each_line(text):
-    _, error = cut(NETLIST)
-    with pytest.raises(error, match="does not hold the line"):
-        cut(text)
-
-
 def test_stability_command_fails_without_signoff_settings(tmp_path):
     done = subprocess.run([sys.executable, str(BENCHES / "stability.py")], cwd=tmp_path, capture_output=True, text=True,
                           env={"PATH": "/usr/bin:/bin"})
     assert done.returncode == 2 and "SIGNOFF_DIR is not set" in done.stderr
+
+
+def test_stability_command_fails_on_a_block_it_cannot_cut(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    shutil.copy(CELLS / "ddcc_gm.spice", cells / "ddcc_gm.spice")
+    text = (CELLS / "ddcc.spice").read_text()
+    (cells / "ddcc.spice").write_text(text.replace("Xgm Y1 Y2 Y3 X P N", "Xgain Y1 Y2 Y3 X P N"))
+    status, output = bench_run.run_stability(tmp_path / "run", cells=cells)
+    assert status == 2 and "does not hold the lines" in output
+    assert not (tmp_path / "run" / "ddcc_cut.spice").exists()
 
 
 def test_stability_command_fails_on_a_broken_block(tmp_path):

@@ -95,7 +95,7 @@ Each bench is a `[[bench]]` of `signoff/ddcc.toml`, and `signoff run` measures e
 
 `doc/studies/ddcc_schematic.md` gives their figures, the crossings, the faults and the offset budget. The phase margin row is the plan's budget, which the locked table does not hold, so it lives in `signoff/ddcc.toml`.
 
-The stability bench is a command because ngspice cannot open a loop inside a subcircuit. It reads the netlist that signoff hands it, brings the gate of M4 out as a port, and puts a 0 V source with the test signal between X and that port, which keeps the loop's DC point.
+The stability bench is a command because ngspice cannot open a loop inside a subcircuit. It reads the netlist that signoff hands it, brings the gate of M4 out as a port with the same cut as `dogmid predict`, and puts a 0 V source with the test signal between X and that port, which keeps the loop's DC point. It runs in `.venv`, which `make setup` builds.
 
 Two parts of these benches read the schematic's own names, so they must change when the block has a layout and signoff hands them an extracted netlist. The stability bench finds the gm cell's instance line to cut, and stops with an error where that line is missing. The xres and zres benches add up the fingers of MXN and MZN by the names that `dogmid state ddcc` lists in `benches/ddcc_nodes.ctl`.
 
