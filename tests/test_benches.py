@@ -106,24 +106,25 @@ def test_stability_command_fails_without_signoff_settings(tmp_path):
     assert done.returncode == 2 and "SIGNOFF_DIR is not set" in done.stderr
 
 
-def test_stability_command_fails_on_a_block_it_cannot_cut(tmp_path):
+def stability_on(tmp_path, old, new):
+    """The stability command on the committed block with one line changed."""
     cells = tmp_path / "cells"
     cells.mkdir()
     shutil.copy(CELLS / "ddcc_gm.spice", cells / "ddcc_gm.spice")
     text = (CELLS / "ddcc.spice").read_text()
-    (cells / "ddcc.spice").write_text(text.replace("Xgm Y1 Y2 Y3 X P N", "Xgain Y1 Y2 Y3 X P N"))
-    status, output = bench_run.run_stability(tmp_path / "run", cells=cells)
+    assert text.count(old) == 1
+    (cells / "ddcc.spice").write_text(text.replace(old, new))
+    return bench_run.run_stability(tmp_path / "run", cells=cells)
+
+
+def test_stability_command_fails_on_a_block_it_cannot_cut(tmp_path):
+    status, output = stability_on(tmp_path, "Xgm Y1 Y2 Y3 X P N", "Xgain Y1 Y2 Y3 X P N")
     assert status == 2 and "does not hold the lines" in output
     assert not (tmp_path / "run" / "ddcc_cut.spice").exists()
 
 
 def test_stability_command_fails_on_a_broken_block(tmp_path):
-    cells = tmp_path / "cells"
-    cells.mkdir()
-    shutil.copy(CELLS / "ddcc_gm.spice", cells / "ddcc_gm.spice")
-    text = (CELLS / "ddcc.spice").read_text()
-    (cells / "ddcc.spice").write_text(text.replace("XCC O X sky130_fd_pr__cap_mim_m3_1", "XCC O X no_such_model"))
-    status, output = bench_run.run_stability(tmp_path / "run", cells=cells)
+    status, output = stability_on(tmp_path, "XCC O X sky130_fd_pr__cap_mim_m3_1", "XCC O X no_such_model")
     assert status != 0 and "ngspice failed" in output
 
 
