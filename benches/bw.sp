@@ -38,6 +38,8 @@ if $stray = 0
     meas ac corner when gain = edge fall = 1
     let megahertz = corner/1e6
     echo "f3db_mhz = $&megahertz"
+    let rise = vecmax(gain) - gain[0]
+    echo "peak_db = $&rise"
   end
 else
   echo "the operating point left the rails after a restart, so this run gives no bandwidth"

@@ -10,6 +10,8 @@ from dogmid.predict import PredictionError, cut
 BENCHES = Path(__file__).resolve().parent
 FILES = ("stability.sp", "operating_point.ctl", "ddcc_state.inc", "ddcc_nodes.ctl")
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SCALE_LINE = ".param ibias_scale=1\n"
 
 
 class BenchError(RuntimeError):
@@ -33,6 +35,14 @@ def main():
         shutil.copy(header, folder / "header.spice")
     for name in FILES:
         shutil.copy(BENCHES / name, folder / name)
+    # signoff gives a command its parameters in the environment, not in the header, so the crossings of IBIAS
+    # reach the deck only through this line.
+    scale = os.environ.get("SIGNOFF_IBIAS_SCALE")
+    if scale is not None:
+        deck = (folder / "stability.sp").read_text()
+        if not re.fullmatch(NUMBER, scale.strip()) or deck.count(SCALE_LINE) != 1:
+            raise BenchError(f"cannot set ibias_scale to {scale!r} in {folder / 'stability.sp'}")
+        (folder / "stability.sp").write_text(deck.replace(SCALE_LINE, f".param ibias_scale={scale.strip()}\n"))
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
     done = subprocess.run(["ngspice", "-b", "stability.sp"], cwd=folder, capture_output=True, text=True)

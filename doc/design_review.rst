@@ -137,12 +137,12 @@ The third review measured the sized schematic, its benches and its code with ind
      - ``tests/test_operating_point.py``: ``test_a_stray_point_restarts_from_power_up`` plants that sample's state and reads the offset of the clean run, ``test_a_point_that_stays_outside_the_rails_voids_the_run``, ``test_bench_finds_its_point_through_the_guard``, ``test_guard_turns_off_the_transient_fallback``, ``test_node_list_matches_the_nodesets`` and ``test_state_check_at_the_rails``. The 100-sample runs at seeds 1225 and 1226 and the reruns of the crossings are in ``doc/studies/ddcc_schematic.md``. The ``[[rebuilt]]`` entries hold the committed nodesets to the netlist.
    * - T2
      - The X resistance reaches 99 ohm at ss and I(X) = -20 uA, and the loop has 41 to 47 degrees of phase margin.
-     - Open. The loop is to be redesigned in a later issue.
-     - The xres bench and the stability row measure both at every locked corner, and the xres bench at the crossings. At ss and -20 uA the X resistance is 102.1 ohm, and the phase margin is 46.9, 45.3 and 40.8 degrees at tt, ss and ff. ``signoff/pending`` holds both rows with their figures.
+     - The loop is redesigned (``doc/studies/x_follower_loop.md``): Cc from X through R_C into OS, the source of MN4, so that the loop band sees only the capacitance on O, with Cm = 30 fF from O to X to keep the inner loop stable, wider fold cascodes with bodies on their sources, and VCN lowered. The phase margin at ff stays under 60 degrees.
+     - The xres bench and the stability row at every locked corner, and both at the crossings. At ss and -20 uA the X resistance is 20.9 ohm, and the phase margin is 64.2, 70.7 and 57.4 degrees at tt, ss and ff. ``signoff/pending`` holds the phase margin row and its crossings with their figures.
    * - T3
      - 30.6 nA flows into Z at I(X) = 0 at ss, -40 C and 1.62 V.
-     - Open. The tracking bench is built, and the Z copies are to be redesigned with the loop.
-     - ``benches/tracking.sp`` at the crossings: at ss, -40 C and 1.62 V it reads 30.6 nA with X at VREF and 5.12% tracking error. ``signoff/pending`` holds the iz_ix_error row and the crossing.
+     - The S2 followers MZD and MZE are drawn from the Z cascode's finger at its current density, so that they balance at ZP = XP with their sinks at one drain voltage, and the RGC amplifiers MXA and MZA run deep in weak inversion, so that XD sits low enough for MXL to keep saturation.
+     - ``benches/tracking.sp`` at the crossings: the Z current stays under 5.2 nA at every crossing and level of X, and tracking under 0.55% (``doc/studies/ddcc_schematic.md``).
    * - T4
      - ``dogmid size`` accepted NaN and values in the wrong unit, ``dogmid predict`` accepted an empty device list and wrong field types, and the gain post script passed stale, halved and duplicated points.
      - Every spec key has a plausible range and must be finite. The prediction record is checked field by field and the netlists, corners and ngspice before anything runs. ``benches/gain.py`` checks every printed input against its plan. Each failure is one line and exit 2, with nothing written.
@@ -155,3 +155,49 @@ The third review measured the sized schematic, its benches and its code with ind
      - A power-up run of several cells at ss reached 3.6e7 V on one cell's R_A, and the same expression hides R_D's temperature coefficient.
      - R_D is drawn as 480 squares of res_high_po_0p69 in 16 segments, 164 kohm at tt as before. Its body is a plain resistor whose tc1 and tc2 ngspice applies, so R_D rises 6% at 125 C instead of being held flat. The model gap row is gone from ``signoff/pending``. The cell is 9795 um2 and passes drc, lvs, pex and rebuilt in ``signoff run signoff/ddcc.toml``.
      - ``doc/studies/gm_cell.md`` reruns the slope and case 1 at every corner and crossing, the cell's offset over 30 samples and the gain error sigma over 100 samples. ``signoff sim signoff/ddcc.toml offset --schematic --samples 100 --seed 1228 -j 2`` meets the offset row at -4.83 mV with no restart, and no run of ``doc/studies/ddcc_schematic.md`` needed a restart. The old offset bench at the T1 seed keeps every node of the new block inside the rails. We did not rebuild the test circuit of several cells that found the power-up state, so that case itself was not rerun. ``tests/test_operating_point.py`` keeps the block with res_xhigh_po as a test case for the guard.
+
+Fifth review
+------------
+
+One reviewer read only the specification and the first version of ``doc/studies/x_follower_loop.md``, and checked each case with small ngspice runs of single devices and a linear model. We checked each finding against the built block with the benches named here. The figures of the built block are in ``doc/studies/ddcc_schematic.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 26 30
+
+   * - id
+     - failing case
+     - fix
+     - test or run that covers it
+   * - F1
+     - At ss, -40 C and 1.62 V the reviewer's single-device runs put XD at 0.648 V and MXC's gate at 1.59 V at 40 uA, so MXL would leave saturation as in the first design.
+     - None. In the whole block, with MXC's source at XD and its body at VSS as drawn, a trial at that crossing read XD at 0.62 V and XG at 1.39 V with X at VREF, and the Z current stayed under 4.4 nA at every level of X.
+     - The tracking bench at the crossing, ``signoff sim signoff/ddcc.toml tracking --schematic --corner ss --at temp=-40``. The run of the final block is listed in ``doc/studies/ddcc_schematic.md``.
+   * - F2
+     - With X at VREF + 0.3 V and VDD at 1.62 V, MXP and MXPC share 0.22 V.
+     - None in the output stage. The plan lets MXPC leave saturation there, since the loop holds X, and the gain bench steps each Y to VREF + 0.3 V.
+     - The gain rows at ss, which hold (0.77% on Y2 at worst in ``signoff run signoff/ddcc.toml``).
+   * - F3
+     - The wider fold cascodes with bodies on their sources have less conductance at P and more capacitance than the first ones, so they need not raise the pole on P and N.
+     - Kept. The body tie gives the fold sources 88 to 109 mV more headroom, as the reviewer also found. A trial with the cascodes twice as wide again raised the margin but peaked by 12 dB from Y1 at ss.
+     - The stability row at each corner.
+   * - F4
+     - The inner loop through Cc, R_C, OS, MN4, O and MXN is not checked with X unloaded, where the reviewer's linear model peaks by 17 to 33 dB.
+     - The case was real. The first build oscillated with X unloaded, by 1.5 V at X, although every AC bench passed. Cm = 30 fF from O to X keeps the loop stable (``doc/studies/x_follower_loop.md``).
+     - ``benches/ring.sp`` kicks X unloaded and reads the ringing, and its row ``ringing`` allows 100 uV at every corner. ``tests/test_benches.py`` holds the bench against a copy with Cm removed, where it must fail.
+   * - F5
+     - The note's unity-gain figure and MXN's gm at ss were taken at -40 C, not at the locked ss corner of 125 C.
+     - The note's hand figures are marked as such, and the prediction of ``dogmid size`` is held to the benches at tt and ss.
+     - ``tests/test_predict.py``, ``test_loop_predictions_agree_with_the_benches``.
+   * - F6
+     - The offset budget has no line for a systematic offset, and a 30-sample 3 sigma estimate reads above 6 mV now and then.
+     - The offset row is the mean plus and minus 3 sigma of the samples, so a systematic offset is in the figure. The contributor table is unchanged at 1.60 mV.
+     - The offset row over 30 samples and the 100-sample run at seed 1227, in ``doc/studies/ddcc_schematic.md``. Lowering VCN further than MBN twice as wide gave -8.6 mV over 30 samples, so that lever is closed.
+   * - F7
+     - Z at VREF + 0.15 V leaves 0.37 V for MZP and MZPC at 1.62 V, against about 0.4 V at 125 C and 1.2 IBIAS.
+     - Open, as in review R2. The locked ss corner holds.
+     - The zres bench at ss and 1.2 IBIAS, a crossing on ``signoff/pending``.
+   * - F8
+     - Start-up from 0 V had not been run.
+     - None needed if the runs reach the right state.
+     - The power-up runs of ``doc/studies/ddcc_schematic.md``.

@@ -47,12 +47,15 @@ def run_deck(folder, bench, corner="tt", cells=CELLS, deck=None):
     return done.stdout + done.stderr
 
 
-def run_stability(folder, corner="tt", cells=CELLS):
-    """The stability command at one locked corner, as signoff runs it. Returns its exit status and output."""
+def run_stability(folder, corner="tt", cells=CELLS, scale=None):
+    """The stability command at one locked corner, as signoff runs it, with SIGNOFF_IBIAS_SCALE set to scale where
+    one is given. Returns its exit status and output."""
     environment = _prepare(folder, corner, cells)
     (folder / "header.spice").write_text("\n".join(header(corner)) + "\n")
     environment |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
                     "SIGNOFF_NETLIST": str(folder / "cells.spice")}
+    if scale is not None:
+        environment["SIGNOFF_IBIAS_SCALE"] = scale
     done = subprocess.run([sys.executable, str(BENCHES / "stability.py")], cwd=ROOT, capture_output=True, text=True,
                           env=environment)
     return done.returncode, done.stdout + done.stderr

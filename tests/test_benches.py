@@ -21,7 +21,7 @@ FORCED = {"-20u": -20e-6, "0": 0.0, "20u": 20e-6, "-1u": -1e-6, "1u": 1e-6, "-2u
 def logs(tmp_path_factory):
     """Each deck of the block run once at tt."""
     return {bench: bench_run.run_deck(tmp_path_factory.mktemp(bench), bench)
-            for bench in ("xres", "zres", "tracking", "bw", "thd")}
+            for bench in ("xres", "zres", "tracking", "bw", "thd", "ring")}
 
 
 # X RESISTANCE
@@ -124,8 +124,24 @@ def test_stability_command_fails_on_a_block_it_cannot_cut(tmp_path):
 
 
 def test_stability_command_fails_on_a_broken_block(tmp_path):
-    status, output = stability_on(tmp_path, "XCC O X sky130_fd_pr__cap_mim_m3_1", "XCC O X no_such_model")
+    status, output = stability_on(tmp_path, "XCC CC X sky130_fd_pr__cap_mim_m3_1", "XCC CC X no_such_model")
     assert status != 0 and "ngspice failed" in output
+
+
+def test_stability_command_refuses_a_garbled_bias_scale(tmp_path):
+    status, output = bench_run.run_stability(tmp_path, scale="0,8")
+    assert status == 2 and "cannot set ibias_scale" in output
+
+
+def test_stability_command_takes_the_bias_scale(tmp_path):
+    status, output = bench_run.run_stability(tmp_path / "scaled", scale="0.8")
+    assert status == 0, output
+    assert ".param ibias_scale=0.8\n" in (tmp_path / "scaled" / "stability.sp").read_text()
+    # Every bias current moves with IBIAS, so the loop's figures must move too.
+    nominal = bench_run.run_stability(tmp_path / "nominal")[1]
+    moved = [abs(a / b - 1) for name in ("unity_mhz", "phase_margin_deg")
+             for a, b in zip(values(output, name), values(nominal, name))]
+    assert len(moved) == 6 and max(moved) > 0.01
 
 
 def test_stability_prints_a_margin_and_unity_gain_at_each_point(tmp_path):
@@ -148,7 +164,7 @@ def patched(tmp_path, name):
     return (tmp_path / "cells" / "ddcc.spice").read_text()
 
 
-@pytest.mark.parametrize("name", ["halve_x_follower", "starve_z_rgc"])
+@pytest.mark.parametrize("name", ["halve_x_follower", "starve_z_rgc", "drop_output_miller"])
 def test_fault_patch_says_it_is_deliberate(name):
     assert "Deliberate test bug" in (FAULTS / f"{name}.patch").read_text().split("\n")[0]
 
@@ -162,3 +178,16 @@ def test_starve_z_rgc_turns_the_amplifier_bias_off(tmp_path):
     text = patched(tmp_path, "starve_z_rgc")
     assert re.findall(r"(?m)^XMZL_\d+_1 \S+ (\S+) ", text) == ["VDD", "VDD"]
     assert re.findall(r"(?m)^XMZL_\d+_1 \S+ (\S+) ", (CELLS / "ddcc.spice").read_text()) == ["VBX", "VBX"]
+
+
+# RINGING
+def test_ring_settles_on_the_committed_block(logs):
+    assert values(logs["ring"], "ring_uv")[0] < 100
+
+
+def test_ring_catches_the_inner_loop_without_cm(tmp_path):
+    text = patched(tmp_path, "drop_output_miller")
+    assert "XCM " in (CELLS / "ddcc.spice").read_text() and "XCM " not in text
+    shutil.copy(CELLS / "ddcc_gm.spice", tmp_path / "cells" / "ddcc_gm.spice")
+    log = bench_run.run_deck(tmp_path / "run", "ring", cells=tmp_path / "cells")
+    assert values(log, "ring_uv")[0] > 1e5

@@ -14,45 +14,55 @@ def flat(gm=0.0, gds=0.0, capacitance=1e-18):
     return loop.Small(gm=gm, gds=gds, gmb=0.0, cgg=2 * capacitance, cgd=capacitance, cgs=capacitance, levels=[level])
 
 
-def miller_network(load=1e-12, sink=5e-4):
-    """A two-stage Miller loop whose fold, mirror and quad are so fast that only Cc, C_O and the load count."""
+def network(load=1e-12, sink=5e-4, compensation=1e-18, output_miller=2e-13):
+    """A loop whose fold, mirror, quad and OS are so fast that only Cc, Cm, C_O and the load count. R_C is 1 ohm."""
     return loop.Network(pair=5e-6, source=flat(gds=1e-12), cascode=flat(gm=1e-3, gds=1e-12), quad=flat(gm=1e-3),
-                        mirror=flat(gm=1e-3), mirror_cascode=flat(), sink=flat(gm=sink, capacitance=2.5e-14),
+                        mirror=flat(gm=1e-3), mirror_cascode=flat(gm=1e-3), sink=flat(gm=sink, capacitance=2.5e-14),
                         copy=flat(capacitance=2.5e-14), output_source=flat(gds=1e-9), output_cascode=flat(gm=1e-3, gds=1e-9),
-                        miller=2e-13, load=load)
+                        compensation=compensation, damping=1.0, output_miller=output_miller, load=load)
 
 
 # THE NETWORK BY HAND
 def test_miller_loop_by_hand():
-    # Both pairs reach O, so the loop's transconductance is 2 x 5 uS into Cc = 200 fF: f_u = 7.96 MHz. C_O is the
-    # 100 fF of the two output gates, and the second pole gm Cc / (C_O C_L + Cc (C_O + C_L)) lies at 49.7 MHz.
-    network = miller_network()
+    # With Cm alone both pairs reach O, so the loop's transconductance is 2 x 5 uS into Cm = 200 fF: f_u = 7.96 MHz.
+    # C_O is the 100 fF of the two output gates, and the second pole gm Cm / (C_O C_L + Cm (C_O + C_L)) lies at
+    # 49.7 MHz.
     second = 5e-4 * 2e-13 / (1e-13 * 1e-12 + 2e-13 * 1.1e-12) / (2 * math.pi)
     zero = 5e-4 / 2e-13 / (2 * math.pi)
     estimate = 1e-5 / (2 * math.pi * 2e-13)
-    unity, margin = loop.unity(network)
+    unity, margin = loop.unity(network())
     assert unity == pytest.approx(estimate / math.hypot(1, estimate / second), rel=0.02)
     assert margin == pytest.approx(90 - math.degrees(math.atan(unity / second) + math.atan(unity / zero)), abs=1.0)
 
 
 def test_second_pole_moves_the_margin():
-    _, margin = loop.unity(miller_network())
-    _, heavier = loop.unity(miller_network(load=2e-12))
+    _, margin = loop.unity(network())
+    _, heavier = loop.unity(network(load=2e-12))
     assert margin - heavier > 5
 
 
 @pytest.mark.parametrize("sink", [5e-4, 2.5e-4])
 def test_x_resistance_by_hand(sink):
-    # In the loop band the X resistance is omega (Cc + C_O) / (gm G): 37.7 ohm at 100 kHz with 500 uS, 75.4 with 250.
+    # With Cm alone the X resistance in the loop band is omega (Cm + C_O) / (gm G): 37.7 ohm at 100 kHz with 500 uS,
+    # 75.4 with 250.
     expected = 2 * math.pi * 1e5 * 3e-13 / (sink * 1e-5)
-    assert miller_network(sink=sink).resistance(1e5) == pytest.approx(expected, rel=0.02)
+    assert network(sink=sink).resistance(1e5) == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("compensation", [1e-13, 2e-13])
+def test_cascode_compensation_leaves_only_the_output_gates(compensation):
+    # With Cc into OS and no Cm the current that Cc draws from X reaches O through MN4, so the X resistance is
+    # omega C_O / (gm G), 12.6 ohm at 100 kHz with 500 uS, whatever Cc is.
+    expected = 2 * math.pi * 1e5 * 1e-13 / (5e-4 * 1e-5)
+    found = network(compensation=compensation, output_miller=1e-18).resistance(1e5)
+    assert found == pytest.approx(expected, rel=0.03)
 
 
 def test_loop_without_a_crossing_fails():
-    network = miller_network()
-    network.pair = 1e-15
+    weak = network()
+    weak.pair = 1e-15
     with pytest.raises(loop.LoopError, match="does not cross unity"):
-        loop.unity(network)
+        loop.unity(weak)
 
 
 # PASSIVES
@@ -156,17 +166,21 @@ def test_diode_meets_its_sink_where_their_currents_agree(tables):
 
 
 # THE SIZED BLOCK'S NETWORK
-def test_network_takes_the_spec_load_and_the_drawn_miller_capacitor(monkeypatch):
+def test_network_takes_the_spec_load_and_the_drawn_capacitors(monkeypatch):
     monkeypatch.chdir(ROOT)
     spec = size.load_spec("specs/ddcc.toml")
     tables, chosen = size.load_tables(spec, report=lambda line: None)
     design = size.size(spec, tables, chosen)
-    side = design.values["miller_side"]
     corners, _ = size.locked(spec["top"]["limits"])
     typical = size.network(design, spec, tables, "tt", corners["tt"], "sky130A")
     slow = size.network(design, spec, tables, "ss", corners["ss"], "sky130A")
     assert typical.load == slow.load == pytest.approx(spec["top"]["load"] * 1e-12)
-    assert typical.miller == pytest.approx(2e-15 * (side + 0.15) ** 2)
-    assert slow.miller == pytest.approx(2.23e-15 * (side + 0.245) ** 2)
+    for found, key in ((typical.compensation, "compensation_side"), (typical.output_miller, "output_miller_side")):
+        assert found == pytest.approx(2e-15 * (design.values[key] + 0.15) ** 2)
+    for found, key in ((slow.compensation, "compensation_side"), (slow.output_miller, "output_miller_side")):
+        assert found == pytest.approx(2.23e-15 * (design.values[key] + 0.245) ** 2)
+    # R_C is in R_D's model, 15% higher at ss's passives and warmer there.
+    assert typical.damping == pytest.approx(design.values["damping"], rel=0.01)
+    assert slow.damping > 1.15 * typical.damping
     # The pair at ss sees R_D 15% higher, and so gives less.
     assert slow.pair < typical.pair

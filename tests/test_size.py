@@ -39,7 +39,7 @@ SPEC_CASES = [
     ("other_cell", "sizes cell 'ddcc_gm', not ddcc"),
     ("negative_current", "the top level: 'ibias' must be positive, not -5.0"),
     ("partial_bias_finger", "VBP sink of 1.3 uA is not a whole number of 0.625 uA bias fingers"),
-    ("fast_loop", "a unity-gain frequency of 50 MHz needs less than"),
+    ("tiny_output_miller", "Cm of 1.0 fF is narrower than the 1 um that capm.1 allows"),
     ("diode_unlike_sink", "the IBIAS diode of [bias] is not built like the input sinks"),
 ]
 
@@ -196,11 +196,11 @@ def test_record_that_is_not_finite_writes_nothing(capsys, tmp_path, monkeypatch)
 
     def spoilt(design, spec, tables, kit="sky130A"):
         data = real(design, spec, tables, kit)
-        data["values"]["miller"] = math.nan
+        data["values"]["compensation"] = math.nan
         return data
 
     monkeypatch.setattr(size, "record", spoilt)
-    assert_stopped(*size_into(capsys, tmp_path, SPEC), "record.values.miller of the sizing is not a finite number")
+    assert_stopped(*size_into(capsys, tmp_path, SPEC), "record.values.compensation of the sizing is not a finite number")
 
 
 # LIMITS OF THE SPECIFICATION
@@ -393,14 +393,21 @@ def test_fold_mirror_offset_by_hand(record):
     assert row["sigma_mv"] == pytest.approx(math.sqrt(2) * error / record["values"]["slope"] * 1e3, rel=1e-9)
 
 
-def test_miller_capacitor_by_hand(record):
+def test_capacitors_by_hand(record):
     values = record["values"]
-    side = values["miller_side"]
     # cap_mim_m3_1 at 2 fF/um2 with each edge grown by 0.15 um.
-    drawn = (side + 0.15) ** 2
-    assert record["miller_area_um2"] == pytest.approx(drawn, rel=1e-12)
-    # The side is rounded to 10 nm, which moves the capacitance by at most 2 fF/um2 times 0.01 um times the side.
-    assert 2e-15 * drawn == pytest.approx(values["miller"], abs=2e-15 * 0.01 * (side + 0.15))
+    drawn = [(values[key] + 0.15) ** 2 for key in ("compensation_side", "output_miller_side")]
+    assert record["compensation_area_um2"] == pytest.approx(sum(drawn), rel=1e-12)
+    # Each side is rounded to 10 nm, which moves the capacitance by at most 2 fF/um2 times 0.01 um times the side.
+    for area, key in zip(drawn, ("compensation", "output_miller")):
+        assert 2e-15 * area == pytest.approx(values[key], abs=2e-15 * 0.01 * math.sqrt(area))
+
+
+def test_replica_followers_run_at_the_cascode_density(record):
+    cascode, follower = record["by_name"]["MZPC"], record["by_name"]["MZD"]
+    assert (follower["w"], follower["l"]) == (cascode["w"], cascode["l"])
+    per_finger = cascode["current"] / cascode["fingers"]
+    assert follower["current"] * follower["stack"] / follower["fingers"] == pytest.approx(per_finger, rel=0.03)
 
 
 def test_predictions_print_the_spec_load_and_x_resistance_conditions(capsys, tmp_path):

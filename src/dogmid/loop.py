@@ -205,10 +205,11 @@ def diode_meets_sink(diode_table, diode, sink_table, sink, gate, supply):
 
 
 def cascode_source(table, cascode, gate, supply, pmos):
-    """The source voltage of a cascode at its current with its gate at gate, its body at its own rail."""
+    """The source voltage of a cascode at its current with its gate at gate, its body at its own rail or on its
+    source."""
     node = gate
     for _ in range(40):
-        vsb = supply - node if pmos else node
+        vsb = 0.0 if cascode.body == cascode.source else supply - node if pmos else node
         vgs = gate_voltage(table, cascode.l, cascode.current / (cascode.w * cascode.fingers), cascode.vds,
                            min(max(vsb, 0.0), float(table.axes["vsb"][-1])))
         node = gate + vgs if pmos else gate - vgs
@@ -269,47 +270,64 @@ class Network:
     """The loop's small-signal network at one corner and one X current."""
     pair: float  # the degenerated pair's transconductance from X to each of its drains
     source: Small  # a fold source, MF1 or MF2
-    cascode: Small  # a fold cascode, MC1 or MC2
+    cascode: Small  # a fold cascode, MC1 or MC2, with its body on its source
     quad: Small  # a quad device, whose drain sits on P or N
     mirror: Small  # a mirror device, MN1 or MN2
-    mirror_cascode: Small  # MN4
+    mirror_cascode: Small  # MN4, from O down to OS
     sink: Small  # MXN at the X current
     copy: Small  # MZN, whose gate shares O
     output_source: Small  # MXP
     output_cascode: Small  # MXPC
-    miller: float
+    compensation: float  # Cc, from X to the damping resistor
+    damping: float  # R_C, from Cc to OS, in ohm
+    output_miller: float  # Cm, from O to X
     load: float
 
+    NODES = ("P", "N", "DN", "OS", "O", "X", "C")
+
     def matrix(self, frequency):
-        """Nodal admittances and the drive of X, for the nodes P, N, DN, O and X; currents leave each node."""
+        """Nodal admittances and the drive of X, for the nodes of NODES; currents leave each node. C is the joint of
+        Cc and R_C."""
         s = 2j * math.pi * frequency
-        c = self.cascode
-        through = c.gm + c.gmb + c.gds
-        # The fold source's drain admittance, and the mirror stacks' transfer and gate admittance.
+        c, m = self.cascode, self.mirror_cascode
+        # The fold cascode's body follows its source, so only gm and gds carry the source's signal to the drain.
+        through = c.gm + c.gds
+        below = m.gm + m.gmb + m.gds
+        # The fold source's drain admittance, and the mirror stacks' transfer, drain and gate admittances.
         _, source_drain, _ = self.source.response(s)
-        mirror_transfer, _, mirror_gate = self.mirror.response(s)
+        mirror_transfer, mirror_drain, mirror_gate = self.mirror.response(s)
         cp = c.cgs + 2 * self.quad.cgd
-        co = self.sink.cgg + self.copy.cgg + c.cgd + self.mirror_cascode.cgd
+        co = self.sink.cgg + self.copy.cgg + c.cgd + m.cgd
+        cos = m.cgs
         out = self.output_cascode.gds * self.output_source.gds / (self.output_cascode.gm + self.output_cascode.gmb)
-        y = np.zeros((5, 5), dtype=complex)
-        P, N, DN, O, X = range(5)
+        damping = 1 / self.damping
+        y = np.zeros((7, 7), dtype=complex)
+        P, N, DN, OS, O, X, C = range(7)
         y[P, P] = through + source_drain + s * cp
         y[P, O] = -c.gds
         y[N, N] = through + source_drain + s * cp
         y[N, DN] = -c.gds
         y[DN, N] = -through
-        # MN1 passes its drain current up through its cascode from DN, and MN2 draws its own from O.
+        # MN1 passes its drain current up through its cascode from DN; MN2 draws its own from OS, under MN4.
         y[DN, DN] = c.gds + mirror_transfer + 2 * mirror_gate + s * c.cgd
+        y[OS, DN] = mirror_transfer
+        y[OS, OS] = below + mirror_drain + damping + s * cos
+        y[OS, O] = -m.gds
+        y[OS, C] = -damping
         y[O, P] = -through
-        y[O, O] = c.gds + s * (co + self.miller)
-        y[O, DN] = mirror_transfer
-        y[O, X] = -s * self.miller
-        y[X, O] = self.sink.gm - s * self.miller
-        y[X, X] = out + s * (self.load + self.miller)
+        y[O, O] = c.gds + m.gds + s * (co + self.output_miller)
+        y[O, OS] = -below
+        y[O, X] = -s * self.output_miller
+        y[C, C] = damping + s * self.compensation
+        y[C, OS] = -damping
+        y[C, X] = -s * self.compensation
+        y[X, O] = self.sink.gm - s * self.output_miller
+        y[X, X] = out + s * (self.load + self.compensation + self.output_miller)
+        y[X, C] = -s * self.compensation
         # A rise of X draws the pair's current from N and gives it back to P, through the pole of the quad's
         # sources, which its gate-source capacitance sets against its gm.
         pair = self.pair / (1 + s * self.quad.cgs / self.quad.gm)
-        drive = np.zeros(5, dtype=complex)
+        drive = np.zeros(7, dtype=complex)
         drive[P] = pair
         drive[N] = -pair
         return y, drive
@@ -317,15 +335,16 @@ class Network:
     def loop_gain(self, frequency):
         """-V(X)/V(XF) with the gate of M4 driven apart from X."""
         y, drive = self.matrix(frequency)
-        return -np.linalg.solve(y, drive)[4]
+        return -np.linalg.solve(y, drive)[self.NODES.index("X")]
 
     def resistance(self, frequency):
         """|V(X)/I(X)| with the loop closed."""
+        x = self.NODES.index("X")
         y, drive = self.matrix(frequency)
-        y[:, 4] -= drive
-        current = np.zeros(5, dtype=complex)
-        current[4] = 1.0
-        return abs(np.linalg.solve(y, current)[4])
+        y[:, x] -= drive
+        current = np.zeros(len(self.NODES), dtype=complex)
+        current[x] = 1.0
+        return abs(np.linalg.solve(y, current)[x])
 
 
 def unity(network, low=1e3, high=1e9):

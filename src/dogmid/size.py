@@ -16,6 +16,8 @@ PELGROM = {"nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3}
 # cap_mim_m3_1 gives 2 fF/um2 with its edges grown by 0.15 um.
 MIM_DENSITY = 2e-15
 MIM_GROWTH = 0.15
+# capm.1 of the kit's deck.
+MIM_WIDTH = 1.0
 # The tables stop at VSB = 0.6 V. The regulated cascodes sit a little higher, and are looked up there.
 VSB_TOP = lut.VSB[-1]
 WIDTH_STEP = 0.5
@@ -37,13 +39,14 @@ SCHEMA = {
              "source_diode": float, "cascode_l": float, "cascode_gm_id": float, "cascode_vds": float,
              "cascode_diode": float, "mirror_l": float, "mirror_gm_id": float, "mirror_vds": float,
              "mirror_cascode_l": float, "mirror_cascode_gm_id": float, "mirror_cascode_diode": float,
-             "stack_limit": int},
+             "mirror_cascode_drop": float, "stack_limit": int},
     "output": {"quiescent": float, "finger_w": float, "sink_l": float, "sink_gm_id": float, "sink_vds": float,
-               "regulator": float, "regulator_l": float, "regulator_gm_id": float, "source_l": float,
-               "source_gm_id": float, "source_vsd": float, "source_diode": float, "cascode_l": float,
-               "cascode_gm_id": float, "cascode_vds": float, "cascode_diode": float, "follower": float,
-               "follower_l": float, "follower_gm_id": float},
-    "loop": {"unity_gain": float, "resistance_frequency": float, "resistance_current": float},
+               "sink_cascode_l": float, "regulator": float, "regulator_l": float, "regulator_gm_id": float,
+               "source_l": float, "source_gm_id": float, "source_vsd": float, "source_diode": float,
+               "cascode_l": float, "cascode_gm_id": float, "cascode_vds": float, "cascode_diode": float,
+               "follower": float, "follower_stack_limit": int},
+    "loop": {"unity_gain": float, "damping_squares": float, "output_miller": float, "resistance_frequency": float,
+             "resistance_current": float},
 }
 # PLAUSIBLE RANGES
 # Each numeric key's bounds in its own unit, wide enough for any design of this block and narrow enough to refuse a
@@ -63,14 +66,15 @@ RANGES = {
              "source_vsd": VOLTAGE, "source_diode": CURRENT, "cascode_l": LENGTH, "cascode_gm_id": GM_ID,
              "cascode_vds": VOLTAGE, "cascode_diode": CURRENT, "mirror_l": LENGTH, "mirror_gm_id": GM_ID,
              "mirror_vds": VOLTAGE, "mirror_cascode_l": LENGTH, "mirror_cascode_gm_id": GM_ID,
-             "mirror_cascode_diode": CURRENT, "stack_limit": (1, 16, "devices")},
+             "mirror_cascode_diode": CURRENT, "mirror_cascode_drop": VOLTAGE, "stack_limit": (1, 16, "devices")},
     "output": {"quiescent": CURRENT, "finger_w": LENGTH, "sink_l": LENGTH, "sink_gm_id": GM_ID, "sink_vds": VOLTAGE,
-               "regulator": CURRENT, "regulator_l": LENGTH, "regulator_gm_id": GM_ID, "source_l": LENGTH,
-               "source_gm_id": GM_ID, "source_vsd": VOLTAGE, "source_diode": CURRENT, "cascode_l": LENGTH,
-               "cascode_gm_id": GM_ID, "cascode_vds": VOLTAGE, "cascode_diode": CURRENT, "follower": CURRENT,
-               "follower_l": LENGTH, "follower_gm_id": GM_ID},
-    "loop": {"unity_gain": (0.1, 100.0, "MHz"), "resistance_frequency": (0.001, 100.0, "MHz"),
-             "resistance_current": CURRENT},
+               "sink_cascode_l": LENGTH, "regulator": CURRENT, "regulator_l": LENGTH, "regulator_gm_id": GM_ID,
+               "source_l": LENGTH, "source_gm_id": GM_ID, "source_vsd": VOLTAGE, "source_diode": CURRENT,
+               "cascode_l": LENGTH, "cascode_gm_id": GM_ID, "cascode_vds": VOLTAGE, "cascode_diode": CURRENT,
+               "follower": CURRENT, "follower_stack_limit": (1, 16, "devices")},
+    "loop": {"unity_gain": (0.1, 100.0, "MHz"), "damping_squares": (1.0, 1000.0, "squares"),
+             "output_miller": (0.001, 10.0, "pF"),
+             "resistance_frequency": (0.001, 100.0, "MHz"), "resistance_current": CURRENT},
 }
 PORTS = ["Y1", "Y2", "Y3", "X", "Z", "IBIAS", "VDD", "VSS"]
 
@@ -282,6 +286,15 @@ def copy_of(diode, name, nets, current, **extra):
     return Device(name, diode.model, diode.w, diode.l, count, stack, *nets, current=current, **extra)
 
 
+def replica(part, name, nets, current, stack_limit, **extra):
+    """Fingers of part in series and parallel, as many of each as make current flow at part's current density:
+    fingers over stack nearest current over the current of one finger of part."""
+    ratio = current / (part.current / part.fingers * part.stack)
+    count, stack = min(((max(1, round(ratio * stack)), stack) for stack in range(1, stack_limit + 1)),
+                       key=lambda pair: (abs(pair[0] / pair[1] - ratio), pair[1]))
+    return Device(name, part.model, part.w, part.l, count, part.stack * stack, *nets, current=current, **extra)
+
+
 def device(name, model, width, l, finger_w, nets, stack=1, **extra):
     w, count, stack = fingers(width, finger_w, stack)
     return Device(name, model, w, l, count, stack, *nets, **extra)
@@ -293,6 +306,18 @@ class Design:
     devices: list
     values: dict
     offset: list
+    damping: sizes.Resistor = None
+
+
+def damping_resistor(cell, squares):
+    """R_C, drawn in segments of R_D's model and length, so that it moves with R_D over the corners."""
+    degeneration = cell["degeneration"].devices[0]
+    per_segment = degeneration.squares / degeneration.segments
+    segments = round(squares / per_segment)
+    if segments < 1 or abs(segments * per_segment - squares) > 1e-6:
+        raise SpecError(f"damping_squares {squares:g} is not a whole number of R_D's segments of {per_segment:g} "
+                        f"squares")
+    return sizes.Resistor("RC", degeneration.model, squares, segments, ("OS", "CC"), degeneration.body)
 
 
 def gm_cell_slope(cell, table, spec):
@@ -424,12 +449,14 @@ def size(spec, tables, chosen):
     add(fold_bias)
 
     # FOLD CASCODES
+    # Each cascode sits in its own n-well tied to its source, which takes the body effect out of its VSG and so leaves
+    # the fold sources above the edge of saturation at the headroom corner.
     cascode_width, cascode_vsg = width_for(tt[p], fold["cascode_l"], fold["cascode_gm_id"], branch,
-                                           fold["cascode_vds"], vsd)
-    add(device("MC1", p, cascode_width, fold["cascode_l"], fold["finger_w"], ("O", "VCP", "P", "VDD"),
-               current=branch, role="fold cascode", vds=fold["cascode_vds"], vsb=vsd))
-    add(device("MC2", p, cascode_width, fold["cascode_l"], fold["finger_w"], ("DN", "VCP", "N", "VDD"),
-               current=branch, role="fold cascode", vds=fold["cascode_vds"], vsb=vsd))
+                                           fold["cascode_vds"])
+    add(device("MC1", p, cascode_width, fold["cascode_l"], fold["finger_w"], ("O", "VCP", "P", "P"),
+               current=branch, role="fold cascode", vds=fold["cascode_vds"]))
+    add(device("MC2", p, cascode_width, fold["cascode_l"], fold["finger_w"], ("DN", "VCP", "N", "N"),
+               current=branch, role="fold cascode", vds=fold["cascode_vds"]))
     # VCP sits source_vsd plus the cascode's VSG below VDD at tt.
     cascode_diode = fold["cascode_diode"] * MICRO
     diode_vsg = vsd + cascode_vsg
@@ -450,7 +477,10 @@ def size(spec, tables, chosen):
                current=branch, role="fold mirror cascode", vds=0.4, vsb=fold["mirror_vds"]))
     add(device("MN4", n, mirror_cascode_width, fold["mirror_cascode_l"], fold["finger_w"], ("O", "VCN", "OS", "VSS"),
                current=branch, role="fold mirror cascode", vds=0.4, vsb=fold["mirror_vds"]))
-    vcn = mirror_cascode_vgs + fold["mirror_vds"]
+    # VCN sits mirror_cascode_drop under the level that gives MN1 and MN2 mirror_vds, so that MN4 stays in
+    # saturation when O falls with MXN's gate at 125 C and I(X) = -20 uA, which also lifts the phase margin at ff.
+    # Any lower, and MN1 and MN2 approach triode, which grows the offset (doc/studies/x_follower_loop.md).
+    vcn = mirror_cascode_vgs + fold["mirror_vds"] - fold["mirror_cascode_drop"]
     vcn_current = fold["mirror_cascode_diode"] * MICRO
     add(device("MBN", n, vcn_current / density(tt[n], bias["finger_l"], vcn, vcn), bias["finger_l"], fold["finger_w"],
                ("VCN", "VCN", "VSS", "VSS"), current=vcn_current, role="bias of the mirror cascodes", vds=vcn))
@@ -468,8 +498,6 @@ def size(spec, tables, chosen):
     cascode_width, cascode_vsg = width_for(tt[p], out["cascode_l"], out["cascode_gm_id"], quiescent,
                                            out["cascode_vds"], out["source_vsd"])
     follower = out["follower"] * MICRO
-    follower_width, follower_vsg = width_for(tt[p], out["follower_l"], out["follower_gm_id"], follower, 1.0,
-                                             out["source_vsd"])
     x_diode = out["source_diode"] * MICRO
     clm = density(tt[p], out["source_l"], source_vsg, out["source_vsd"]) / \
         density(tt[p], out["source_l"], source_vsg, source_vsg)
@@ -478,8 +506,9 @@ def size(spec, tables, chosen):
     for side, drain in (("X", "X"), ("Z", "Z")):
         add(device(f"M{side}N", n, sink_width, out["sink_l"], out["finger_w"], (f"{side}D", "O", "VSS", "VSS"),
                    current=quiescent, role=f"{side} sink", vds=regulator_vgs))
-        add(device(f"M{side}C", n, sink_width, out["sink_l"], out["finger_w"], (drain, f"{side}G", f"{side}D", "VSS"),
-                   current=quiescent, role=f"{side} regulated cascode", vds=0.5, vsb=min(regulator_vgs, VSB_TOP)))
+        add(device(f"M{side}C", n, sink_width * out["sink_cascode_l"] / out["sink_l"], out["sink_cascode_l"],
+                   out["finger_w"], (drain, f"{side}G", f"{side}D", "VSS"), current=quiescent,
+                   role=f"{side} regulated cascode", vds=0.5, vsb=min(regulator_vgs, VSB_TOP)))
         add(device(f"M{side}A", n, regulator_width, out["regulator_l"], out["finger_w"],
                    (f"{side}G", f"{side}D", "VSS", "VSS"), current=regulator, role=f"{side} cascode amplifier",
                    vds=regulator_vds))
@@ -492,10 +521,14 @@ def size(spec, tables, chosen):
                    current=quiescent - follower, role=f"{side} source cascode",
                    vds=out["cascode_vds"], vsb=out["source_vsd"]))
     # MZD copies ZP into ZM, and MZE compares it with XP and drives MZPC's gate, so that ZP follows XP (review S2).
-    add(device("MZD", p, follower_width, out["follower_l"], out["finger_w"], ("ZM", "ZM", "ZP", "VDD"),
-               current=follower, role="Z drain follower", vds=follower_vsg, vsb=out["source_vsd"]))
-    add(device("MZE", p, follower_width, out["follower_l"], out["finger_w"], ("ZH", "ZM", "XP", "VDD"),
-               current=follower, role="Z drain follower", vds=1.0, vsb=out["source_vsd"]))
+    # Both are drawn from MZPC's finger at its current density, so that ZM sits where ZH must and the two sinks
+    # under them see one drain voltage. They then balance with ZP equal to XP even where the sinks leave saturation,
+    # as at ss, -40 C and 1.62 V, where ZH falls to about 0.16 V.
+    cascode = next(part for part in devices if part.name == "MZPC")
+    add(replica(cascode, "MZD", ("ZM", "ZM", "ZP", "VDD"), follower, out["follower_stack_limit"],
+                role="Z drain follower", vsb=out["source_vsd"]))
+    add(replica(cascode, "MZE", ("ZH", "ZM", "XP", "VDD"), follower, out["follower_stack_limit"],
+                role="Z drain follower", vsb=out["source_vsd"]))
     add(x_bias)
     cascode_diode = out["cascode_diode"] * MICRO
     diode_vsg = out["source_vsd"] + cascode_vsg
@@ -512,7 +545,10 @@ def size(spec, tables, chosen):
     for name, drain, current, role in sinks:
         add(Device(name, n, unit[0], unit[1], legs(current, role), 1, drain, "IBIAS", "VSS", "VSS", current=current,
                    role=role, vds=0.3))
-    # MILLER CAPACITOR
+    # COMPENSATION
+    # Cc runs from X through the damping resistor R_C into OS, the source of the mirror's output cascode, so that O
+    # carries only the gates of MXN and MZN. Above the mirror's doublet one side of the gm cell reaches O, so the
+    # loop's transconductance there is half the slope.
     loop = spec["loop"]
     slope_ss, _, _ = gm_cell_slope(cell, ss[n], spec)
     load = top["load"] * 1e-12
@@ -522,22 +558,28 @@ def size(spec, tables, chosen):
         vgs = gate_for_density(ss[n], part.l, part.current / part.width, part.vds)
         gate_load += ss[n].at("cgg", part.l, vgs, part.vds) * part.width
     unity = loop["unity_gain"] * 1e6
-    miller = slope_ss / 2 / (2 * math.pi * unity) - gate_load
-    if miller <= 0:
-        raise SpecError(f"a unity-gain frequency of {loop['unity_gain']:g} MHz needs less than the "
-                        f"{gate_load / FEMTO:.0f} fF that the gates on O already give")
-    side = round(math.sqrt(miller / MIM_DENSITY) - MIM_GROWTH, 2)
+    compensation = slope_ss / 2 / (2 * math.pi * unity)
+    side = round(math.sqrt(compensation / MIM_DENSITY) - MIM_GROWTH, 2)
+    damping = damping_resistor(cell, loop["damping_squares"])
+    output_miller = loop["output_miller"] * 1e-12
+    output_side = round(math.sqrt(output_miller / MIM_DENSITY) - MIM_GROWTH, 2)
+    for what, value, drawn in (("Cc", compensation, side), ("Cm", output_miller, output_side)):
+        if drawn < MIM_WIDTH:
+            raise SpecError(f"{what} of {value / FEMTO:.1f} fF is narrower than the {MIM_WIDTH:g} um that capm.1 "
+                            f"allows a MIM capacitor")
 
     gm_cell_area = sum(part.w * part.l * part.fingers for part in cell.devices() if hasattr(part, "fingers"))
     values = {"gm_cell_area": gm_cell_area, "slope": slope, "slope_ss": slope_ss, "resistance": resistance, "gm_input": gm_input,
-              "source_stack": source_stack, "mirror_stack": mirror_stack, "miller": miller, "miller_side": side,
+              "source_stack": source_stack, "mirror_stack": mirror_stack, "compensation": compensation,
+              "compensation_side": side, "damping": damping.squares * top["sheet_resistance"],
+              "output_miller": output_miller, "output_miller_side": output_side,
               "gate_load": gate_load, "load": load, "vcn": vcn, "vdd": vdd, "temp": chosen["tt"].temp,
               "resistance_current": loop["resistance_current"] * MICRO,
               "resistance_frequency": loop["resistance_frequency"] * 1e6}
     for part in devices:
         _predict(part, tables)
     terms = offset_terms(cell, spec, slope, resistance, devices[0], next(d for d in devices if d.name == "MN1"), tt)
-    return Design(devices, values, terms)
+    return Design(devices, values, terms, damping)
 
 
 def _fold_source_device(fold, width, stack, current, table, vsd, drain, name="MF1"):
@@ -583,8 +625,9 @@ def network(design, spec, tables, corner, entry, kit, current=None):
     quad_values = loop_model.small_signal(tables[corner, n], quad_part)
     pair = 1 / (values["resistance"] * sheet + 2 / quad_values.gm)
     sink = parts["MXN"]
-    miller = MIM_DENSITY * loop_model.passive_ratio(kit, "cap_mim_ca", cap) * \
-        (values["miller_side"] + MIM_GROWTH * loop_model.passive_ratio(kit, "cap_mim_dw", cap)) ** 2
+    def mim(side):
+        return MIM_DENSITY * loop_model.passive_ratio(kit, "cap_mim_ca", cap) * \
+            (side + MIM_GROWTH * loop_model.passive_ratio(kit, "cap_mim_dw", cap)) ** 2
 
     # FOLD AND MIRROR AT THIS CORNER
     # The fold sources' drain sits a cascode VSG above VCP, which the MBC diode and its sink set, and the mirror's
@@ -614,7 +657,9 @@ def network(design, spec, tables, corner, entry, kit, current=None):
         return loop_model.Network(
             pair=pair, source=small("MF1"), cascode=small("MC1"), quad=quad_values, mirror=small("MN1"),
             mirror_cascode=small("MN4"), sink=small("MXN", current=sink.current if current is None else current),
-            copy=small("MZN"), output_source=small("MXP"), output_cascode=small("MXPC"), miller=miller,
+            copy=small("MZN"), output_source=small("MXP"), output_cascode=small("MXPC"),
+            compensation=mim(values["compensation_side"]), damping=values["damping"] * sheet,
+            output_miller=mim(values["output_miller_side"]),
             load=values["load"])
     except (loop_model.LoopError, lut.LutError) as error:
         raise SpecError(f"the loop model at {corner}: {error}") from None
@@ -638,7 +683,7 @@ def loop(design, spec, tables, kit="sky130A"):
         resistance = {str(sign): network(design, spec, tables, corner, entry, kit,
                                          sink.current + sign * forced).resistance(frequency) for sign in (-1, 1)}
         figures[corner] = {"unity_gain": unity, "phase_margin": margin, "resistance": resistance,
-                           "miller": quiescent.miller, "pair": quiescent.pair}
+                           "compensation": quiescent.compensation, "pair": quiescent.pair}
     return figures
 
 
@@ -653,11 +698,15 @@ def schematic(design, source):
                 lines.append(f"X{part.name}_{suffix} {nodes[level]} {part.gate} {nodes[level + 1]} {part.body} "
                              f"{netlist.KIT}{part.model} w={netlist.number(part.w)} l={netlist.number(part.l)} "
                              f"{netlist.junctions(part.w)}")
-    side = netlist.number(design.values["miller_side"])
-    # The MIM's top plate (c0) goes on O, so that the bottom plate's substrate capacitance loads the low-impedance X.
-    lines.append(f"XCC O X {netlist.KIT}cap_mim_m3_1 w={side} l={side}")
+    lines += netlist.resistor(design.damping)
+    side = netlist.number(design.values["compensation_side"])
+    # The MIM's top plate (c0) goes on CC, so that the bottom plate's substrate capacitance loads the low-impedance X.
+    lines.append(f"XCC CC X {netlist.KIT}cap_mim_m3_1 w={side} l={side}")
+    side = netlist.number(design.values["output_miller_side"])
+    lines.append(f"XCM O X {netlist.KIT}cap_mim_m3_1 w={side} l={side}")
     header = [f"Generated by dogmid size ddcc from {source}. Edit that file, not this one.",
-              "DDCC+: gm cell, folded gain stage, class A X follower with regulated cascode, Z copies and bias tree."]
+              "DDCC+: gm cell, folded gain stage with cascode compensation, class A X follower with regulated cascode, "
+              "Z copies and bias tree."]
     return netlist.subckt("ddcc", PORTS, lines, header)
 
 
@@ -673,7 +722,8 @@ def record(design, spec, tables, kit="sky130A"):
                    for name, count, area, sigma in design.offset],
         "offset_total_mv": total(design.offset) * 1e3,
         "gate_area_um2": sum(part.area for part in design.devices) + design.values["gm_cell_area"],
-        "miller_area_um2": (design.values["miller_side"] + MIM_GROWTH) ** 2,
+        "compensation_area_um2": (design.values["compensation_side"] + MIM_GROWTH) ** 2
+        + (design.values["output_miller_side"] + MIM_GROWTH) ** 2,
     }
 
 
@@ -690,7 +740,9 @@ def table(data):
     lines += ["", "## Loop", "", "| figure | value |", "|---|---|",
               f"| gm cell slope at tt | {values['slope'] * 1e6:.2f} uS |",
               f"| gm cell slope at ss | {values['slope_ss'] * 1e6:.2f} uS |",
-              f"| Miller capacitor | {values['miller'] / FEMTO:.0f} fF drawn as {values['miller_side']:g} um square |",
+              f"| compensation capacitor Cc | {values['compensation'] / FEMTO:.0f} fF drawn as {values['compensation_side']:g} um square |",
+              f"| damping resistor R_C | {values['damping'] / 1e3:.1f} kohm at tt |",
+              f"| Miller capacitor Cm from O to X | {values['output_miller'] / FEMTO:.0f} fF drawn as {values['output_miller_side']:g} um square |",
               f"| gates on O at ss | {values['gate_load'] / FEMTO:.0f} fF |"]
     lines += ["", f"Into {values['load'] * 1e12:g} pF, with the X resistance at {values['resistance_frequency'] / 1e3:g} kHz "
               f"and I(X) forced to -{values['resistance_current'] * 1e6:g} and +{values['resistance_current'] * 1e6:g} uA:",
@@ -701,7 +753,7 @@ def table(data):
              lambda corner: f"{corner['resistance']['-1']:.1f}"),
             (f"X resistance at I(X) = +{values['resistance_current'] * 1e6:g} uA (ohm)",
              lambda corner: f"{corner['resistance']['1']:.1f}"),
-            ("Miller capacitor (fF)", lambda corner: f"{corner['miller'] / FEMTO:.0f}"),
+            ("compensation capacitor (fF)", lambda corner: f"{corner['compensation'] / FEMTO:.0f}"),
             ("pair transconductance from X (uS)", lambda corner: f"{corner['pair'] * 1e6:.2f}")]
     lines += [f"| {name} | {show(figures['tt'])} | {show(figures['ss'])} |" for name, show in rows]
     lines += ["", "## Supply", "", "| IBIAS | I(VDD) + IBIAS |", "|---|---|",
@@ -714,7 +766,7 @@ def table(data):
     lines.append(f"| total, root sum of squares | | | {data['offset_total_mv']:.3f} |")
     lines += ["", "## Area", "", "| part | area (um2) |", "|---|---|",
               f"| gate area of every device, the gm cell's included | {data['gate_area_um2']:.0f} |",
-              f"| Miller capacitor | {data['miller_area_um2']:.0f} |"]
+              f"| capacitors Cc and Cm | {data['compensation_area_um2']:.0f} |"]
     return "\n".join(lines) + "\n"
 
 

@@ -55,6 +55,7 @@ mirror_vds = 0.4
 mirror_cascode_l = 1.0
 mirror_cascode_gm_id = 18.0
 mirror_cascode_diode = 1.25
+mirror_cascode_drop = 0.2
 # Stack counts are searched up to this many series devices for the least gate area that meets offset_sigma.
 stack_limit = 4
 
@@ -65,6 +66,7 @@ finger_w = 5.0
 sink_l = 0.5
 sink_gm_id = 15.0
 sink_vds = 0.6
+sink_cascode_l = 0.5
 regulator = 2.5
 regulator_l = 1.0
 regulator_gm_id = 15.0
@@ -77,13 +79,14 @@ cascode_gm_id = 12.0
 cascode_vds = 0.3
 cascode_diode = 0.625
 follower = 0.625
-follower_l = 2.0
-follower_gm_id = 15.0
+follower_stack_limit = 4
 
 # LOOP
 # Unity-gain frequency at the ss corner into the load. The fold mirror's pole lies far below it, so the loop's
 # transconductance there is half the gm cell's slope.
 [loop]
 unity_gain = 3.0
+damping_squares = 90.0
+output_miller = 0.03
 resistance_frequency = 0.1
 resistance_current = 20.0

@@ -89,11 +89,12 @@ Each bench is a `[[bench]]` of `signoff/ddcc.toml`, and `signoff run` measures e
 | `xres.sp` | x_resistance | I(X) forced to -20, 0 and +20 uA, the largest abs(V(X)) for 1 A into X from 10 Hz to 100 kHz. It prints X and the currents of MXN and MZN at each point |
 | `zres.sp` | z_resistance | the same three currents, Z at VREF - 0.15, VREF and VREF + 0.15 V, and rz from a step of 10 mV either side |
 | `tracking.sp` | iz_ix_error | I(Z)/I(X) at +-1 to +-20 uA with Z at VREF, and with Y1 moving X to VREF - 0.3 V and VREF + 0.3 V (second review, case 2). It also prints the Z current at I(X) = 0 |
-| `bw.sp` | bandwidth (stretch) | the -3 dB point from each Y into 1 pF at X |
+| `bw.sp` | bandwidth (stretch) | the -3 dB point from each Y into 1 pF at X. It also prints how far the response rises above its low-frequency level (`peak_db`) |
 | `thd.sp` | thd (stretch) | 0.4 Vpp at 10 kHz on Y1, and harmonics 2 to 9 against the fundamental from one transform of five periods, as ngspice's fourier counts the first nine |
 | `stability.py` with `stability.sp` | phase_margin (our own row, 60 degrees) | the loop gain into 1 pF at the three forced currents, with the loop cut at the gate of M4 in a copy of signoff's netlist |
+| `ring.sp` | ringing (our own row, 100 uV) | X unloaded, a kick of 1 uA for 20 ns into X, and the peak-to-peak of X from 2 to 3 us after it |
 
-`doc/studies/ddcc_schematic.md` gives their figures, the crossings, the faults and the offset budget. The phase margin row is the plan's budget, which the locked table does not hold, so it lives in `signoff/ddcc.toml`.
+`doc/studies/ddcc_schematic.md` gives their figures, the crossings, the faults and the offset budget. The phase margin row is the plan's budget, which the locked table does not hold, so it lives in `signoff/ddcc.toml`. So does the ringing row. The loop through the compensation capacitor Cc, OS, MN4, O and MXN stays closed when the stability bench cuts the outer loop, and an AC run cannot show that a loop oscillates, so a transient must show that X settles (doc/studies/x_follower_loop.md).
 
 The stability bench is a command because ngspice cannot open a loop inside a subcircuit. It reads the netlist that signoff hands it, brings the gate of M4 out as a port with the same cut as `dogmid predict`, and puts a 0 V source with the test signal between X and that port, which keeps the loop's DC point. It runs in `.venv`, which `make setup` builds.
 

@@ -4,13 +4,13 @@
 
 ## The design
 
-The block keeps the gm cell `ddcc_gm` as issue 7 built it, with R_D redrawn in res_high_po_0p69 at the same 164 kohm (`doc/studies/gm_cell.md`). Around it the sizing adds four parts.
+The loop is the second design of `doc/studies/x_follower_loop.md`, which gives the reasons for each choice and the fifth review of it. The block keeps the gm cell `ddcc_gm` as issue 7 built it, with R_D redrawn in res_high_po_0p69 at the same 164 kohm (`doc/studies/gm_cell.md`). Around it the sizing adds four parts.
 
 | part | devices | what they do |
 |---|---|---|
 | fold | MF1, MF2 PMOS sources, MC1, MC2 PMOS cascodes, MN1 to MN4 low-voltage NMOS cascode mirror | P and N each carry 12.5 uA from VDD. The input pairs take 10 uA of it and 2.5 uA folds down. The mirror's diode side is on N and its output on P, which is node O |
-| X follower | MXN with its regulated cascode MXC, amplifier MXA and load MXL, and MXP with its long-L cascode MXPC | class A, 40 uA. O drives MXN, and the Miller capacitor CC (cap_mim_m3_1) joins X and O |
-| Z copies | MZN, MZC, MZA, MZL, MZP, MZPC, and MZD, MZE | copies of the X stack. MZD and MZE draw 0.625 uA each from ZP and XP and drive MZPC's gate, so that ZP follows XP (review case S2) |
+| X follower | MXN with its regulated cascode MXC, amplifier MXA and load MXL, and MXP with its long-L cascode MXPC | class A, 40 uA. O drives MXN. The compensation capacitor CC (cap_mim_m3_1) runs from X through the damping resistor RC into OS, the source of MN4, and CM joins O and X |
+| Z copies | MZN, MZC, MZA, MZL, MZP, MZPC, and MZD, MZE | copies of the X stack. MZD and MZE are MZPC's finger at its current density, draw 0.625 uA each from ZP and XP and drive MZPC's gate, so that ZP follows XP (review case S2) |
 | bias tree | MSIN diode at IBIAS, sinks MSBP to MSZE, PMOS diodes MBP, MBC, MBX, MBXC, and MBN with its feed MBNP | every bias current is a whole number of 0.625 uA sink fingers, each a finger of the input sinks' own 5/20 um |
 
 The loop closes through M4. A rise of X steers pair B's current into N, which starves the mirror's diode side, so the mirror sinks less from O, O rises, MXN pulls harder and X falls.
@@ -30,25 +30,27 @@ The loop closes through M4. A rise of X steers pair B's current into N, which st
 
 | figure | predicted | ngspice | ratio |
 |---|---|---|---|
-| MF1 current | 12.5 uA | 12.6 uA | 1.008 |
-| MF1 gm (stack of three) | 57.0 uS | 56.8 uS | 1.003 |
-| MXN gm | 599 uS | 604 uS | 1.008 |
-| unity-gain frequency at tt | 3.23 MHz | 2.71 MHz | 1.19 |
-| unity-gain frequency at ss | 2.12 MHz | 1.90 MHz | 1.12 |
-| phase margin at tt | 57.8 degrees | 48.9 degrees | 1.18 |
-| phase margin at ss | 51.8 degrees | 47.7 degrees | 1.09 |
-| X resistance at tt, I(X) = -20 / +20 uA | 48.2 / 21.8 ohm | 53.1 / 24.4 ohm | 1.10 / 1.12 |
-| X resistance at ss, I(X) = -20 / +20 uA | 82.6 / 37.0 ohm | 102.2 / 42.3 ohm | 1.24 / 1.14 |
+| MF1 current | 12.5 uA | 12.6 uA | 1.009 |
+| MF1 gm (stack of three) | 57.0 uS | 57.1 uS | 1.002 |
+| MXN gm | 588 uS | 583 uS | 1.009 |
+| unity-gain frequency at tt | 4.58 MHz | 3.76 MHz | 1.22 |
+| unity-gain frequency at ss | 3.54 MHz | 3.12 MHz | 1.13 |
+| phase margin at tt | 75.0 degrees | 65.2 degrees | 1.15 |
+| phase margin at ss | 84.8 degrees | 71.8 degrees | 1.18 |
+| X resistance at tt, I(X) = -20 / +20 uA | 10.3 / 4.79 ohm | 12.7 / 5.95 ohm | 1.23 / 1.24 |
+| X resistance at ss, I(X) = -20 / +20 uA | 16.6 / 7.59 ohm | 21.1 / 9.78 ohm | 1.27 / 1.29 |
+
+These are from `dogmid predict` on the second loop design. The network now has seven nodes: P, N, the mirror gate DN, OS, O, X and the joint of Cc and R_C, with Cm between O and X and MN4 between O and OS. Every loop figure holds the 30% tolerance, but the X resistance sits close to it and is low at both corners. With Cc on OS the X resistance is omega (C_O + Cm) / (G gm_XN), and the network's C_O holds only the gate capacitances of the tables, not the drain junctions of MC1 and MN4 on O, so it reads C_O low. The loop's speed and margin err the same way, as before.
 
 At ss, 125 C, R_D is 6% above its value at 27 C, since ngspice applies res_high_po's coefficients, and the network takes the same factor from the kit's card. With R_D in res_xhigh_po, which ngspice held flat, the X resistance at ss and -20 uA was 99.1 ohm and the phase margins 46.8 and 45.5 degrees.
 
-The predicted loop figures come from a small-signal network of five nodes (P, N, the mirror gate DN, O and X) with every device's values read from the gm/ID tables at the corner. An earlier model took the loop's transconductance as a Miller integrator's with the pole split alone, and gave 87 degrees of phase margin at ss against 45 degrees. Three effects it left out set the loop.
+With the first loop design the network had five nodes (P, N, the mirror gate DN, O and X), with every device's values read from the gm/ID tables at the corner, as now. A still earlier model took the loop's transconductance as a Miller integrator's with the pole split alone, and gave 87 degrees of phase margin at ss against 45 degrees. Three effects it left out set that loop, and the network keeps all three.
 
 - The fold sources are three 20 um devices in series whose drain end sits near the edge of saturation, 0.26 V across with a saturation voltage of 0.22 V at tt. There its gate-drain capacitance is about 1.3 pF on each of P and N, which puts a pole near 4 MHz, next to the unity-gain frequency. The model finds the stack's levels from the tables and the drain voltage that VCP and the cascode's VSG leave at the corner.
 - The mirror's stacks carry DN's signal through their gate capacitance to their inner nodes. Above about 1 MHz that current rivals their gm, so the slow path of the loop turns away from the fast one. The model solves each stack level by level, with its gate capacitances to its own drain and source.
 - At 100 kHz the mirror path still carries much of its share, so the X resistance takes the whole loop transconductance there, not half.
 
-The remaining errors have the same sign: the model is about 20% fast and about 10 degrees optimistic. Its bias voltages come from tables of 5 um fingers, while the cascode bias devices are 0.5 to 3 um wide. At tt it puts P 36 mV lower than ngspice does, and the fold sources' gate-drain capacitance falls steeply there. With ngspice's own drain voltage for the fold sources, the model gives 48.8 degrees at tt.
+With the first loop design the remaining errors had the same sign: the model was about 20% fast and about 10 degrees optimistic. Its bias voltages come from tables of 5 um fingers, while the cascode bias devices are 0.5 to 3 um wide. At tt it put P 36 mV lower than ngspice did, and the fold sources' gate-drain capacitance falls steeply there. With ngspice's own drain voltage for the fold sources, the model gave 48.8 degrees at tt.
 
 ## Offset
 
@@ -66,20 +68,22 @@ The gm cell alone gives 1.50 mV of it. The spec file asks for 1.6 mV rather than
 
 | run | samples | mean | sigma | mean - 3 sigma | mean + 3 sigma | restarts |
 |---|---|---|---|---|---|---|
-| `signoff run signoff/ddcc.toml` | 30, fixed seeds | -0.19 mV | 1.76 mV | -5.48 mV | 5.10 mV | 0 |
-| `signoff sim signoff/ddcc.toml offset --schematic --samples 100 --seed 1228 -j 2` | 100 | -0.06 mV | 1.59 mV | -4.83 mV | 4.70 mV | 0 |
+| `signoff run signoff/ddcc.toml`, second loop design | 30, fixed seeds | -0.26 mV | 1.84 mV | -5.78 mV | 5.23 mV | 0 |
+| `signoff sim signoff/ddcc.toml offset --schematic --samples 100 --seed 1227 -j 2`, second loop design | 100 | -0.34 mV | 1.60 mV | -5.14 mV | 4.46 mV | 0 |
+| first loop design: `signoff run signoff/ddcc.toml` | 30, fixed seeds | -0.19 mV | 1.76 mV | -5.48 mV | 5.10 mV | 0 |
+| first loop design: `--seed 1228` | 100 | -0.06 mV | 1.59 mV | -4.83 mV | 4.70 mV | 0 |
 | with R_D in res_xhigh_po: `signoff run` | 30, fixed seeds | -0.36 mV | 1.73 mV | -5.55 mV | 4.83 mV | 0 |
 | with R_D in res_xhigh_po: `--seed 1225` | 100 | -0.25 mV | 1.73 mV | -5.44 mV | 4.94 mV | 0 |
 | with R_D in res_xhigh_po: `--seed 1226` | 100 | 0.07 mV | 1.62 mV | -4.78 mV | 4.93 mV | 0 |
 
-The row holds in every run, with 0.52 mV of margin in the worst run of the built block. The 100-sample run at seed 1228 took 65 s on this machine while other jobs shared it, and no sample needed a restart. The 30-sample sigma is 10% above the table, inside the spread of 30 samples, and the 100-sample sigma at seed 1228 is 1% under it. The input sinks of the gm cell are the largest term. Growing them would take a stacked sink in the gm cell's layout.
+The row holds in every run. The second loop design lowers VCN, which moves the fold mirror's stacks closer to the edge of saturation, and the 30-sample run lost 0.30 mV of margin against the first design. With VCN lowered further the same run read -8.6 mV, so that lever stays closed (`doc/studies/x_follower_loop.md`). The 100-sample run at seed 1227 meets the row at -5.14 mV, and its sigma equals the table's 1.60 mV. With the first design the worst run kept 0.52 mV of margin. The 100-sample run at seed 1228 took 65 s on this machine while other jobs shared it, and no sample needed a restart. The 30-sample sigma is 10% above the table, inside the spread of 30 samples, and the 100-sample sigma at seed 1228 is 1% under it. The input sinks of the gm cell are the largest term. Growing them would take a stacked sink in the gm cell's layout.
 
 ## Supply current
 
 | IBIAS | predicted | tt | ss | ff |
 |---|---|---|---|---|
-| 1.0 times | 118.1 uA | 120.3 uA | 120.1 uA | 120.1 uA |
-| 1.2 times | 141.8 uA | 144.9 uA | 143.2 uA | 144.8 uA |
+| 1.0 times | 118.1 uA | 120.4 uA | 120.7 uA | 120.2 uA |
+| 1.2 times | 141.8 uA | 145.0 uA | 144.3 uA | 144.8 uA |
 
 The bench counts I(VDD) plus IBIAS, since IBIAS is fed from the same supply. The measured figures are from `signoff run signoff/ddcc.toml` in `make check`, like those of the next section.
 
@@ -89,9 +93,9 @@ The gain bench steps each Y alone by -0.3 to +0.3 V. It also steps Y1 and Y2 by 
 
 | row | tt | ss | ff |
 |---|---|---|---|
-| gain_error_y1 | 0.005% | 0.015% | 0.009% |
-| gain_error_y2 | 0.35% | 0.59% | 0.19% |
-| gain_error_y3 | 0.002% | 0.009% | 0.002% |
+| gain_error_y1 | 0.012% | 0.014% | 0.016% |
+| gain_error_y2 | 0.35% | 0.77% | 0.19% |
+| gain_error_y3 | 0.008% | 0.011% | 0.007% |
 
 Y2 has the largest error at every corner, at its steps about case 1 and its mirror. With R_D in res_xhigh_po it read 0.32%, 0.52% and 0.17%. On the gm cell alone, with the loop closed by a behavioural gain, the step of Y2 about case 1 already gives 0.80% at tt and 0.88% at ss, both at 1.2 IBIAS (`benches/study/gm_case1_y2.sp`), so the cell's own operating point in case 1 sets most of it (`doc/studies/gm_cell.md`). Mismatch of R_D adds 0.22% one sigma on silicon, which these rows do not see.
 
@@ -101,14 +105,16 @@ The xres, zres and tracking benches force I(X) with a current source, so the loo
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| X resistance at I(X) = -20 / 0 / +20 uA, largest from 10 Hz to 100 kHz | 53.1 / 31.9 / 24.4 ohm | 102.1 / 57.1 / 42.3 ohm | 35.4 / 21.2 / 16.1 ohm |
-| Z resistance, smallest of nine points | 401 Mohm | 13.1 Mohm | 608 Mohm |
-| tracking error, worst of 30 points | 0.73% | 2.22% | 0.70% |
-| Z current at I(X) = 0, X at VREF / VREF - 0.3 V / VREF + 0.3 V | 6.7 / 7.2 / 6.6 nA | 10.9 / 16.0 / 22.2 nA | 6.6 / 7.0 / 6.4 nA |
+| X resistance at I(X) = -20 / 0 / +20 uA, largest from 10 Hz to 100 kHz | 12.7 / 7.7 / 5.95 ohm | 20.9 / 12.4 / 9.62 ohm | 8.64 / 5.22 / 4.01 ohm |
+| Z resistance, smallest of nine points | 560 Mohm | 13.6 Mohm | 565 Mohm |
+| tracking error, worst of 30 points | 0.007% | 0.14% | 0.046% |
+| Z current at I(X) = 0, X at VREF / VREF - 0.3 V / VREF + 0.3 V | 0.07 / 0.41 / -0.16 nA | 0.93 / 1.38 / -1.43 nA | -0.22 / 0.15 / -0.46 nA |
 
-- The X resistance is largest at 100 kHz and at I(X) = -20 uA in every run, where MXN keeps 20 uA. It misses 50 ohm at tt and ss. The loop's unity-gain frequency (next section) is about a sixth of the plan's, and the X resistance follows it.
-- The smallest Z resistance at ss is at I(X) = +20 uA with Z at VREF + 0.15 V. Every point at tt and ff is above 400 Mohm.
-- The tracking error is largest at I(X) = +-1 uA, where the quiescent Z current counts against 1 uA. At ss with X at VREF + 0.3 V, MXP and its cascode have 0.22 V, and 22.2 nA flows into Z (second review, case 2). The row misses there by 0.22%.
+With the first loop design the same benches gave 53.1, 102.1 and 35.4 ohm at I(X) = -20 uA, and 22.2 nA into Z at ss with X at VREF + 0.3 V.
+
+- The X resistance is largest at 100 kHz and at I(X) = -20 uA in every run, where MXN keeps 20 uA. It meets the plan's 25 ohm at every locked corner. With Cc on OS the loop band sees only the capacitance on O, the output gates and Cm, and not Cc.
+- The smallest Z resistance at ss is at I(X) = +20 uA with Z at VREF + 0.15 V. Every point at tt and ff is above 500 Mohm.
+- The tracking error is largest at I(X) = +-1 uA, where the quiescent Z current counts against 1 uA. That current stays under 1.5 nA at every corner and level of X, since the S2 followers now balance at ZP = XP and the RGC amplifiers keep their loads in saturation.
 - X moves by at most 0.21 mV across the forced currents, at ss, and MXN and MZN step by 20.0 uA between the points at every corner. `tests/test_benches.py` checks both at tt.
 
 The zres bench takes rz from two operating points 20 mV apart, so each change of I(Z) is a few tens of pA on 20 to 60 uA. The deck subtracts the currents from the two points' plots, since a control variable keeps only six digits. At tt, I(X) = 0 and Z at VREF the step gives 1104 Mohm, and a small-signal run at 1 Hz agrees within 5% (`test_zres_step_agrees_with_a_small_signal_run`).
@@ -117,82 +123,86 @@ The zres bench takes rz from two operating points 20 mV apart, so each change of
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| phase margin into 1 pF at I(X) = -20 / 0 / +20 uA | 46.9 / 48.9 / 49.6 degrees | 45.3 / 47.4 / 48.2 degrees | 40.8 / 43.0 / 43.7 degrees |
-| loop unity-gain frequency at I(X) = 0 | 2.71 MHz | 1.89 MHz | 3.29 MHz |
-| bandwidth from Y1 / Y2 / Y3 into 1 pF | 5.22 / 4.79 / 5.22 MHz | 3.58 / 3.30 / 3.57 MHz | 6.18 / 5.83 / 6.17 MHz |
-| THD, 0.4 Vpp at 10 kHz on Y1 | 0.0018% | 0.0032% | 0.0012% |
+| phase margin into 1 pF at I(X) = -20 / 0 / +20 uA | 64.2 / 65.2 / 65.5 degrees | 70.7 / 71.8 / 72.1 degrees | 57.4 / 58.5 / 58.9 degrees |
+| loop unity-gain frequency at I(X) = 0 | 3.76 MHz | 3.13 MHz | 4.54 MHz |
+| bandwidth from Y1 / Y2 / Y3 into 1 pF | 6.85 / 5.64 / 6.85 MHz | 6.06 / 4.39 / 6.05 MHz | 8.07 / 7.18 / 8.06 MHz |
+| rise of the response above its low-frequency level, Y1 / Y2 / Y3 | 1.73 / 1.01 / 1.73 dB | 1.24 / 0.77 / 1.24 dB | 2.22 / 1.37 / 2.22 dB |
+| ringing of X unloaded after the kick | 0.0007 uV | 0.0024 uV | 0.0005 uV |
+| THD, 0.4 Vpp at 10 kHz on Y1 | 0.0027% | 0.0040% | 0.0019% |
 
-The stability bench cuts the loop at the gate of M4 in a copy of the netlist that signoff hands it and puts the test source there, as `dogmid predict` does. Its phase margin at I(X) = 0 agrees with `dogmid predict` within 0.3 degrees at both corners. `test_loop_predictions_agree_with_the_benches` holds `dogmid size`'s unity-gain frequency, phase margin and both X resistance points at tt and ss to 30% of the stability and xres benches. The phase margin misses the plan's 60 degrees at every corner, and the bandwidth misses the 5 MHz stretch row at tt and ss.
+These are from `signoff run signoff/ddcc.toml`. The first loop design gave 46.9, 45.3 and 40.8 degrees at I(X) = -20 uA.
+
+The stability bench cuts the loop at the gate of M4 in a copy of the netlist that signoff hands it and puts the test source there, as `dogmid predict` does. `test_loop_predictions_agree_with_the_benches` holds `dogmid size`'s unity-gain frequency, phase margin and both X resistance points at tt and ss to 30% of the stability and xres benches. The phase margin misses the plan's 60 degrees at ff by 2.6 degrees, and the bandwidth misses the 5 MHz stretch row at ss.
 
 The thd bench lets four periods settle and transforms the next five, kept as 8192 samples, so that each harmonic falls in its own bin without a window. With two periods of settling the transform read 0.019% at tt, since X still moved by about 30 uV between 300 us and 400 us. In `signoff run` ngspice's own fourier of the last period, printed in the same log, gives 0.00177%, 0.00318% and 0.00115% at tt, ss and ff against the transform's 0.00179%, 0.00322% and 0.00115%. `tests/test_benches.py` holds the two within 20% at tt.
 
 ## Faults
 
-`signoff/ddcc.toml` plants the specification's first two faults, each a patch of `cells/ddcc.spice` in `tests/faults/`. We ran each bench on a clean and on a patched copy of the project at the three locked corners, as
-
-    signoff sim signoff/ddcc.toml xres --schematic --corner CORNER
-    signoff sim signoff/ddcc.toml zres tracking --schematic --corner CORNER
+`signoff/ddcc.toml` plants the specification's first two faults and one of our own, each a patch of `cells/ddcc.spice` in `tests/faults/`. The figures below are from the clean and the faulted copies of `signoff run signoff/ddcc.toml`.
 
 | fault | row | tt clean / faulted | ss clean / faulted | ff clean / faulted |
 |---|---|---|---|---|
-| halve_x_follower: 8 of the 16 fingers of MXP removed | x_resistance | 53.1 / 4688 ohm | 102.1 / 19979 ohm | 35.4 / 2185 ohm |
-| starve_z_rgc: the gates of MZL at VDD | z_resistance | 401 / 333 Mohm | 13.1 / 11.0 Mohm | 608 / 744 Mohm |
-| starve_z_rgc_tracking: the same patch | iz_ix_error | 0.73% / 4148% | 2.22% / 1404% | 0.70% / 4134% |
+| halve_x_follower: 8 of the 16 fingers of MXP removed | x_resistance | 12.7 / 945 ohm | 20.9 / 7296 ohm | 8.64 / 595 ohm |
+| starve_z_rgc: the gates of MZL at VDD | z_resistance | 560 / 3020 Mohm | 13.6 / 18.9 Mohm | 565 / 5052 Mohm |
+| starve_z_rgc_tracking: the same patch | iz_ix_error | 0.007% / 4150% | 0.14% / 4186% | 0.046% / 4135% |
+| drop_output_miller: CM left out | ringing | 0.0007 uV / 1.50 V | 0.0024 uV / 1.27 V | 0.0005 uV / 1.68 V |
 
-- Halving MXP halves I_Q, so at I(X) = -20 uA MXN carries 0.25 uA at tt and the loop loses X. The row fails at every corner with the fault, but it also fails at tt and ss without it, so signoff's faults check cannot count the catch until the loop meets 50 ohm.
-- With the amplifier's bias cut, ZG falls to 0.36 V at tt, MZC turns off and Z sources the whole of MZP's current, 40.5 uA. The PMOS cascode alone then holds Z above 5 Mohm, so z_resistance passes with the fault, as review R8 foresaw. The case stays a listed miss, and the cascode was not weakened to catch it.
-- The tracking entry fails with the fault at every corner, but the clean row fails at ss, so signoff cannot count this catch either.
+- Halving MXP halves I_Q, so at I(X) = -20 uA MXN runs out of current and the loop loses X. The row now passes clean at every corner, so signoff's faults check counts the catch.
+- With the amplifier's bias cut, ZG falls, MZC turns off and Z sources the whole of MZP's current. The PMOS cascode and the S2 follower then hold Z above 5 Mohm, so z_resistance passes with the fault, as review R8 foresaw. The case stays a listed miss, and the cascode was not weakened to catch it. The tracking entry catches the same patch at every corner.
+- Without CM the inner loop through Cc, OS, MN4, O and MXN oscillates with X unloaded (fifth review, F4). X then swings by 1.3 to 1.7 V peak to peak. `tests/test_benches.py` also runs the ring bench on the patched copy at tt and holds the ringing above 0.1 V there.
 
 ## Crossings
 
-Each crossing ran once on the committed schematic, outside CI, from a copy of the project, as
+Each crossing ran once on the committed schematic of the second loop design, outside CI, from a copy of the project, as
 
-    signoff sim signoff/ddcc.toml gain supply --schematic --corner ss --at temp=-40 -j 2
-    signoff sim signoff/ddcc.toml gain supply --schematic --corner ff --at temp=125 --at vdd=1.62 -j 2
-    signoff sim signoff/ddcc.toml gain --schematic --corner CORNER --at ibias_scale=0.8,1.2 -j 2
-    signoff sim signoff/ddcc.toml supply --schematic --corner CORNER --at ibias_scale=0.8 -j 2
+    signoff sim signoff/ddcc.toml xres zres tracking stability bw ring gain supply --schematic --corner ss --at temp=-40 -j 4
+    signoff sim signoff/ddcc.toml xres zres tracking stability bw ring gain supply --schematic --corner ff --at temp=125 --at vdd=1.62 -j 4
+    signoff sim signoff/ddcc.toml xres zres tracking stability bw ring gain supply --schematic --corner tt,ss,ff --at ibias_scale=0.8 -j 4
+    signoff sim signoff/ddcc.toml xres zres tracking stability bw ring gain supply --schematic --corner tt,ss,ff --at ibias_scale=1.2 -j 4
 
-| crossing | Y1 | Y2 | Y3 | supply at 1.0 and 1.2 times | restarts of the gain run |
-|---|---|---|---|---|---|
-| ss, -40 C, 1.62 V | 0.006% | 1.10% | 0.004% | 115.1 and 135.8 uA | 0 |
-| ff, 125 C, 1.62 V | 0.025% | 0.32% | 0.005% | 120.3 and 144.0 uA | 0 |
-| tt, 0.8 IBIAS | 0.009% | 0.05% | 0.002% | 95.8 uA | 0 |
-| tt, 1.2 IBIAS | 0.005% | 0.79% | 0.003% | | 0 |
-| ss, 0.8 IBIAS | 0.011% | 0.24% | 0.003% | 96.2 uA | 0 |
-| ss, 1.2 IBIAS | 0.025% | 1.04% | 0.019% | | 0 |
-| ff, 0.8 IBIAS | 0.023% | 0.34% | 0.002% | 95.6 uA | 0 |
-| ff, 1.2 IBIAS | 0.006% | 0.62% | 0.003% | | 0 |
+signoff cannot set the passives with `--at`, so for ss devices with low passives and ff devices with high passives the copy's `signoff/ddcc.limits.toml` got two more corners, `ss_lowpass` (ss, 1.62 V, 125 C, res and cap low) and `ff_highpass` (ff, 1.98 V, -40 C, res and cap high), and ran `--corner ss_lowpass,ff_highpass` with the same benches.
 
-The supply deck measures at its IBIAS and 1.2 times that, so the 0.8 rows give the 0.8 figure in the table. The 1.2 times figure of the locked corners stands in the previous section.
+| crossing | X resistance at I(X) = -20 / 0 / +20 uA | smallest Z resistance | worst tracking error | Z current at I(X) = 0, X at VREF / VREF - 0.3 V / VREF + 0.3 V | phase margin, unity-gain frequency | smallest bandwidth, largest rise | ringing | gain error Y1 / Y2 / Y3 | supply at the run's IBIAS and 1.2 times that | restarts |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V | 11.8 / 7.24 / 5.65 ohm | 26.8 Mohm | 0.55% | -0.0667 / 5.2 / -4.55 nA | 56.4 deg, 2.89 MHz | 4.42 MHz, 2.5 dB | 0.013 uV | 0.003 / 1.12 / 0.002% | 116.5 / 137.6 uA | 0 |
+| ff, 125 C, 1.62 V | 15.3 / 8.77 / 6.63 ohm | 22.4 Mohm | 0.12% | 0.678 / 1.1 / -1.23 nA | 65.2 deg, 5.31 MHz | 8.92 MHz, 1.1 dB | 0.0014 uV | 0.023 / 0.57 / 0.008% | 120.5 / 144.6 uA | 0 |
+| tt, 0.8 IBIAS | 19 / 8.92 / 6.46 ohm | 684 Mohm | 0.04% | 0.137 / 0.402 / -0.0454 nA | 61.1 deg, 3.61 MHz | 5.62 MHz, 1.8 dB | 0.001 uV | 0.015 / 0.06 / 0.005% | 95.9 / 115.5 uA | 0 |
+| ss, 0.8 IBIAS | 31.7 / 14.4 / 10.4 ohm | 75.4 Mohm | 0.09% | 0.568 / 0.863 / -0.15 nA | 68.8 deg, 3.02 MHz | 4.38 MHz, 1.2 dB | 0.0024 uV | 0.013 / 0.33 / 0.006% | 96.4 / 115.9 uA | 0 |
+| ff, 0.8 IBIAS | 13 / 6.07 / 4.37 ohm | 665 Mohm | 0.04% | -0.145 / 0.15 / -0.35 nA | 54.0 deg, 4.29 MHz | 6.95 MHz, 2.3 dB | 0.0017 uV | 0.032 / 0.34 / 0.005% | 95.6 / 115.2 uA | 0 |
+| tt, 1.2 IBIAS | 10.1 / 6.96 / 5.63 ohm | 457 Mohm | 0.05% | 0.00443 / 0.447 / -0.27 nA | 66.2 deg, 3.88 MHz | 5.64 MHz, 1.7 dB | 0.00063 uV | 0.013 / 0.80 / 0.010% | 145.0 / 174.4 uA | 0 |
+| ss, 1.2 IBIAS | 15.3 / 10.6 / 8.75 ohm | 1.68 Mohm | 0.43% | 2.48 / 3.29 / -4.26 nA | 70.7 deg, 3.24 MHz | 4.57 MHz, 1.3 dB | 0.0076 uV | 0.042 / 1.39 / 0.024% | 144.3 / 170.8 uA | 0 |
+| ff, 1.2 IBIAS | 6.82 / 4.7 / 3.78 ohm | 487 Mohm | 0.06% | -0.278 / 0.181 / -0.561 nA | 59.8 deg, 4.73 MHz | 7.32 MHz, 2.2 dB | 0.00045 uV | 0.014 / 0.62 / 0.009% | 144.8 / 174.5 uA | 0 |
+| ss devices, low passives | 14.4 / 8.54 / 6.61 ohm | 13.6 Mohm | 0.14% | 0.927 / 1.38 / -1.43 nA | 61.9 deg, 5.27 MHz | 9.01 MHz, 1.2 dB | 0.0011 uV | 0.020 / 0.44 / 0.009% | 120.7 / 144.3 uA | 0 |
+| ff devices, high passives | 12.7 / 7.66 / 5.89 ohm | 565 Mohm | 0.05% | -0.218 / 0.154 / -0.463 nA | 59.9 deg, 2.87 MHz | 4.22 MHz, 2.4 dB | 0.00091 uV | 0.011 / 0.62 / 0.009% | 120.2 / 144.8 uA | 0 |
 
-- At ss, -40 C and 1.62 V, Y2 misses by 0.10%. The worst steps are those of Y2 about case 1 and about its mirror, where one device of the quad leaves an input of 0.8 V. This is the corner that case 4 of the review names, where 0.21 V is left under the input sinks at an input of 0.8 V. With R_D in res_xhigh_po it missed by 0.19%.
-- At ss and 1.2 times IBIAS, Y2 misses by 0.04% at the same steps. With R_D in res_xhigh_po it read 0.95%. R_D there is 6% above its value at 27 C, and on the gm cell alone the error grows with R_D by about 0.015% a percent (`doc/studies/gm_cell.md`). Both misses stand on `signoff/pending`.
-- The two points that earlier runs of this note read as 799% (tt, 0.8 IBIAS, Y1 = 1.0 V) and 359% (ff, 125 C, 1.62 V, Y2 = 1.3 V) were states of the solver, not of the circuit. With the operating points of the next section they read as the rows above.
+- The X resistance meets the plan's 25 ohm at every crossing but ss at 0.8 IBIAS, where MXN keeps 12 uA at I(X) = -20 uA and reads 31.7 ohm. The row's 50 ohm holds everywhere.
+- The Z current at I(X) = 0 stays under 10 nA at every crossing and every level of X, 5.2 nA at worst at ss, -40 C and 1.62 V with X at VREF - 0.3 V, against 30.6 to 50.5 nA there with the first design. Tracking holds 2% at every crossing.
+- The phase margin misses 60 degrees at ff with 0.8 IBIAS (54.0 degrees), at ss, -40 C and 1.62 V (56.4), at ff with 1.2 IBIAS (59.8) and at ff with high passives (59.9), as at the locked ff corner (57.4). The fold's poles are closest to the loop there. The stability command did not read IBIAS's scale at first, since signoff gives a command its parameters in the environment, and its first runs at 0.8 and 1.2 IBIAS repeated the nominal figures. `benches/stability.py` now sets it from `SIGNOFF_IBIAS_SCALE`, and the rows of the table at 0.8 and 1.2 IBIAS come from a rerun with it, `signoff sim signoff/ddcc.toml stability --schematic --corner tt,ss,ff --at ibias_scale=0.8 -j 3` and the same at 1.2. ff at 0.8 IBIAS gives 54.0 degrees, the least of all.
+- The bandwidth misses the 5 MHz stretch row at ss, at its crossings and at ff with high passives, 4.22 MHz at worst there.
+- Y2's gain error misses 1% at ss, -40 C and 1.62 V (1.12%) and at ss and 1.2 IBIAS (1.39%), at the steps of Y2 about case 1 and its mirror, as with the first design (1.10% and 1.04%).
+- At ss and 1.2 IBIAS the Z resistance falls to 1.68 Mohm with Z at VREF + 0.15 V, where MZP and its cascode carry 48 uA in 0.37 V (review R2, fifth review F7).
 
-### Crossings of the X and Z benches
+Every miss stands on `signoff/pending`.
 
-The xres, zres and tracking benches ran once at each crossing on the committed schematic, outside CI, from a copy of the project, as
+## Power-up from 0 V
 
-    signoff sim signoff/ddcc.toml xres zres tracking --schematic --corner ss --at temp=-40 -j 3
-    signoff sim signoff/ddcc.toml xres zres tracking --schematic --corner ff --at temp=125 --at vdd=1.62 -j 3
-    signoff sim signoff/ddcc.toml xres zres tracking --schematic --corner CORNER --at ibias_scale=0.8,1.2 -j 3
+Each corner and crossing was powered up once from 0 V, outside CI, in a deck of its own with the same models and start-up lines as signoff's runs: VDD and IBIAS ramp from 0 in 10 us, Y1 = VREF + 0.2 V, Y2 = VREF - 0.1 V, Y3 = VREF, Z held at VREF, X unloaded, no nodesets, `tran 1u 800u 0 1u uic`. The error is V(X) - (V(Y1) - V(Y2) + V(Y3)), averaged from 750 to 800 us.
 
-| crossing | X resistance at I(X) = -20 / 0 / +20 uA | smallest Z resistance | worst tracking error | Z current at I(X) = 0, X at VREF / VREF - 0.3 V / VREF + 0.3 V |
-|---|---|---|---|---|
-| ss, -40 C, 1.62 V | 60.4 / 35.9 / 27.4 ohm | 12.7 Mohm | 5.12% | 30.6 / 50.5 / 22.0 nA |
-| ff, 125 C, 1.62 V | 71.6 / 38.2 / 27.6 ohm | 23.2 Mohm | 2.25% | 9.6 / 10.3 / 22.4 nA |
-| tt, 0.8 IBIAS | 82.8 / 38.6 / 27.7 ohm | 648 Mohm | 0.61% | 5.8 / 6.1 / 5.7 nA |
-| tt, 1.2 IBIAS | 40.9 / 27.9 / 22.3 ohm | 204 Mohm | 0.92% | 8.0 / 9.1 / 7.9 nA |
-| ss, 0.8 IBIAS | 153.5 / 65.3 / 45.5 ohm | 57 Mohm | 1.51% | 7.0 / 8.2 / 15.1 nA |
-| ss, 1.2 IBIAS | 79.3 / 51.7 / 40.4 ohm | 1.98 Mohm | 3.55% | 22.2 / 34.9 / 31.4 nA |
-| ff, 0.8 IBIAS | 55.8 / 25.7 / 18.3 ohm | 758 Mohm | 0.62% | 5.9 / 6.2 / 5.8 nA |
-| ff, 1.2 IBIAS | 26.6 / 18.2 / 14.5 ohm | 486 Mohm | 0.78% | 7.2 / 7.8 / 7.0 nA |
+| condition | error | last time X was more than 1 mV from its level |
+|---|---|---|
+| tt | -0.16 mV | 201 us |
+| ss | 0.09 mV | 203 us |
+| ff | -0.17 mV | 190 us |
+| ss, -40 C, 1.62 V | 0.06 mV | 191 us |
+| ff, 125 C, 1.62 V | 0.27 mV | 183 us |
+| tt / ss / ff, 0.8 IBIAS | -0.17 / 0.05 / -0.19 mV | 237 / 231 / 217 us |
+| tt / ss / ff, 1.2 IBIAS | -0.18 / 0.17 / -0.16 mV | 188 / 175 / 175 us |
+| ss devices, low passives | 0.07 mV | 195 us |
+| ff devices, high passives | -0.13 mV | 195 us |
+| tt, every Y at VREF | -0.20 mV | 203 us |
+| ss, -40 C, 1.62 V, every Y at VREF | -0.03 mV | 192 us |
 
-No run restarted. Every miss stands on `signoff/pending`.
-
-- The X resistance misses 50 ohm at six of the eight crossings, always at I(X) = -20 uA. At 0.8 IBIAS I_Q falls to 32 uA, so MXN keeps 12.5 uA there, and at ss it reaches 153.5 ohm.
-- At ss, -40 C and 1.62 V, 30.6 nA flows into Z with X at VREF and 50.5 nA with X at VREF - 0.3 V, so tracking reads 5.12% at +-1 uA (third review, T3). At ff, 125 C and 1.62 V the Z current reaches 22.4 nA with X at VREF + 0.3 V, and tracking reads 2.25%. At ss with 1.2 IBIAS it passes 20 nA at every level of X, and tracking reads 3.55%.
-- At ss with 1.2 IBIAS the Z resistance falls to 1.98 Mohm with Z at VREF + 0.15 V, and to about 2 Mohm at all three forced currents there. The NMOS half changes with I(X) and the PMOS half does not, so the fall points to MZP and its cascode, which carry 49 uA in the 0.37 V that the plan leaves them at 1.62 V (review R2). Every other point of that run is above 17 Mohm.
+Every run reaches Y1 - Y2 + Y3 within 0.3 mV, and none shows a second state. The fold sources' 20 um gates, charged from the 0.625 uA of their bias diode, set the start-up time. The trapezoidal integration of ngspice leaves an alternation of up to 0.2 mV between steps in the last 50 us at ff. A rerun at tt and ff with `method=gear` on the first build of this design removed it without moving the mean.
 
 ## Operating points
 
@@ -216,4 +226,4 @@ signoff starts ngspice with `ng_nomodcheck`. Without it, ngspice's model check s
 
 ## What the sizing costs
 
-The gate area of the block is 25408 um2 before layout, against the 20000 um2 stretch area of the whole block. The two fold sources take 15600 um2 of it for the offset, the gm cell 3520 um2 and the X and Z cascodes 1920 um2. The Miller capacitor is 218 fF, drawn as a square of 10.3 um.
+The gate area of the block is 25930 um2 before layout, against the 20000 um2 stretch area of the whole block. The two fold sources take 15600 um2 of it for the offset, the gm cell 3520 um2 and the X and Z cascodes 1920 um2. The S2 followers, drawn from the Z cascode's finger, add 480 um2. Cc is 122 fF, a square of 7.66 um, and Cm 30 fF, a square of 3.72 um, 76 um2 together against the 108 um2 of the first design's Miller capacitor (`build/ddcc/predictions.md`).
