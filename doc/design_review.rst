@@ -137,8 +137,8 @@ The third review measured the sized schematic, its benches and its code with ind
      - ``tests/test_operating_point.py``: ``test_a_stray_point_restarts_from_power_up`` plants that sample's state and reads the offset of the clean run, ``test_a_point_that_stays_outside_the_rails_voids_the_run``, ``test_bench_finds_its_point_through_the_guard``, ``test_guard_turns_off_the_transient_fallback``, ``test_node_list_matches_the_nodesets`` and ``test_state_check_at_the_rails``. The 100-sample runs at seeds 1225 and 1226 and the reruns of the crossings are in ``doc/studies/ddcc_schematic.md``. The ``[[rebuilt]]`` entries hold the committed nodesets to the netlist.
    * - T2
      - The X resistance reaches 99 ohm at ss and I(X) = -20 uA, and the loop has 41 to 47 degrees of phase margin.
-     - The loop is redesigned (``doc/studies/x_follower_loop.md``): Cc from X through R_C into OS, the source of MN4, so that the loop band sees only the capacitance on O, with Cm = 30 fF from O to X to keep the inner loop stable, wider fold cascodes with bodies on their sources, and VCN lowered. The phase margin at ff stays under 60 degrees.
-     - The xres bench and the stability row at every locked corner, and both at the crossings. At ss and -20 uA the X resistance is 20.9 ohm, and the phase margin is 64.2, 70.7 and 57.4 degrees at tt, ss and ff. ``signoff/pending`` holds the phase margin row and its crossings with their figures.
+     - The loop is redesigned (``doc/studies/x_follower_loop.md``): Cc from X through R_C into OS, the source of MN4, so that the loop band sees only the capacitance on O, with Cm = 30 fF from O to X to keep the inner loop stable, wider fold cascodes with bodies on their sources, and VCN lowered. The phase margin at ff holds 60 degrees by 0.6 degrees, and misses at some of ff's crossings.
+     - The xres bench and the stability row at every locked corner, and both at the crossings. At ss and -20 uA the X resistance is 21.1 ohm, and the phase margin is 67.1, 73.8 and 60.6 degrees at tt, ss and ff with Cc at 155 fF. ``signoff/pending`` holds the phase margin's crossings with their figures.
    * - T3
      - 30.6 nA flows into Z at I(X) = 0 at ss, -40 C and 1.62 V.
      - The S2 followers MZD and MZE are drawn from the Z cascode's finger at its current density, so that they balance at ZP = XP with their sinks at one drain voltage, and the RGC amplifiers MXA and MZA run deep in weak inversion, so that XD sits low enough for MXL to keep saturation.

@@ -101,11 +101,11 @@ Y2 has the largest error at every corner, at its steps about case 1 and its mirr
 
 ## X and Z at the locked corners
 
-The xres, zres and tracking benches force I(X) with a current source, so the loop holds X, and Z is held by a source. These figures are from `signoff run signoff/ddcc.toml` on the committed schematic, without mismatch.
+The xres, zres and tracking benches force I(X) with a current source, so the loop holds X, and Z is held by a source. These figures are from `signoff run signoff/ddcc.toml` on the schematic without mismatch, with Cc at 122 fF, except the X resistance, which is from the run of the next section with Cc at 155 fF. Cc enters none of the other DC figures.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| X resistance at I(X) = -20 / 0 / +20 uA, largest from 10 Hz to 100 kHz | 12.7 / 7.7 / 5.95 ohm | 20.9 / 12.4 / 9.62 ohm | 8.64 / 5.22 / 4.01 ohm |
+| X resistance at I(X) = -20 / 0 / +20 uA, largest from 10 Hz to 100 kHz | 12.7 / 7.7 / 5.97 ohm | 21.1 / 12.5 / 9.66 ohm | 8.66 / 5.24 / 4.02 ohm |
 | Z resistance, smallest of nine points | 560 Mohm | 13.6 Mohm | 565 Mohm |
 | tracking error, worst of 30 points | 0.007% | 0.14% | 0.046% |
 | Z current at I(X) = 0, X at VREF / VREF - 0.3 V / VREF + 0.3 V | 0.07 / 0.41 / -0.16 nA | 0.93 / 1.38 / -1.43 nA | -0.22 / 0.15 / -0.46 nA |
@@ -123,29 +123,29 @@ The zres bench takes rz from two operating points 20 mV apart, so each change of
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| phase margin into 1 pF at I(X) = -20 / 0 / +20 uA | 64.2 / 65.2 / 65.5 degrees | 70.7 / 71.8 / 72.1 degrees | 57.4 / 58.5 / 58.9 degrees |
-| loop unity-gain frequency at I(X) = 0 | 3.76 MHz | 3.13 MHz | 4.54 MHz |
-| bandwidth from Y1 / Y2 / Y3 into 1 pF | 6.85 / 5.64 / 6.85 MHz | 6.06 / 4.39 / 6.05 MHz | 8.07 / 7.18 / 8.06 MHz |
-| rise of the response above its low-frequency level, Y1 / Y2 / Y3 | 1.73 / 1.01 / 1.73 dB | 1.24 / 0.77 / 1.24 dB | 2.22 / 1.37 / 2.22 dB |
-| ringing of X unloaded after the kick | 0.0007 uV | 0.0024 uV | 0.0005 uV |
-| THD, 0.4 Vpp at 10 kHz on Y1 | 0.0027% | 0.0040% | 0.0019% |
+| phase margin into 1 pF at I(X) = -20 / 0 / +20 uA | 67.1 / 67.8 / 68.0 degrees | 73.8 / 74.4 / 74.6 degrees | 60.6 / 61.4 / 61.6 degrees |
+| loop unity-gain frequency at I(X) = 0 | 3.17 MHz | 2.61 MHz | 3.86 MHz |
+| bandwidth from Y1 / Y2 / Y3 into 1 pF | 5.38 / 4.46 / 5.38 MHz | 4.45 / 3.39 / 4.45 MHz | 6.52 / 5.80 / 6.52 MHz |
+| rise of the response above its low-frequency level, Y1 / Y2 / Y3 | 1.62 / 1.03 / 1.62 dB | 1.17 / 0.80 / 1.17 dB | 2.11 / 1.34 / 2.11 dB |
+| ringing of X unloaded after the kick | 0.0012 uV | 0.0024 uV | 0.0014 uV |
+| THD, 0.4 Vpp at 10 kHz on Y1 | 0.0027% | 0.0041% | 0.0019% |
 
-These are from `signoff run signoff/ddcc.toml`. The first loop design gave 46.9, 45.3 and 40.8 degrees at I(X) = -20 uA.
+These are from `signoff sim signoff/ddcc.toml stability bw ring xres thd --schematic --corner tt,ss,ff` on the committed schematic, with Cc at 155 fF. With Cc at 122 fF, `signoff run` gave 57.4 degrees at ff and 4.39 MHz at ss. The first loop design gave 46.9, 45.3 and 40.8 degrees at I(X) = -20 uA.
 
-The stability bench cuts the loop at the gate of M4 in a copy of the netlist that signoff hands it and puts the test source there, as `dogmid predict` does. `test_loop_predictions_agree_with_the_benches` holds `dogmid size`'s unity-gain frequency, phase margin and both X resistance points at tt and ss to 30% of the stability and xres benches. The phase margin misses the plan's 60 degrees at ff by 2.6 degrees, and the bandwidth misses the 5 MHz stretch row at ss.
+The stability bench cuts the loop at the gate of M4 in a copy of the netlist that signoff hands it and puts the test source there, as `dogmid predict` does. `test_loop_predictions_agree_with_the_benches` holds `dogmid size`'s unity-gain frequency, phase margin and both X resistance points at tt and ss to 30% of the stability and xres benches. The phase margin meets the plan's 60 degrees at every locked corner, with 0.6 degrees to spare at ff, and the bandwidth misses the 5 MHz stretch row at tt and ss.
 
 The thd bench lets four periods settle and transforms the next five, kept as 8192 samples, so that each harmonic falls in its own bin without a window. With two periods of settling the transform read 0.019% at tt, since X still moved by about 30 uV between 300 us and 400 us. In `signoff run` ngspice's own fourier of the last period, printed in the same log, gives 0.00177%, 0.00318% and 0.00115% at tt, ss and ff against the transform's 0.00179%, 0.00322% and 0.00115%. `tests/test_benches.py` holds the two within 20% at tt.
 
 ## Faults
 
-`signoff/ddcc.toml` plants the specification's first two faults and one of our own, each a patch of `cells/ddcc.spice` in `tests/faults/`. The figures below are from the clean and the faulted copies of `signoff run signoff/ddcc.toml`.
+`signoff/ddcc.toml` plants the specification's first two faults and one of our own, each a patch of `cells/ddcc.spice` in `tests/faults/`. The figures below are from the clean and the faulted copies of `signoff run signoff/ddcc.toml` with Cc at 122 fF, before Cc was raised to 155 fF.
 
 | fault | row | tt clean / faulted | ss clean / faulted | ff clean / faulted |
 |---|---|---|---|---|
 | halve_x_follower: 8 of the 16 fingers of MXP removed | x_resistance | 12.7 / 945 ohm | 20.9 / 7296 ohm | 8.64 / 595 ohm |
 | starve_z_rgc: the gates of MZL at VDD | z_resistance | 560 / 3020 Mohm | 13.6 / 18.9 Mohm | 565 / 5052 Mohm |
 | starve_z_rgc_tracking: the same patch | iz_ix_error | 0.007% / 4150% | 0.14% / 4186% | 0.046% / 4135% |
-| drop_output_miller: CM left out | ringing | 0.0007 uV / 1.50 V | 0.0024 uV / 1.27 V | 0.0005 uV / 1.68 V |
+| drop_output_miller: CM left out, Cc at 122 fF | ringing | 0.0007 uV / 1.50 V | 0.0024 uV / 1.27 V | 0.0005 uV / 1.68 V |
 
 - Halving MXP halves I_Q, so at I(X) = -20 uA MXN runs out of current and the loop loses X. The row now passes clean at every corner, so signoff's faults check counts the catch.
 - With the amplifier's bias cut, ZG falls, MZC turns off and Z sources the whole of MZP's current. The PMOS cascode and the S2 follower then hold Z above 5 Mohm, so z_resistance passes with the fault, as review R8 foresaw. The case stays a listed miss, and the cascode was not weakened to catch it. The tracking entry catches the same patch at every corner.
@@ -153,7 +153,7 @@ The thd bench lets four periods settle and transforms the next five, kept as 819
 
 ## Crossings
 
-Each crossing ran once on the committed schematic of the second loop design, outside CI, from a copy of the project, as
+Each crossing ran once on the schematic of the second loop design, outside CI, from a copy of the project, as
 
     signoff sim signoff/ddcc.toml xres zres tracking stability bw ring gain supply --schematic --corner ss --at temp=-40 -j 4
     signoff sim signoff/ddcc.toml xres zres tracking stability bw ring gain supply --schematic --corner ff --at temp=125 --at vdd=1.62 -j 4
@@ -164,21 +164,22 @@ signoff cannot set the passives with `--at`, so for ss devices with low passives
 
 | crossing | X resistance at I(X) = -20 / 0 / +20 uA | smallest Z resistance | worst tracking error | Z current at I(X) = 0, X at VREF / VREF - 0.3 V / VREF + 0.3 V | phase margin, unity-gain frequency | smallest bandwidth, largest rise | ringing | gain error Y1 / Y2 / Y3 | supply at the run's IBIAS and 1.2 times that | restarts |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C, 1.62 V | 11.8 / 7.24 / 5.65 ohm | 26.8 Mohm | 0.55% | -0.0667 / 5.2 / -4.55 nA | 56.4 deg, 2.89 MHz | 4.42 MHz, 2.5 dB | 0.013 uV | 0.003 / 1.12 / 0.002% | 116.5 / 137.6 uA | 0 |
-| ff, 125 C, 1.62 V | 15.3 / 8.77 / 6.63 ohm | 22.4 Mohm | 0.12% | 0.678 / 1.1 / -1.23 nA | 65.2 deg, 5.31 MHz | 8.92 MHz, 1.1 dB | 0.0014 uV | 0.023 / 0.57 / 0.008% | 120.5 / 144.6 uA | 0 |
-| tt, 0.8 IBIAS | 19 / 8.92 / 6.46 ohm | 684 Mohm | 0.04% | 0.137 / 0.402 / -0.0454 nA | 61.1 deg, 3.61 MHz | 5.62 MHz, 1.8 dB | 0.001 uV | 0.015 / 0.06 / 0.005% | 95.9 / 115.5 uA | 0 |
-| ss, 0.8 IBIAS | 31.7 / 14.4 / 10.4 ohm | 75.4 Mohm | 0.09% | 0.568 / 0.863 / -0.15 nA | 68.8 deg, 3.02 MHz | 4.38 MHz, 1.2 dB | 0.0024 uV | 0.013 / 0.33 / 0.006% | 96.4 / 115.9 uA | 0 |
-| ff, 0.8 IBIAS | 13 / 6.07 / 4.37 ohm | 665 Mohm | 0.04% | -0.145 / 0.15 / -0.35 nA | 54.0 deg, 4.29 MHz | 6.95 MHz, 2.3 dB | 0.0017 uV | 0.032 / 0.34 / 0.005% | 95.6 / 115.2 uA | 0 |
-| tt, 1.2 IBIAS | 10.1 / 6.96 / 5.63 ohm | 457 Mohm | 0.05% | 0.00443 / 0.447 / -0.27 nA | 66.2 deg, 3.88 MHz | 5.64 MHz, 1.7 dB | 0.00063 uV | 0.013 / 0.80 / 0.010% | 145.0 / 174.4 uA | 0 |
-| ss, 1.2 IBIAS | 15.3 / 10.6 / 8.75 ohm | 1.68 Mohm | 0.43% | 2.48 / 3.29 / -4.26 nA | 70.7 deg, 3.24 MHz | 4.57 MHz, 1.3 dB | 0.0076 uV | 0.042 / 1.39 / 0.024% | 144.3 / 170.8 uA | 0 |
-| ff, 1.2 IBIAS | 6.82 / 4.7 / 3.78 ohm | 487 Mohm | 0.06% | -0.278 / 0.181 / -0.561 nA | 59.8 deg, 4.73 MHz | 7.32 MHz, 2.2 dB | 0.00045 uV | 0.014 / 0.62 / 0.009% | 144.8 / 174.5 uA | 0 |
-| ss devices, low passives | 14.4 / 8.54 / 6.61 ohm | 13.6 Mohm | 0.14% | 0.927 / 1.38 / -1.43 nA | 61.9 deg, 5.27 MHz | 9.01 MHz, 1.2 dB | 0.0011 uV | 0.020 / 0.44 / 0.009% | 120.7 / 144.3 uA | 0 |
-| ff devices, high passives | 12.7 / 7.66 / 5.89 ohm | 565 Mohm | 0.05% | -0.218 / 0.154 / -0.463 nA | 59.9 deg, 2.87 MHz | 4.22 MHz, 2.4 dB | 0.00091 uV | 0.011 / 0.62 / 0.009% | 120.2 / 144.8 uA | 0 |
+| ss, -40 C, 1.62 V | 11.8 / 7.26 / 5.67 ohm | 26.8 Mohm | 0.55% | -0.0667 / 5.2 / -4.55 nA | 58.5 deg, 2.49 MHz | 3.67 MHz, 2.3 dB | 0.014 uV | 0.003 / 1.12 / 0.002% | 116.5 / 137.6 uA | 0 |
+| ff, 125 C, 1.62 V | 15.4 / 8.8 / 6.66 ohm | 22.4 Mohm | 0.12% | 0.678 / 1.1 / -1.23 nA | 71.8 deg, 4.41 MHz | 6.43 MHz, 1.1 dB | 0.00081 uV | 0.023 / 0.57 / 0.008% | 120.5 / 144.6 uA | 0 |
+| tt, 0.8 IBIAS | 19.1 / 8.95 / 6.48 ohm | 684 Mohm | 0.04% | 0.137 / 0.402 / -0.0454 nA | 64.9 deg, 3.05 MHz | 4.43 MHz, 1.6 dB | 0.001 uV | 0.015 / 0.06 / 0.005% | 95.9 / 115.5 uA | 0 |
+| ss, 0.8 IBIAS | 31.8 / 14.5 / 10.4 ohm | 75.4 Mohm | 0.09% | 0.568 / 0.863 / -0.15 nA | 72.5 deg, 2.52 MHz | 3.33 MHz, 1.1 dB | 0.0019 uV | 0.013 / 0.33 / 0.006% | 96.4 / 115.9 uA | 0 |
+| ff, 0.8 IBIAS | 13 / 6.09 / 4.38 ohm | 665 Mohm | 0.04% | -0.145 / 0.15 / -0.35 nA | 57.9 deg, 3.66 MHz | 5.64 MHz, 2.1 dB | 0.001 uV | 0.032 / 0.34 / 0.005% | 95.6 / 115.2 uA | 0 |
+| tt, 1.2 IBIAS | 10.1 / 6.98 / 5.65 ohm | 457 Mohm | 0.05% | 0.00443 / 0.447 / -0.27 nA | 68.6 deg, 3.27 MHz | 4.48 MHz, 1.6 dB | 0.00048 uV | 0.013 / 0.80 / 0.010% | 145.0 / 174.4 uA | 0 |
+| ss, 1.2 IBIAS | 15.4 / 10.7 / 8.8 ohm | 1.68 Mohm | 0.43% | 2.48 / 3.29 / -4.26 nA | 73.6 deg, 2.72 MHz | 3.54 MHz, 1.2 dB | 0.0089 uV | 0.042 / 1.39 / 0.024% | 144.3 / 170.8 uA | 0 |
+| ff, 1.2 IBIAS | 6.83 / 4.71 / 3.79 ohm | 487 Mohm | 0.06% | -0.278 / 0.181 / -0.561 nA | 62.5 deg, 4.02 MHz | 5.91 MHz, 2.1 dB | 0.0012 uV | 0.014 / 0.62 / 0.009% | 144.8 / 174.5 uA | 0 |
+| ss devices, low passives | 14.5 / 8.58 / 6.64 ohm | 13.6 Mohm | 0.14% | 0.927 / 1.38 / -1.43 nA | 68.4 deg, 4.41 MHz | 6.73 MHz, 1.1 dB | 0.0014 uV | 0.020 / 0.44 / 0.009% | 120.7 / 144.3 uA | 0 |
+| ff devices, high passives | 12.7 / 7.68 / 5.9 ohm | 565 Mohm | 0.05% | -0.218 / 0.154 / -0.463 nA | 61.2 deg, 2.47 MHz | 3.50 MHz, 2.2 dB | 0.00093 uV | 0.011 / 0.62 / 0.009% | 120.2 / 144.8 uA | 0 |
 
-- The X resistance meets the plan's 25 ohm at every crossing but ss at 0.8 IBIAS, where MXN keeps 12 uA at I(X) = -20 uA and reads 31.7 ohm. The row's 50 ohm holds everywhere.
+- The first runs had Cc at 122 fF. We reran the stability, bw, ring and xres benches with Cc at 155 fF, and those four columns come from the rerun, while Cc enters none of the DC figures of the others.
+- The X resistance meets the plan's 25 ohm at every crossing but ss at 0.8 IBIAS, where MXN keeps 12 uA at I(X) = -20 uA and reads 31.8 ohm. The row's 50 ohm holds everywhere.
 - The Z current at I(X) = 0 stays under 10 nA at every crossing and every level of X, 5.2 nA at worst at ss, -40 C and 1.62 V with X at VREF - 0.3 V, against 30.6 to 50.5 nA there with the first design. Tracking holds 2% at every crossing.
-- The phase margin misses 60 degrees at ff with 0.8 IBIAS (54.0 degrees), at ss, -40 C and 1.62 V (56.4), at ff with 1.2 IBIAS (59.8) and at ff with high passives (59.9), as at the locked ff corner (57.4). The fold's poles are closest to the loop there. The stability command did not read IBIAS's scale at first, since signoff gives a command its parameters in the environment, and its first runs at 0.8 and 1.2 IBIAS repeated the nominal figures. `benches/stability.py` now sets it from `SIGNOFF_IBIAS_SCALE`, and the rows of the table at 0.8 and 1.2 IBIAS come from a rerun with it, `signoff sim signoff/ddcc.toml stability --schematic --corner tt,ss,ff --at ibias_scale=0.8 -j 3` and the same at 1.2. ff at 0.8 IBIAS gives 54.0 degrees, the least of all.
-- The bandwidth misses the 5 MHz stretch row at ss, at its crossings and at ff with high passives, 4.22 MHz at worst there.
+- The phase margin misses 60 degrees at ff with 0.8 IBIAS (57.9 degrees) and at ss, -40 C and 1.62 V (58.5). With Cc at 122 fF it read 54.0 and 56.4 there, and also missed at ff with 1.2 IBIAS and with high passives. The stability command did not read IBIAS's scale at first, since signoff gives a command its parameters in the environment, and its first runs at 0.8 and 1.2 IBIAS repeated the nominal figures. `benches/stability.py` now sets it from `SIGNOFF_IBIAS_SCALE`, and the rows of the table at 0.8 and 1.2 IBIAS come from runs with it.
+- The bandwidth misses the 5 MHz stretch row at most crossings, 3.33 MHz at worst at ss and 0.8 IBIAS.
 - Y2's gain error misses 1% at ss, -40 C and 1.62 V (1.12%) and at ss and 1.2 IBIAS (1.39%), at the steps of Y2 about case 1 and its mirror, as with the first design (1.10% and 1.04%).
 - At ss and 1.2 IBIAS the Z resistance falls to 1.68 Mohm with Z at VREF + 0.15 V, where MZP and its cascode carry 48 uA in 0.37 V (review R2, fifth review F7).
 
@@ -190,17 +191,17 @@ Each corner and crossing was powered up once from 0 V, outside CI, in a deck of 
 
 | condition | error | last time X was more than 1 mV from its level |
 |---|---|---|
-| tt | -0.16 mV | 201 us |
-| ss | 0.09 mV | 203 us |
-| ff | -0.17 mV | 190 us |
+| tt | -0.16 mV | 202 us |
+| ss | 0.09 mV | 202 us |
+| ff | -0.17 mV | 208 us |
 | ss, -40 C, 1.62 V | 0.06 mV | 191 us |
-| ff, 125 C, 1.62 V | 0.27 mV | 183 us |
-| tt / ss / ff, 0.8 IBIAS | -0.17 / 0.05 / -0.19 mV | 237 / 231 / 217 us |
-| tt / ss / ff, 1.2 IBIAS | -0.18 / 0.17 / -0.16 mV | 188 / 175 / 175 us |
-| ss devices, low passives | 0.07 mV | 195 us |
-| ff devices, high passives | -0.13 mV | 195 us |
+| ff, 125 C, 1.62 V | 0.27 mV | 184 us |
+| tt / ss / ff, 0.8 IBIAS | -0.17 / 0.05 / -0.19 mV | 244 / 233 / 225 us |
+| tt / ss / ff, 1.2 IBIAS | -0.18 / 0.17 / -0.16 mV | 187 / 176 / 176 us |
+| ss devices, low passives | 0.07 mV | 197 us |
+| ff devices, high passives | -0.13 mV | 225 us |
 | tt, every Y at VREF | -0.20 mV | 203 us |
-| ss, -40 C, 1.62 V, every Y at VREF | -0.03 mV | 192 us |
+| ss, -40 C, 1.62 V, every Y at VREF | -0.03 mV | 193 us |
 
 Every run reaches Y1 - Y2 + Y3 within 0.3 mV, and none shows a second state. The fold sources' 20 um gates, charged from the 0.625 uA of their bias diode, set the start-up time. The trapezoidal integration of ngspice leaves an alternation of up to 0.2 mV between steps in the last 50 us at ff. A rerun at tt and ff with `method=gear` on the first build of this design removed it without moving the mean.
 
@@ -226,4 +227,4 @@ signoff starts ngspice with `ng_nomodcheck`. Without it, ngspice's model check s
 
 ## What the sizing costs
 
-The gate area of the block is 25930 um2 before layout, against the 20000 um2 stretch area of the whole block. The two fold sources take 15600 um2 of it for the offset, the gm cell 3520 um2 and the X and Z cascodes 1920 um2. The S2 followers, drawn from the Z cascode's finger, add 480 um2. Cc is 122 fF, a square of 7.66 um, and Cm 30 fF, a square of 3.72 um, 76 um2 together against the 108 um2 of the first design's Miller capacitor (`build/ddcc/predictions.md`).
+The gate area of the block is 25930 um2 before layout, against the 20000 um2 stretch area of the whole block. The two fold sources take 15600 um2 of it for the offset, the gm cell 3520 um2 and the X and Z cascodes 1920 um2. The S2 followers, drawn from the Z cascode's finger, add 480 um2. Cc is 155 fF, a square of 8.66 um, and Cm 30 fF, a square of 3.72 um, 93 um2 together against the 108 um2 of the first design's Miller capacitor (`build/ddcc/predictions.md`).

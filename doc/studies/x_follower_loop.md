@@ -8,7 +8,7 @@ The gm cell, the fold sources MF1 and MF2, the fold mirror MN1 to MN4 and the cl
 
 | part | first design | second design | why |
 |---|---|---|---|
-| compensation | Cc = 219 fF from X to O (Miller) | Cc = 122 fF from X through R_C = 30.8 kohm into OS, the source of the mirror's output cascode MN4 | the X resistance no longer rests on Cc |
+| compensation | Cc = 219 fF from X to O (Miller) | Cc from X through R_C = 30.8 kohm into OS, the source of the mirror's output cascode MN4, 122 fF at review and 155 fF after it | the X resistance no longer rests on Cc |
 | fold cascodes MC1, MC2 | 2 x 3/1 um, body at VDD | 4 x 4.5/1 um, each in its own n-well tied to its source | the pole on P and N |
 | output sinks MXN, MZN | 3 x 4.5/0.5 um | 2 x 3/0.25 um, cascodes MXC and MZC kept at 0.5 um with the same W/L | the capacitance on O |
 | Z copies | RGC amplifiers MXA and MZA of 1/1 um, S2 followers MZD and MZE of 4/2 um | MXA and MZA 2 x 4.5/1 um, MZD and MZE drawn from MZPC's finger (3 in parallel, 4 in series) | quiescent Z current at the crossings |
@@ -71,10 +71,11 @@ The first build of this design passed every AC bench, yet its thd bench and the 
 
 - Cm = 30 fF (3.72 um square) from O to X now stands beside Cc. It closes a local Miller loop around MXN, which is stable by itself and holds O at high frequency. The X resistance in the loop band becomes about omega (C_O + Cm) / (G gm_XN).
 - A new bench, `benches/ring.sp`, kicks X with 1 uA for 20 ns, X unloaded, and reads the peak-to-peak of X from 2 to 3 us. Its own row `ringing` allows 100 uV. The oscillating design read about 1.5 V there.
+- Cc goes from 122 to 155 fF. That takes the loop from 4.54 to 3.86 MHz at ff and its margin there from 57.4 to 60.6 degrees. The X resistance does not move, and the bandwidth at ss falls from 4.39 to 3.39 MHz, further under the 5 MHz stretch row.
 - VCN is lowered so that MN4 stays in saturation when O falls (`mirror_cascode_drop`, MBN twice as wide, as the plan proposed). Three times as wide gave 62 degrees of margin at ff but moved MN1 and MN2 toward triode, and the offset over 30 samples reached -8.6 mV against 6 mV. Twice as wide gives -5.8 mV over 30 samples and 57 degrees at ff, and the first level gives -5.2 mV and 50 degrees.
 
 ## Open points
 
-- The phase margin at ff stays under the plan's 60 degrees, bound by the trade between VCN and the offset above.
-- The bandwidth at ss is under the 5 MHz stretch row, since Cm adds to the capacitance that the loop drives.
+- The phase margin at ff keeps 0.6 degrees over the plan's 60, and misses at the crossings of ff with 0.8 IBIAS, 1.2 IBIAS and high passives and at ss, -40 C and 1.62 V. The trade between VCN and the offset above and the one between Cc and the bandwidth bound it.
+- The bandwidth at tt and ss is under the 5 MHz stretch row.
 - The X side of the Z resistance at Z = VREF + 0.15 V and 1.2 IBIAS at ss is not addressed here.
