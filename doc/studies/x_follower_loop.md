@@ -23,11 +23,11 @@ In the loop band the X resistance with Cc on OS is, by hand,
 
     rx = omega C_O / (G gm_XN)
 
-where C_O is the capacitance on O, G the gm cell's slope into O (11 uS below the mirror's doublet) and gm_XN the gm of MXN at the forced current. Cc drops out, since the current that it draws from X enters OS, passes MN4 and lands on O, where it only adds to G by omega Cc (0.08 uS at 100 kHz). With MXN at 20 uA (0.3 mS at ss) and C_O near 45 fF, rx at 100 kHz is about 9 ohm at ss, a hand figure. The plan's 25 ohm leaves room for 0.8 IBIAS, where MXN keeps 12 uA.
+where C_O is the capacitance on O, G the gm cell's slope into O (11 uS below the mirror's doublet) and gm_XN the gm of MXN at the forced current. Cc drops out, since the current that it draws from X enters OS, passes MN4 and lands on O, where it only adds to G by omega Cc (0.08 uS at 100 kHz). With MXN at 20 uA (0.3 mS, a figure of ss at -40 C, as the review found; at 125 C it is 0.24 mS) and C_O near 45 fF, rx at 100 kHz is about 9 ohm at ss, a hand figure. The plan's 25 ohm leaves room for 0.8 IBIAS, where MXN keeps 12 uA.
 
 The loop's unity-gain frequency is still G/2 over 2 pi Cc above the doublet, about 4 to 5 MHz at ss with 122 fF, chosen for the 5 MHz bandwidth stretch row. O now carries only the two output gates and the drains of MC1 and MN4, so the output pole moves far above the loop and the margin is set by the pole on P and N. With bodies on sources the fold cascodes lose their body effect, which lowers P and N by 70 to 90 mV at ss, -40 C and 1.62 V, so the drain level of each 3-stack fold source leaves the edge of saturation and its gate-drain capacitance falls. Their larger width raises gm/ID to 16 at tt, and both raise the pole on P and N.
 
-Cc, OS, MN4, O and MXN form an inner loop. MN4 carries only the 2.5 uA fold branch, so OS has a pole near 30 MHz with Cc on it, and without R_C that inner loop peaks near 50 MHz: in trials the closed-loop response from Y1 to X rose by 12 dB there at tt with 130 fF, although the outer loop showed 84 degrees of margin. R_C limits the current that Cc can push into OS above 1/(2 pi R_C Cc), about 42 MHz. The trials gave these peaks of the response from Y1 into 1 pF.
+Cc, OS, MN4, O and MXN form an inner loop. MN4 carries only the 2.5 uA fold branch, so OS has a pole near 30 MHz with Cc on it, and without R_C that inner loop peaks near 50 MHz: in trials the closed-loop response from Y1 to X rose by 12 dB there at tt with 130 fF, although the outer loop showed 84 degrees of margin. R_C limits the current that Cc can push into OS above 1/(2 pi R_C Cc), about 42 MHz with 122 fF. The trials gave these peaks of the response from Y1 into 1 pF.
 
 | R_C | tt | ss | ff | ss, -40 C, 1.62 V | Y2 bandwidth at ss |
 |---|---|---|---|---|---|
@@ -70,6 +70,7 @@ No device of the offset table moves. MC1 and MC2 carry the fold branch as a casc
 The first build of this design passed every AC bench, yet its thd bench and the power-up run of `dogmid state` did not finish. A transient started from the operating point showed why: with X unloaded, X swung by 1.5 V peak to peak and O by 1.0 V at tt. The inner loop through Cc, OS, MN4, O and MXN oscillates. An AC run cannot show this, and the stability bench cuts the outer loop at the gate of M4, which leaves the inner loop closed. By hand, that loop crosses where Cc gm_XN / (C_O C_X) meets the pole of OS, gm4 / (Cc + C_OS), near 50 MHz with MN4 at 2.5 uA. With X unloaded C_X is small, so it crosses far above that pole. The same run oscillated with R_C shorted, with MXN at 0.3 or 0.5 um, with the old MXA, with 1 pF on X and with VCN at its first level. It settled with Cc on O instead of OS, and with a small capacitor Cm from O to X beside Cc on OS.
 
 - Cm = 30 fF (3.72 um square) from O to X now stands beside Cc. It closes a local Miller loop around MXN, which is stable by itself and holds O at high frequency. The X resistance in the loop band becomes about omega (C_O + Cm) / (G gm_XN).
+- With Cm the response from Y1 and Y3 rises by at most 2.2 dB above its low-frequency level at the locked corners, against the trials' 6 to 10 dB at ss without it.
 - A new bench, `benches/ring.sp`, kicks X with 1 uA for 20 ns, X unloaded, and reads the peak-to-peak of X from 2 to 3 us. Its own row `ringing` allows 100 uV. The oscillating design read about 1.5 V there.
 - Cc goes from 122 to 155 fF. That takes the loop from 4.54 to 3.86 MHz at ff and its margin there from 57.4 to 60.6 degrees. The X resistance does not move, and the bandwidth at ss falls from 4.39 to 3.39 MHz, further under the 5 MHz stretch row.
 - VCN is lowered so that MN4 stays in saturation when O falls (`mirror_cascode_drop`, MBN twice as wide, as the plan proposed). Three times as wide gave 62 degrees of margin at ff but moved MN1 and MN2 toward triode, and the offset over 30 samples reached -8.6 mV against 6 mV. Twice as wide gives -5.8 mV over 30 samples and 57 degrees at ff, and the first level gives -5.2 mV and 50 degrees.
