@@ -5,12 +5,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-from dogmid.predict import PredictionError, cut
+from dogmid.predict import NUMBER, PredictionError, cut
 
 BENCHES = Path(__file__).resolve().parent
 FILES = ("stability.sp", "operating_point.ctl", "ddcc_state.inc", "ddcc_nodes.ctl")
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALE_LINE = ".param ibias_scale=1\n"
 
 

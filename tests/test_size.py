@@ -403,6 +403,22 @@ def test_capacitors_by_hand(record):
         assert 2e-15 * area == pytest.approx(values[key], abs=2e-15 * 0.01 * math.sqrt(area))
 
 
+@pytest.mark.parametrize("picofarads, drawn", [(0.00265, True), (0.0026, False)])
+def test_output_miller_at_the_edge_of_capm_width(capsys, tmp_path, picofarads, drawn):
+    # 2.65 fF draws a side of 1.00 um and 2.6 fF one of 0.99 um, under the 1 um of capm.1.
+    spec = variant(tmp_path / "ddcc.toml", {"output_miller": picofarads}, "loop")
+    code, error, output = size_into(capsys, tmp_path, spec)
+    if drawn:
+        assert code == 0, error
+    else:
+        assert_stopped(code, error, output, "Cm of 2.6 fF is narrower than the 1 um that capm.1 allows")
+
+
+def test_damping_of_part_of_a_segment_stops(capsys, tmp_path):
+    spec = variant(tmp_path / "ddcc.toml", {"damping_squares": 95.0}, "loop")
+    assert_stopped(*size_into(capsys, tmp_path, spec), "damping_squares 95 is not a whole number of R_D's segments")
+
+
 def test_replica_followers_run_at_the_cascode_density(record):
     cascode, follower = record["by_name"]["MZPC"], record["by_name"]["MZD"]
     assert (follower["w"], follower["l"]) == (cascode["w"], cascode["l"])
