@@ -65,7 +65,7 @@ lut: $(TABLES)
 signoff: build
 	signoff run signoff/ddcc.toml
 
-test: setup $(TABLES)
+test: setup $(TABLES) $(GDS)
 	$(PY) -m pytest -q
 
 check: test build

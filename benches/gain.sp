@@ -30,19 +30,15 @@ xdut y1 y2 y3 x z ibias vdd 0 ddcc
 .include ddcc_nodes.ctl
 set restarts = 0
 * Each point is its own operating point. Its X and inputs are printed in mV from VREF, so that echo's six digits
-* fall on the step. A point that left the rails after a restart is printed void. benches/gain.py takes the errors.
+* fall on the step. benches/gain.py takes the errors.
 foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
   set hold = ( vpoint=$point )
   .include operating_point.ctl
-  if $stray = 0
-    let dx = (v(x) - v(ref))*1000
-    let d1 = (v(y1) - v(ref))*1000
-    let d2 = (v(y2) - v(ref))*1000
-    let d3 = (v(y3) - v(ref))*1000
-    echo "point $point x $&dx y1 $&d1 y2 $&d2 y3 $&d3"
-  else
-    echo "point $point void"
-  end
+  let dx = (v(x) - v(ref))*1000
+  let d1 = (v(y1) - v(ref))*1000
+  let d2 = (v(y2) - v(ref))*1000
+  let d3 = (v(y3) - v(ref))*1000
+  echo "point $point x $&dx y1 $&d1 y2 $&d2 y3 $&d3"
 end
 echo "restarts = $restarts"
 .endc

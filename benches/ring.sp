@@ -17,22 +17,18 @@ xdut y y y x z ibias vdd 0 ddcc
 .include ddcc_nodes.ctl
 set restarts = 0
 .include operating_point.ctl
-if $stray = 0
-  * The supplies' power-up ramps would restart the block in the transient, so they are held at their levels.
-  let level = v(vdd)
-  set supply = "$&level"
-  let level = @ibias[dc]
-  set bias = "$&level"
-  alter @vsupply[pwl] = [ 0 $supply 1 $supply ]
-  alter @ibias[pwl] = [ 0 $bias 1 $bias ]
-  alter @ikick[pulse] = [ 0 1u 0.2u 1n 1n 20n 10u 0 ]
-  tran 1n 3u 0 1n
-  meas tran swing pp v(x) from=2u to=3u
-  let microvolts = swing*1e6
-  echo "ring_uv = $&microvolts"
-else
-  echo "the operating point left the rails after a restart, so this run gives no ringing"
-end
+* The supplies' power-up ramps would restart the block in the transient, so they are held at their levels.
+let level = v(vdd)
+set supply = "$&level"
+let level = @ibias[dc]
+set bias = "$&level"
+alter @vsupply[pwl] = [ 0 $supply 1 $supply ]
+alter @ibias[pwl] = [ 0 $bias 1 $bias ]
+alter @ikick[pulse] = [ 0 1u 0.2u 1n 1n 20n 10u 0 ]
+tran 1n 3u 0 1n
+meas tran swing pp v(x) from=2u to=3u
+let microvolts = swing*1e6
+echo "ring_uv = $&microvolts"
 echo "restarts = $restarts"
 .endc
 .end

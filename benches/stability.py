@@ -5,12 +5,15 @@ import subprocess
 import sys
 from pathlib import Path
 
-from dogmid.predict import NUMBER, PredictionError, cut
+from dogmid.predict import NUMBER, PredictionError, cut, transconductor_width
 
 BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
 FILES = ("stability.sp", "operating_point.ctl", "ddcc_state.inc", "ddcc_nodes.ctl")
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
 SCALE_LINE = ".param ibias_scale=1\n"
+MARGIN = re.compile(rf"(?m)^phase_margin_deg = ({NUMBER})\s*$")
+POINTS = 3
 
 
 class BenchError(RuntimeError):
@@ -29,11 +32,17 @@ def main():
     for path in (header, netlist, *(BENCHES / name for name in FILES)):
         if not path.is_file():
             raise BenchError(f"no file at {path}")
-    (folder / "ddcc_cut.spice").write_text(cut(netlist.read_text(), netlist))
+    # The loop is cut at the gates on X that belong to the transconductor, found through the gm cell's instance on
+    # the schematic and among the flat devices of an extracted netlist alike.
+    width = transconductor_width(ROOT / "specs" / "ddcc_gm.toml")
+    (folder / "ddcc_cut.spice").write_text(cut(netlist.read_text(), netlist, width))
     if header.resolve() != (folder / "header.spice").resolve():
         shutil.copy(header, folder / "header.spice")
     for name in FILES:
         shutil.copy(BENCHES / name, folder / name)
+    # signoff writes the project's path for $ROOT in a deck, but not in the files of a command.
+    control = folder / "operating_point.ctl"
+    control.write_text(control.read_text().replace("$ROOT", str(ROOT)))
     # signoff gives a command its parameters in the environment, not in the header, so the crossings of IBIAS
     # reach the deck only through this line.
     scale = os.environ.get("SIGNOFF_IBIAS_SCALE")
@@ -49,6 +58,15 @@ def main():
     print(done.stderr, end="", file=sys.stderr)
     if done.returncode != 0 or ERROR.search(done.stdout + done.stderr):
         raise BenchError(f"ngspice failed on {folder / 'stability.sp'} (exit {done.returncode})")
+    margins(done.stdout)
+
+
+def margins(output):
+    """The phase margins that a run printed, one at each forced current, or a stop."""
+    found = [float(value) for value in MARGIN.findall(output)]
+    if len(found) != POINTS:
+        raise BenchError(f"the run printed {len(found)} phase margins, not one at each of the {POINTS} points")
+    return found
 
 
 if __name__ == "__main__":

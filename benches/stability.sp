@@ -32,20 +32,16 @@ set restarts = 0
 foreach forced -20u 0 20u
   set hold = ( ix=$forced )
   .include operating_point.ctl
-  if $stray = 0
-    ac dec 100 1k 1g
-    let loop = -v(x)/v(xf)
-    let gain = db(loop)
-    let phase = 180/pi*cph(loop)
-    meas ac unity when gain = 0 fall = 1
-    meas ac lag find phase when gain = 0 fall = 1
-    let margin = 180 + lag
-    let megahertz = unity/1e6
-    echo "unity_mhz = $&megahertz"
-    echo "phase_margin_deg = $&margin"
-  else
-    echo "point $forced void"
-  end
+  ac dec 100 1k 1g
+  let loop = -v(x)/v(xf)
+  let gain = db(loop)
+  let phase = 180/pi*cph(loop)
+  meas ac unity when gain = 0 fall = 1
+  meas ac lag find phase when gain = 0 fall = 1
+  let margin = 180 + lag
+  let megahertz = unity/1e6
+  echo "unity_mhz = $&megahertz"
+  echo "phase_margin_deg = $&margin"
 end
 echo "restarts = $restarts"
 .endc

@@ -32,18 +32,14 @@ foreach move 0 -0.3 0.3
   foreach forced 0 -1u 1u -2u 2u -5u 5u -10u 10u -20u 20u
     set hold = ( vmove=$move ix=$forced )
     .include operating_point.ctl
-    if $stray = 0
-      let level = v(x)
-      let current = i(vzm)*1e9
-      echo "point $move $forced x $&level iz_na $&current"
-      if $forced = 0
-        echo "offset_na = $&current"
-      else
-        let error = abs(i(vzm)/$forced - 1)*100
-        echo "error_pct = $&error"
-      end
+    let level = v(x)
+    let current = i(vzm)*1e9
+    echo "point $move $forced x $&level iz_na $&current"
+    if $forced = 0
+      echo "offset_na = $&current"
     else
-      echo "point $move $forced void"
+      let error = abs(i(vzm)/$forced - 1)*100
+      echo "error_pct = $&error"
     end
   end
 end

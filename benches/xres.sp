@@ -23,31 +23,16 @@ xdut y y y x z ibias vdd 0 ddcc
 .control
 .include ddcc_nodes.ctl
 set restarts = 0
-* Each forced I(X) is its own operating point. X and the currents of MXN and MZN are printed at each, and the
-* resistance is the largest abs(V(X)) for 1 A into X from 10 Hz to 100 kHz.
+* Each forced I(X) is its own operating point. X is printed at each, and the resistance is the largest abs(V(X)) for 1 A into X from 10 Hz to 100 kHz.
 foreach forced -20u 0 20u
   set hold = ( ix=$forced )
   .include operating_point.ctl
-  if $stray = 0
-    let xn = 0
-    foreach finger $mxn
-      let xn = xn + @{$finger}[id]
-    end
-    let zn = 0
-    foreach finger $mzn
-      let zn = zn + @{$finger}[id]
-    end
-    let level = v(x)
-    let xn = xn*1e6
-    let zn = zn*1e6
-    echo "point $forced x $&level mxn $&xn mzn $&zn"
-    ac dec 20 10 100k
-    let resistance = abs(v(x))
-    meas ac largest max resistance
-    echo "rx_ohm = $&largest"
-  else
-    echo "point $forced void"
-  end
+  let level = v(x)
+  echo "point $forced x $&level"
+  ac dec 20 10 100k
+  let resistance = abs(v(x))
+  meas ac largest max resistance
+  echo "rx_ohm = $&largest"
 end
 echo "restarts = $restarts"
 .endc

@@ -26,49 +26,30 @@ xdut y y y x z ibias vdd 0 ddcc
 .include ddcc_nodes.ctl
 set restarts = 0
 * At each forced I(X) and each level of Z, rz is 20 mV over the change of I(Z) between Z 10 mV below and 10 mV
-* above the level. X and the currents of MXN and MZN are printed at the level itself.
+* above the level. X and Z are printed at the level itself.
 foreach forced -20u 0 20u
   foreach level -0.15 0 0.15
-    set found = 0
     foreach offset 0 -0.01 0.01
       let step = $level + $offset
       set step = "$&step"
       set hold = ( ix=$forced vstep=$step )
       .include operating_point.ctl
-      if $stray = 0
-        let count = $found + 1
-        set found = "$&count"
-        if $offset = 0
-          let xn = 0
-          foreach finger $mxn
-            let xn = xn + @{$finger}[id]
-          end
-          let zn = 0
-          foreach finger $mzn
-            let zn = zn + @{$finger}[id]
-          end
-          let xlevel = v(x)
-          let zlevel = v(z)
-          let xn = xn*1e6
-          let zn = zn*1e6
-          echo "point $forced $level x $&xlevel z $&zlevel mxn $&xn mzn $&zn"
-        end
-        * Each operating point is a plot of its own. The step takes the current below from its plot, since a variable
-        * would keep only six digits of it.
-        if $offset = -0.01
-          set below = $curplot
-        end
-        if $offset = 0.01
-          let change = i(vzm) - {$below}.vzm#branch
-        end
+      if $offset = 0
+        let xlevel = v(x)
+        let zlevel = v(z)
+        echo "point $forced $level x $&xlevel z $&zlevel"
+      end
+      * Each operating point is a plot of its own. The step takes the current below from its plot, since a variable
+      * would keep only six digits of it.
+      if $offset = -0.01
+        set below = $curplot
+      end
+      if $offset = 0.01
+        let change = i(vzm) - {$below}.vzm#branch
       end
     end
-    if $found = 3
-      let resistance = 0.02/change/1e6
-      echo "rz_mohm = $&resistance"
-    else
-      echo "point $forced $level void"
-    end
+    let resistance = 0.02/change/1e6
+    echo "rz_mohm = $&resistance"
   end
 end
 echo "restarts = $restarts"

@@ -133,8 +133,8 @@ The third review measured the sized schematic, its benches and its code with ind
      - test or run that covers it
    * - T1
      - One of 100 fresh offset samples kept a state with R_A's inner nodes at 4.7e8 V, where the kit's xhigh_po expression turns negative, and failed the offset row.
-     - Every bench finds its points through ``benches/operating_point.ctl``. It starts ``op`` from nodesets at the power-up state that ``dogmid state ddcc`` writes, checks every node of the block against the rails, restarts from a power-up ramp once, and voids a point that still fails. Each deck prints its restarts. ngspice's transient fallback is off.
-     - ``tests/test_operating_point.py``: ``test_a_stray_point_restarts_from_power_up`` plants that sample's state and reads the offset of the clean run, ``test_a_point_that_stays_outside_the_rails_voids_the_run``, ``test_bench_finds_its_point_through_the_guard``, ``test_guard_turns_off_the_transient_fallback``, ``test_node_list_matches_the_nodesets`` and ``test_state_check_at_the_rails``. The 100-sample runs at seeds 1225 and 1226 and the reruns of the crossings are in ``doc/studies/ddcc_schematic.md``. The ``[[rebuilt]]`` entries hold the committed nodesets to the netlist.
+     - Every bench finds its points through ``benches/operating_point.ctl``. It starts ``op`` from nodesets at the power-up state that ``dogmid state ddcc`` writes, checks every node of the block against the rails, restarts from a power-up ramp once, and voids the whole run where a point still fails. Each deck prints its restarts. ngspice's transient fallback is off.
+     - ``tests/test_operating_point.py``: ``test_a_stray_point_restarts_from_power_up`` plants that sample's state and reads the offset of the clean run, ``test_a_node_that_stays_past_a_rail_voids_the_run``, ``test_bench_finds_its_point_through_the_guard``, ``test_guard_turns_off_the_transient_fallback_and_voids_a_failed_point``, ``test_nodesets_name_only_nets_that_every_netlist_keeps`` and ``test_state_check_at_the_rails``. The 100-sample runs at seeds 1225 and 1226 and the reruns of the crossings are in ``doc/studies/ddcc_schematic.md``. The ``[[rebuilt]]`` entries hold the committed nodesets to the netlist.
    * - T2
      - The X resistance reaches 99 ohm at ss and I(X) = -20 uA, and the loop has 41 to 47 degrees of phase margin.
      - The loop is redesigned (``doc/studies/x_follower_loop.md``): Cc from X through R_C into OS, the source of MN4, so that the loop band sees only the capacitance on O, with Cm = 30 fF from O to X to keep the inner loop stable, wider fold cascodes with bodies on their sources, and VCN lowered. The phase margin at ff holds 60 degrees by 0.6 degrees, and misses at some of ff's crossings.
@@ -155,6 +155,66 @@ The third review measured the sized schematic, its benches and its code with ind
      - A power-up run of several cells at ss reached 3.6e7 V on one cell's R_A, and the same expression hides R_D's temperature coefficient.
      - R_D is drawn as 480 squares of res_high_po_0p69 in 16 segments, 164 kohm at tt as before. Its body is a plain resistor whose tc1 and tc2 ngspice applies, so R_D rises 6% at 125 C instead of being held flat. The model gap row is gone from ``signoff/pending``. The cell is 9795 um2 and passes drc, lvs, pex and rebuilt in ``signoff run signoff/ddcc.toml``.
      - ``doc/studies/gm_cell.md`` reruns the slope and case 1 at every corner and crossing, the cell's offset over 30 samples and the gain error sigma over 100 samples. ``signoff sim signoff/ddcc.toml offset --schematic --samples 100 --seed 1228 -j 2`` meets the offset row at -4.83 mV with no restart, and no run of ``doc/studies/ddcc_schematic.md`` needed a restart. The old offset bench at the T1 seed keeps every node of the new block inside the rails. We did not rebuild the test circuit of several cells that found the power-up state, so that case itself was not rerun. ``tests/test_operating_point.py`` keeps the block with res_xhigh_po as a test case for the guard.
+
+Fourth review
+-------------
+
+The fourth review read the plan's layout and fault sections and tried each case with ``signoff extract`` of the drawn gm cell, small ngspice decks and ``make -n`` in a copy. Its cases L1 to L5 are below. Its probes of the benches, which found the benches dropping a failed point, follow them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 26 30
+
+   * - id
+     - failing case
+     - fix
+     - test, run or issue that covers it
+   * - L1
+     - The nodesets named every node of the block through a parameter, ``.nodeset v(xdut.xgm.ra_1)={state_scale*state29}`` among them. The extracted gm cell names the joints of R_D by their position, and ngspice stops on a parameter-valued nodeset on a missing node, so every bench run on an extracted netlist would be void.
+     - ``dogmid state ddcc`` now writes nodesets only on the ports that the block drives and on the DDCC+'s own nets, without the nets inside the gm cell or a kit device and without the joints of R_C's segments. The restart carries the same nodes. The rail check no longer reads a list of names: ``benches/rails.py`` reads every node of the instance from the op's raw file. No bench reads a device by name. The top cell must keep the names of the nets that the nodesets name, by a label on each where a layout fault could lose it.
+     - ``tests/test_benches.py`` runs every bench at tt on the committed schematic and on it with the gm cell that ``signoff extract`` writes, and holds the DC figures of both together (``test_every_bench_runs_on_both_netlists``, ``test_dc_figures_agree_on_both_netlists``, ``test_gain_errors_agree_on_both_netlists``, ``test_rail_check_reads_the_nets_that_the_extraction_names_by_position``). ``tests/test_operating_point.py``: ``test_nodesets_name_only_nets_that_every_netlist_keeps``. The labels of the top cell are for the issue that draws it (the DDCC+ layout, part 2).
+   * - L2
+     - A circuit fault that patches a spec and rebuilds only ``build/`` leaves ``cells/*.spice``, which signoff simulates, unchanged.
+     - The unbalance_quad entry builds with ``make build views``, which remakes the committed schematics. The other circuit faults patch ``cells/ddcc.spice`` itself and have no build.
+     - The faults check of ``signoff run signoff/ddcc.toml`` on a copy with the entry, in which unbalance_quad turns the offset row's schematic item from pass to fail (``doc/studies/ddcc_schematic.md``). The swap of Y1 and Y2 comes with the top cell's issue.
+   * - L3
+     - The quad could not be unbalanced: a width for M1 alone was refused, and every island was drawn from the first device.
+     - A device of the quad may carry its own ``w``, which the schematic writes and the layout draws, each island sized for the widest device.
+     - ``tests/test_sizes.py``, ``tests/test_quad.py`` and ``tests/test_ddcc_gm_layout.py`` hold a 5.5 um M1 in the schematic and in the GDS, with the other devices unchanged. ``tests/test_unbalance_quad.py`` applies the fault's patch to a copy.
+   * - L4
+     - With a stub top cell, ``make -n`` after an edit of ``specs/ddcc_gm.toml`` called ``build/gds/ddcc.gds`` up to date.
+     - Not built here, since the top cell has no layout rule yet.
+     - The Makefile test of the first layout issue (the DDCC+ layout, part 1).
+   * - L5
+     - The extracted gm cell holds about 75 fF between neighbouring source nets, across R_D, which puts a zero near 13 MHz in each pair's Gm and moves the phase margin.
+     - Not built here. The loop network of ``dogmid size`` and ``dogmid predict`` is to take this capacitance from the extracted gm cell.
+     - With the extracted gm cell the stability bench reads 78.0 degrees at tt and I(X) = -20 uA against 67.1 on the schematic, and the bandwidth from Y3 rises from 5.38 to 7.35 MHz with 3.1 dB of peaking (``doc/studies/ddcc_schematic.md``). The post-layout study and the prediction against the extracted run are for the DDCC+ layout, part 2.
+
+.. list-table:: Probes of the benches
+   :header-rows: 1
+   :widths: 36 30 34
+
+   * - what the probe showed
+     - fix
+     - test that covers it
+   * - A point whose op left the rails after its restart dropped out, and the row was judged on the points left. The stability command exited 0 with a void point.
+     - ``benches/operating_point.ctl`` ends the run with ``quit 1`` on such a point, so signoff voids the whole run. The stability command exits 2 on a failed run and on any count of margins but three.
+     - ``tests/test_benches.py``: ``test_xres_voids_its_run_when_one_point_strays`` and ``test_stability_exits_when_one_point_strays``, with the patch ``tests/faults/rail_trap.patch``, whose node leaves the rails only at I(X) = -20 uA, and ``test_stability_wants_a_margin_at_each_point``. ``tests/test_operating_point.py``: ``test_a_node_that_stays_past_a_rail_voids_the_run``.
+   * - The rail check passed nodes that the netlist lacked, since ngspice only warns on a missing vector in ``if``.
+     - The check reads the op's raw file and judges every node whose name lies inside the instance xdut, device nodes among them, and a check that cannot read the file voids the run.
+     - ``tests/test_operating_point.py``: ``test_rail_check_at_each_rail``, ``test_rail_check_reads_every_node_of_the_block``, ``test_rail_check_refuses_a_missing_or_garbled_raw_file``, ``test_a_failed_check_voids_the_run``. The trap's node carries a position name that no list holds.
+   * - A failed op was taken as a point, with the vectors that the last op left.
+     - A failed op makes no plot, so the guard counts the plots around ``op`` and treats a failed op as a stray point.
+     - ``tests/test_benches.py``: ``test_xres_voids_its_run_on_an_operating_point_that_fails``, with I(X) forced to 1 kA.
+   * - ``dogmid state`` took a power-up run that stopped at 4 us.
+     - The run must reach its 500 us with VDD at 1.8 V.
+     - ``tests/test_operating_point.py``: ``test_power_up_run_must_reach_its_end`` and ``test_state_refuses_a_power_up_run_that_stopped_early``.
+   * - ``dogmid predict`` measured one finger of each device and multiplied it by the record's count, so it did not see a missing finger.
+     - The deck prints every finger, the parse adds them, and a netlist whose finger count differs from the record stops predict before any run.
+     - ``tests/test_predict.py``: ``test_netlist_short_of_a_finger_stops``, ``test_parse_sums_fingers_that_differ``, ``test_predict_command_stops_on_a_missing_finger_before_any_run``.
+   * - The locked limits were read with a negative or zero supply, a temperature below absolute zero, a vref of nan or a string, and params that were no table.
+     - ``dogmid.inputs.locked_limits`` refuses each. ``signoff validate`` accepts the supplies and the temperature, which stands on ``signoff/pending`` as a ``tool:`` row.
+     - ``tests/test_inputs.py``: ``test_garbled_corner_stops_with_one_error`` and ``test_bounds_accept_inside_and_refuse_past``.
 
 Fifth review
 ------------

@@ -30,6 +30,9 @@ def _prepare(folder, corner, cells):
     folder.mkdir(parents=True, exist_ok=True)
     for name in SHARED:
         shutil.copy(BENCHES / name, folder / name)
+    # signoff writes the project's path for $ROOT in a deck and what it includes.
+    control = folder / "operating_point.ctl"
+    control.write_text(control.read_text().replace("$ROOT", str(ROOT)))
     (folder / "cells.spice").write_text("".join((Path(cells) / f"{name}.spice").read_text()
                                                 for name in ("ddcc_gm", "ddcc")))
     # signoff's own start-up lines. ng_nomodcheck matters: the pfet bin of MBC, 1/20 um, fails the model check at ss.
@@ -38,13 +41,22 @@ def _prepare(folder, corner, cells):
     return {"PATH": os.environ["PATH"], "SPICE_USERINIT_DIR": str(folder)}
 
 
-def run_deck(folder, bench, corner="tt", cells=CELLS, deck=None):
-    """One deck of benches/ at one locked corner, in folder, with the cells of cells. Returns what ngspice printed."""
+def deck_run(folder, bench, corner="tt", cells=CELLS, deck=None):
+    """One deck of benches/ at one locked corner, in folder, with the cells of cells. Returns ngspice's exit status
+    and what it printed."""
     environment = _prepare(folder, corner, cells)
     lines = (deck if deck is not None else (BENCHES / f"{bench}.sp").read_text()).splitlines()
     (folder / "run.sp").write_text("\n".join([lines[0], *header(corner), ".include cells.spice", *lines[1:]]) + "\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    return done.stdout + done.stderr
+    return done.returncode, done.stdout + done.stderr
+
+
+def run_deck(folder, bench, corner="tt", cells=CELLS, deck=None):
+    """What one deck printed, where ngspice finished it."""
+    status, output = deck_run(folder, bench, corner, cells, deck)
+    if status != 0:
+        pytest.fail(f"ngspice exited {status} on {folder / 'run.sp'}:\n{output[-2000:]}")
+    return output
 
 
 def run_stability(folder, corner="tt", cells=CELLS, scale=None):

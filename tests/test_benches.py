@@ -10,28 +10,58 @@ from bench_run import BENCHES, CELLS, NUMBER, ROOT, values
 
 VREF = 1.1
 FAULTS = ROOT / "tests" / "faults"
-POINT = re.compile(rf"(?m)^point (\S+) x ({NUMBER}) mxn ({NUMBER}) mzn ({NUMBER})\s*$")
-ZPOINT = re.compile(rf"(?m)^point (\S+) (\S+) x ({NUMBER}) z ({NUMBER}) mxn ({NUMBER}) mzn ({NUMBER})\s*$")
+POINT = re.compile(rf"(?m)^point (\S+) x ({NUMBER})\s*$")
+ZPOINT = re.compile(rf"(?m)^point (\S+) (\S+) x ({NUMBER}) z ({NUMBER})\s*$")
 TPOINT = re.compile(rf"(?m)^point (\S+) (\S+) x ({NUMBER}) iz_na ({NUMBER})\s*$")
 FORCED = {"-20u": -20e-6, "0": 0.0, "20u": 20e-6, "-1u": -1e-6, "1u": 1e-6, "-2u": -2e-6, "2u": 2e-6,
           "-5u": -5e-6, "5u": 5e-6, "-10u": -10e-6, "10u": 10e-6}
 
 
+DECKS = ("gain", "offset", "supply", "xres", "zres", "tracking", "bw", "thd", "ring")
+
+
+def run_all(folder, cells):
+    """What each deck of the block and the stability command printed, run once at tt with the cells of cells, and
+    under the key folder the folder of the runs."""
+    found = {bench: bench_run.run_deck(folder / bench, bench, cells=cells) for bench in DECKS}
+    found["folder"] = folder
+    status, found["stability"] = bench_run.run_stability(folder / "stability", cells=cells)
+    assert status == 0, found["stability"][-2000:]
+    return found
+
+
 @pytest.fixture(scope="module")
 def logs(tmp_path_factory):
-    """Each deck of the block run once at tt."""
-    return {bench: bench_run.run_deck(tmp_path_factory.mktemp(bench), bench)
-            for bench in ("xres", "zres", "tracking", "bw", "thd", "ring")}
+    return run_all(tmp_path_factory.mktemp("schematic"), CELLS)
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    """The committed DDCC+ with the gm cell that signoff extracts from build/gds/ddcc_gm.gds in place of its
+    schematic."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    if not (ROOT / "build" / "gds" / "ddcc_gm.gds").is_file():
+        pytest.fail("no build/gds/ddcc_gm.gds; make layouts draws it")
+    done = subprocess.run(["signoff", "extract", "signoff/ddcc.toml", "ddcc_gm"], cwd=ROOT, capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    text = (ROOT / "build" / "extracted" / "ddcc_gm.spice").read_text()
+    cells = tmp_path_factory.mktemp("extracted_cells")
+    (cells / "ddcc_gm.spice").write_text(text)
+    shutil.copy(CELLS / "ddcc.spice", cells / "ddcc.spice")
+    return cells
+
+
+@pytest.fixture(scope="module")
+def extracted_logs(tmp_path_factory, extracted):
+    return run_all(tmp_path_factory.mktemp("extracted"), extracted)
 
 
 # X RESISTANCE
-def test_xres_points_differ_by_twenty_microamps(logs):
+def test_xres_holds_x_at_each_forced_current(logs):
     points = POINT.findall(logs["xres"])
     assert [point[0] for point in points] == ["-20u", "0", "20u"]
-    for column in (2, 3):
-        currents = [float(point[column]) for point in points]
-        assert currents[1] - currents[0] == pytest.approx(20.0, rel=0.01)
-        assert currents[2] - currents[1] == pytest.approx(20.0, rel=0.01)
     assert all(abs(float(point[1]) - VREF) < 1e-3 for point in points)
 
 
@@ -47,7 +77,7 @@ def test_zres_holds_x_and_sets_z_at_each_of_nine_points(logs):
     points = ZPOINT.findall(logs["zres"])
     assert [(point[0], point[1]) for point in points] == [(forced, level) for forced in ("-20u", "0", "20u")
                                                           for level in ("-0.15", "0", "0.15")]
-    for forced, level, x, z, *_ in points:
+    for forced, level, x, z in points:
         assert abs(float(x) - VREF) < 1e-3
         assert float(z) == pytest.approx(VREF + float(level), abs=1e-6)
     assert len(values(logs["zres"], "rz_mohm")) == 9
@@ -118,9 +148,17 @@ def stability_on(tmp_path, old, new):
 
 
 def test_stability_command_fails_on_a_block_it_cannot_cut(tmp_path):
-    status, output = stability_on(tmp_path, "Xgm Y1 Y2 Y3 X P N", "Xgain Y1 Y2 Y3 X P N")
-    assert status == 2 and "does not hold the lines" in output
+    # With the gm cell's X port on another net, no gate of the transconductor is on X.
+    status, output = stability_on(tmp_path, "Xgm Y1 Y2 Y3 X P N", "Xgm Y1 Y2 Y3 Z P N")
+    assert status == 2 and "holds no gate on net X of ddcc" in output
     assert not (tmp_path / "run" / "ddcc_cut.spice").exists()
+
+
+def test_stability_command_fails_on_a_gate_on_x_that_is_not_the_transconductor(tmp_path):
+    status, output = stability_on(tmp_path, "XCM O X sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72",
+                                  "XCM O X sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72\n"
+                                  "XMTRAP VSS X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1")
+    assert status == 2 and "are 81 um wide, not the 80 um of the transconductor" in output
 
 
 def test_stability_command_fails_on_a_broken_block(tmp_path):
@@ -150,7 +188,9 @@ def test_stability_prints_a_margin_and_unity_gain_at_each_point(tmp_path):
     margins, unity = values(output, "phase_margin_deg"), values(output, "unity_mhz")
     assert len(margins) == len(unity) == 3
     assert all(0 < margin < 90 for margin in margins) and all(0.5 < one < 50 for one in unity)
-    assert (tmp_path / "ddcc_cut.spice").read_text().count(" XF P N ") == 1
+    text = (tmp_path / "ddcc_cut.spice").read_text()
+    assert text.count("Xgm Y1 Y2 Y3 X P N IBIAS VDD VSS XF ddcc_gm_cut") == 1
+    assert len(re.findall(r"(?m)^XM4_\d+ N XF S4 ", text)) == 16
 
 
 # PLANTED FAULTS
@@ -164,7 +204,7 @@ def patched(tmp_path, name):
     return (tmp_path / "cells" / "ddcc.spice").read_text()
 
 
-@pytest.mark.parametrize("name", ["halve_x_follower", "starve_z_rgc", "drop_output_miller"])
+@pytest.mark.parametrize("name", ["halve_x_follower", "starve_z_rgc", "drop_output_miller", "rail_trap"])
 def test_fault_patch_says_it_is_deliberate(name):
     assert "Deliberate test bug" in (FAULTS / f"{name}.patch").read_text().split("\n")[0]
 
@@ -191,3 +231,110 @@ def test_ring_catches_the_inner_loop_without_cm(tmp_path):
     shutil.copy(CELLS / "ddcc_gm.spice", tmp_path / "cells" / "ddcc_gm.spice")
     log = bench_run.run_deck(tmp_path / "run", "ring", cells=tmp_path / "cells")
     assert values(log, "ring_uv")[0] > 1e5
+
+
+# POINTS THAT FAIL
+VOID = "so the run is void"
+
+
+def trapped_cells(tmp_path):
+    cells = tmp_path / "cells"
+    patched(tmp_path, "rail_trap")
+    shutil.copy(CELLS / "ddcc_gm.spice", cells / "ddcc_gm.spice")
+    return cells
+
+
+def test_xres_voids_its_run_when_one_point_strays(tmp_path):
+    cells = trapped_cells(tmp_path)
+    # The trap holds at the other two points, so it is the review's case of one point out of three.
+    deck = (BENCHES / "xres.sp").read_text().replace("foreach forced -20u 0 20u", "foreach forced 0 20u")
+    assert len(values(bench_run.run_deck(tmp_path / "held", "xres", cells=cells, deck=deck), "rx_ohm")) == 2
+    status, log = bench_run.deck_run(tmp_path / "run", "xres", cells=cells)
+    assert status != 0 and VOID in log
+    assert "the first xdut.net_134_48_22_73" in log and values(log, "rx_ohm") == []
+
+
+def test_stability_exits_when_one_point_strays(tmp_path):
+    status, output = bench_run.run_stability(tmp_path / "run", cells=trapped_cells(tmp_path))
+    assert status == 2 and VOID in output and "ngspice failed" in output
+
+
+def test_xres_voids_its_run_on_an_operating_point_that_fails(tmp_path):
+    deck = (BENCHES / "xres.sp").read_text().replace("foreach forced -20u 0 20u", "foreach forced 1e3")
+    status, log = bench_run.deck_run(tmp_path, "xres", deck=deck)
+    assert status != 0 and VOID in log and values(log, "rx_ohm") == []
+
+
+def test_supply_voids_its_run_where_ibias_does_not_rise(tmp_path):
+    deck = (BENCHES / "supply.sp").read_text().replace("alterparam ibias_raise = 1.2", "alterparam ibias_raise = 1.1")
+    status, log = bench_run.deck_run(tmp_path, "supply", deck=deck)
+    assert status != 0 and "IBIAS did not rise to 1.2 times" in log
+
+
+@pytest.mark.parametrize("count, holds", [(2, False), (3, True), (4, False)])
+def test_stability_wants_a_margin_at_each_point(count, holds):
+    sys.path.insert(0, str(BENCHES))
+    import stability
+    output = "".join(f"phase_margin_deg = {60 + point}\n" for point in range(count))
+    if holds:
+        assert stability.margins(output) == [60, 61, 62]
+    else:
+        with pytest.raises(stability.BenchError, match=f"printed {count} phase margins"):
+            stability.margins(output)
+
+
+# THE EXTRACTED GM CELL
+def test_extracted_gm_cell_is_renumbered_and_names_nets_by_position(extracted):
+    text = (extracted / "ddcc_gm.spice").read_text()
+    assert re.search(r"(?m)^\.subckt ddcc_gm Y1 Y2 Y3 X P N VBN VDD VSS$", text)
+    assert re.search(r"(?m)^X0 ", text) and not re.search(r"(?m)^XM\d", text)
+    assert re.search(r"\bnet_\d+_", text)
+
+
+@pytest.mark.parametrize("bench", [*DECKS, "stability"])
+def test_every_bench_runs_on_both_netlists(logs, extracted_logs, bench):
+    for found in (logs, extracted_logs):
+        assert values(found[bench], "restarts") == [0]
+
+
+def test_rail_check_reads_the_nets_that_the_extraction_names_by_position(extracted_logs):
+    sys.path.insert(0, str(BENCHES))
+    import rails
+    folder = extracted_logs["folder"] / "offset"
+    block = rails.block(rails.read(folder / "rails.raw"))
+    assert any(name.startswith("xdut.xgm.net_") for name in block)
+    assert any(name.startswith("m.xdut.xgm.x0.") for name in block)
+
+
+# DC figures move only by the extracted junctions, so they agree to within a few digits of the printed figure.
+AGREE = {"vos_mv": (0.01, 0), "idd_ua": (0.01, 0), "error_pct": (1e-4, 0), "offset_na": (0.01, 0),
+         "rz_mohm": (0, 0.005), "rx_ohm": (0, 0.01)}
+
+
+@pytest.mark.parametrize("bench, name", [("offset", "vos_mv"), ("supply", "idd_ua"), ("tracking", "error_pct"),
+                                         ("tracking", "offset_na"), ("zres", "rz_mohm"), ("xres", "rx_ohm")])
+def test_dc_figures_agree_on_both_netlists(logs, extracted_logs, bench, name):
+    schematic, extraction = values(logs[bench], name), values(extracted_logs[bench], name)
+    absolute, relative = AGREE[name]
+    assert len(schematic) == len(extraction) > 0
+    assert extraction == pytest.approx(schematic, abs=absolute, rel=relative)
+
+
+def test_gain_errors_agree_on_both_netlists(logs, extracted_logs, tmp_path):
+    sys.path.insert(0, str(BENCHES))
+    import gain
+    found = []
+    for name, log in (("schematic", logs), ("extracted", extracted_logs)):
+        (tmp_path / name).write_text(log["gain"])
+        found.append(gain.errors(gain.points(gain.read_log(tmp_path / name))))
+    assert found[1] == pytest.approx(found[0], abs=0.005)
+
+
+def test_stability_cuts_the_extracted_gm_cell_at_the_gates_of_m4(extracted_logs):
+    folder = extracted_logs["folder"] / "stability"
+    text = (folder / "ddcc_cut.spice").read_text()
+    inside = text[text.index(".subckt ddcc_gm_cut "):]
+    inside = inside[:inside.index(".ends")]
+    assert len(re.findall(r"(?m)^X\d+ \S+ XF \S+ \S+ sky130_fd_pr__nfet_01v8 ", inside)) == 16
+    assert re.search(r"(?m)^Cw\d+ \S+ X \S+$|^Cw\d+ X \S+ \S+$", inside)
+    assert len(values(extracted_logs["stability"], "phase_margin_deg")) == 3

@@ -241,6 +241,25 @@ def quad_figures(found):
     }
 
 
+def finger_widths(block, quad):
+    """Per device, the width of each finger, as the height of the diffusion under it."""
+    diffusion = boxes(block, "diff")
+    found = {}
+    for name, own in islands(block, quad).items():
+        for _, fingers, _ in own:
+            for finger in fingers:
+                [under] = [box for box in diffusion if overlap(box, finger) and finger[1] < box[1] and box[3] < finger[3]]
+                found.setdefault(name, []).append(round(under[3] - under[1], 4))
+    return found
+
+
+def island_fingers(block, quad):
+    """Per device, its fingers about the centre of their island, island by island."""
+    return {name: sorted(tuple(round(value - centre[index % 2], 4) for index, value in enumerate(finger))
+                         for centre, fingers, _ in own for finger in fingers)
+            for name, own in islands(block, quad).items()}
+
+
 # RESISTORS
 
 
@@ -324,11 +343,16 @@ def spec():
     return ddcc_gm.load(SPEC)
 
 
+def drawn(sizes, folder):
+    """The cells of the layout drawn from sizes, read back from their GDS in folder."""
+    gds = folder / "ddcc_gm.gds"
+    ddcc_gm.layout(sizes).write_gds(gds)
+    return read(gds)
+
+
 @pytest.fixture(scope="module")
 def cells(spec, tmp_path_factory):
-    gds = tmp_path_factory.mktemp("clean") / "ddcc_gm.gds"
-    ddcc_gm.layout(spec).write_gds(gds)
-    return read(gds)
+    return drawn(spec, tmp_path_factory.mktemp("clean"))
 
 
 def faulted(tmp_path, patch):
@@ -431,6 +455,49 @@ def test_quad_islands_hold_their_fingers_on_one_gate_bar(cells, spec):
             assert len(fingers) == device.fingers // quad.options["islands"], name
             assert all(near(width(finger), device.l) for finger in fingers), name
             assert len(bars) == 1, name
+
+
+# ONE DEVICE WIDENED
+
+
+@pytest.fixture(scope="module")
+def widened(tmp_path_factory):
+    """The sizes with M1 alone at 5.5 um, as tests/faults/unbalance_quad.patch sets them."""
+    path = tmp_path_factory.mktemp("widened") / "ddcc_gm.toml"
+    path.write_text(SPEC.read_text().replace('{name = "M1", gate', '{name = "M1", w = 5.5, gate'))
+    return ddcc_gm.load(path)
+
+
+@pytest.fixture(scope="module")
+def widened_cells(widened, tmp_path_factory):
+    return drawn(widened, tmp_path_factory.mktemp("widened_gds"))
+
+
+def test_a_device_width_reaches_its_schematic_fingers_alone(spec, widened):
+    clean = ddcc_gm.schematic(spec, "specs/ddcc_gm.toml").splitlines()
+    wide = ddcc_gm.schematic(widened, "specs/ddcc_gm.toml").splitlines()
+    assert len(wide) == len(clean)
+    changed = [(before.split(), after.split()) for before, after in zip(clean, wide) if before != after]
+    assert len(changed) == spec["quad"].devices[0].fingers
+    for before, after in changed:
+        assert before[0] == after[0] and after[0].startswith("XM1_")
+        assert "w=5" in before and "w=5.5" in after
+
+
+def test_a_widened_device_is_drawn_at_its_width_and_the_others_as_before(cells, spec, widened, widened_cells):
+    widths = finger_widths(widened_cells["ddcc_gm_quad"], widened["quad"])
+    assert widths["M1"] == [5.5] * widened["quad"].devices[0].fingers
+    assert all(widths[name] == [5.0] * spec["quad"].devices[0].fingers for name in ("M2", "M3", "M4")), widths
+    clean = island_fingers(cells["ddcc_gm_quad"], spec["quad"])
+    wide = island_fingers(widened_cells["ddcc_gm_quad"], widened["quad"])
+    assert all(wide[name] == clean[name] for name in ("M2", "M3", "M4"))
+    assert wide["M1"] != clean["M1"]
+
+
+def test_islands_of_a_widened_device_keep_the_centroid_and_the_pins(widened, widened_cells):
+    figures = quad_figures(islands(widened_cells["ddcc_gm_quad"], widened["quad"]))
+    assert unequal(figures, CENTROIDS) == [], figures
+    assert sorted(label.text for label in widened_cells["ddcc_gm"].labels) == sorted(widened.ports)
 
 
 # RESISTORS

@@ -76,3 +76,91 @@ def test_reader_refuses_an_unknown_key(tmp_path):
 def test_reader_keeps_group_options_typed(cell):
     assert cell["quad"].options == {"islands": 2, "dummies": 1, "well": "VDD"}
     assert cell["sinks"].options == {"rows": 8, "dummy_l": 1.0}
+
+
+# LOOP CUT
+GM = """.subckt gm Y1 X N S VSS
+XM1_1 N Y1 S VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM4_1 N X S VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM4_2 N X S VSS sky130_fd_pr__nfet_01v8
++ w=5 l=1
+.ends gm
+"""
+BLOCK = """.subckt ddcc Y1 X N VDD VSS
+Xgm Y1 X N S VSS gm
+XMXN X N VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25
+XCM N X sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+.ends ddcc
+"""
+# One level as an extraction writes it: devices renumbered, fingers merged, wiring capacitance on X.
+FLAT = """.subckt ddcc Y1 X N VDD VSS
+X0 N Y1 s VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+X1 s X N VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2
+X2 X N VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25
+Cw3 N X 6.9e-15
+.ends ddcc
+"""
+
+
+def cut(text, width=10.0):
+    from dogmid import netlist
+    return netlist.cut(text, "test.spice", "ddcc", "X", "XF", width)
+
+
+def test_cut_moves_the_gates_inside_the_gm_cell_and_keeps_the_original():
+    text = cut(".include models.spice\n" + GM + BLOCK)
+    lines = text.splitlines()
+    assert lines[0] == ".include models.spice"
+    assert ".subckt gm Y1 X N S VSS" in lines and ".subckt gm_cut Y1 X N S VSS XF" in lines
+    inside = lines[lines.index(".subckt gm_cut Y1 X N S VSS XF"):]
+    assert "XM4_1 N XF S VSS sky130_fd_pr__nfet_01v8 w=5 l=1" in inside
+    assert "XM4_2 N XF S VSS sky130_fd_pr__nfet_01v8 w=5 l=1" in inside
+    assert "XM1_1 N Y1 S VSS sky130_fd_pr__nfet_01v8 w=5 l=1" in inside
+    assert ".subckt ddcc Y1 X N VDD VSS XF" in lines and "Xgm Y1 X N S VSS XF gm_cut" in lines
+    # The drain of the X follower and Cm stay on X.
+    assert "XMXN X N VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25" in lines
+    assert "XCM N X sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72" in lines
+
+
+def test_cut_finds_the_gates_of_a_flat_extracted_cell():
+    lines = cut(FLAT).splitlines()
+    assert "X1 s XF N VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2" in lines
+    assert "Cw3 N X 6.9e-15" in lines and "X2 X N VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25" in lines
+    assert ".subckt ddcc Y1 X N VDD VSS XF" in lines
+
+
+@pytest.mark.parametrize("width", [9.9, 10.1])
+def test_cut_stops_on_gates_wider_or_narrower_than_the_transconductor(width):
+    from dogmid import netlist
+    with pytest.raises(netlist.CutError, match=f"are 10 um wide, not the {width:g} um"):
+        cut(GM + BLOCK, width)
+
+
+def test_cut_stops_on_another_gate_on_x():
+    from dogmid import netlist
+    extra = BLOCK.replace(".ends ddcc", "XMXA VSS X VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1\n.ends ddcc")
+    with pytest.raises(netlist.CutError, match="are 12 um wide, not the 10 um"):
+        cut(GM + extra)
+
+
+@pytest.mark.parametrize("text, message", [
+    (BLOCK.replace("Xgm Y1 X N S VSS gm", "Xgm Y1 Q N S VSS gm"), "holds no gate on net X of ddcc"),
+    (GM, "defines no subcircuit ddcc"),
+    (GM + BLOCK.replace(".ends ddcc\n", ""), "the subcircuit ddcc has no .ends line"),
+    (GM + GM + BLOCK, "defines the subcircuit gm twice"),
+    (GM.replace(" w=5 l=1\n.ends", " l=1\n.ends") + BLOCK, "no readable width"),
+    (".ends gm\n" + BLOCK, "an .ends line outside a subcircuit"),
+])
+def test_cut_stops_on_a_garbled_netlist(text, message):
+    from dogmid import netlist
+    with pytest.raises(netlist.CutError, match=message):
+        cut(text)
+
+
+def test_cut_of_the_committed_block_takes_the_sixteen_fingers_of_m4():
+    from dogmid import netlist
+    text = (ROOT / "cells" / "ddcc_gm.spice").read_text() + (ROOT / "cells" / "ddcc.spice").read_text()
+    lines = netlist.cut(text, "cells", "ddcc", "X", "XF", 80.0).splitlines()
+    inside = lines[next(index for index, line in enumerate(lines) if line.startswith(".subckt ddcc_gm_cut ")):]
+    assert len([line for line in inside if re.match(r"XM4_\d+ N XF S4 ", line)]) == 16
+    assert any(line.startswith("Xgm Y1 Y2 Y3 X P N IBIAS VDD VSS XF ddcc_gm_cut") for line in lines)

@@ -182,31 +182,66 @@ def test_load_accepts_a_good_record(tmp_path):
 
 
 # INPUTS
+LOOP_LOG = "vx = 1.1\nunity = 3e6\nlag = -120\nresistance -1 = 55\nresistance 1 = 25\nrestarts = 0\n"
+
+
+def finger_log(name, level, finger, current, gm, gds=1e-07, gmbs=1e-05):
+    return "".join(f"{name} {level} {finger} {quantity} = {value}\n"
+                   for quantity, value in (("id", current), ("gm", gm), ("gds", gds), ("gmbs", gmbs)))
+
+
 def test_parse_reads_levels_and_loop():
-    log = ("MA 1 id = 5e-06\nMA 1 gm = 5E-05\nMA 1 gds = 1e-07\nMA 1 gmbs = 1e-05\nvx = 1.1\nunity = 3e6\nlag = -120\n"
-           "resistance -1 = 55\nresistance 1 = 25\nrestarts = 0\n")
+    log = finger_log("MA", 1, 1, "5e-06", "5E-05") + finger_log("MA", 1, 2, "5e-06", "5E-05") + LOOP_LOG
     result = predict.parse(log, record())
     assert result["MA"] == {"current": pytest.approx(10e-6), "gm": pytest.approx(100e-6)}
     assert result["loop"]["phase_margin"] == pytest.approx(60.0)
     assert result["loop"]["resistance"] == {"-1": 55, "1": 25}
 
 
+def test_parse_sums_fingers_that_differ():
+    # A finger that carries 4 uA beside one of 6 uA makes 10 uA, where twice the first finger would make 8 uA.
+    log = finger_log("MA", 1, 1, "-4e-06", "3e-05") + finger_log("MA", 1, 2, "-6e-06", "7e-05") + LOOP_LOG
+    assert predict.parse(log, record())["MA"] == {"current": pytest.approx(10e-6), "gm": pytest.approx(100e-6)}
+
+
+def test_parse_sums_each_level_of_a_stack_before_its_gm():
+    # The levels of test_stack_gm_matches_hand_calculation, each split unevenly over two fingers, give 18.125.
+    log = (finger_log("MA", 1, 1, 2e-6, 4, 0.25, 0.5) + finger_log("MA", 1, 2, 3e-6, 6, 0.75, 1.5)
+           + finger_log("MA", 2, 1, 2e-6, 8, 1, 0) + finger_log("MA", 2, 2, 3e-6, 12, 2, 0) + LOOP_LOG)
+    assert predict.parse(log, record(stack=2))["MA"] == {"current": pytest.approx(5e-6), "gm": pytest.approx(18.125)}
+
+
 @pytest.mark.parametrize("log, missing", [
-    ("MA 1 id = 5e-06\nMA 1 gm = garbled\nMA 1 gds = 1e-07\nMA 1 gmbs = 1e-05\nvx = 1.1\nunity = 3e6\nlag = -120\n"
-     "resistance -1 = 55\nresistance 1 = 25\nrestarts = 0\n", "operating point of MA"),
-    ("MA 1 id = 5e-06\nMA 1 gm = 5e-05\nMA 1 gds = 1e-07\nMA 1 gmbs = 1e-05\nvx = 1.1\nlag = -120\n"
-     "resistance -1 = 55\nresistance 1 = 25\nrestarts = 0\n", "no unity"),
-    ("MA 1 id = 5e-06\nMA 1 gm = 5e-05\nMA 1 gds = 1e-07\nMA 1 gmbs = 1e-05\nvx = 1.1\nunity = 3e6\nlag = -120\n"
-     "resistance -1 = 55\nrestarts = 0\n", "no resistance 1"),
-])
+    ("MA 1 1 id = 5e-06\nMA 1 1 gm = garbled\nMA 1 1 gds = 1e-07\nMA 1 1 gmbs = 1e-05\n"
+     + finger_log("MA", 1, 2, "5e-06", "5e-05") + LOOP_LOG, "operating point of MA, level 1, finger 1"),
+    (finger_log("MA", 1, 1, "5e-06", "5e-05") + LOOP_LOG, "operating point of MA, level 1, finger 2"),
+    (finger_log("MA", 1, 1, "5e-06", "5e-05") + finger_log("MA", 1, 2, "5e-06", "5e-05")
+     + LOOP_LOG.replace("unity = 3e6\n", ""), "no unity"),
+    (finger_log("MA", 1, 1, "5e-06", "5e-05") + finger_log("MA", 1, 2, "5e-06", "5e-05")
+     + LOOP_LOG.replace("resistance 1 = 25\n", ""), "no resistance 1"),
+], ids=["garbled gm", "missing finger", "no unity", "no resistance"])
 def test_parse_refuses_garbled_or_missing_lines(log, missing):
     with pytest.raises(predict.PredictionError, match=missing):
         predict.parse(log, record())
 
 
-def test_cut_refuses_a_netlist_without_the_gm_cell_line():
-    with pytest.raises(predict.PredictionError, match="does not hold the lines"):
+def test_deck_prints_every_finger_of_every_level():
+    text = predict.deck("tt", [], record(stack=2))
+    for level in (1, 2):
+        for finger in (1, 2):
+            for quantity in predict.QUANTITIES:
+                assert (f'echo "MA {level} {finger} {quantity} = $&@m.xdut.xma_{level}_{finger}.msky130_fd_pr__nfet_01v8'
+                        f'[{quantity}]"') in text
+    assert text.count('echo "MA ') == 2 * 2 * 4
+
+
+def test_cut_refuses_a_netlist_without_the_gates_of_the_transconductor():
+    with pytest.raises(predict.PredictionError, match="holds no gate on net X of ddcc"):
         predict.cut(".subckt ddcc Y1 Y2 Y3 X Z IBIAS VDD VSS\n.ends ddcc\n", "ddcc.spice")
+
+
+def test_cut_takes_the_width_of_m4_from_the_gm_cell():
+    assert predict.transconductor_width() == pytest.approx(16 * 5.0)
 
 
 def predict_files(tmp_path):
@@ -220,7 +255,7 @@ def predict_files(tmp_path):
 
 @pytest.mark.parametrize("which, message", [
     ("absent", "no such netlist"), ("binary", "not a text file, so not a netlist"), ("folder", "a folder, not a netlist"),
-    ("plain", "does not hold the lines"), ("no ngspice", "ngspice is not on PATH"),
+    ("plain", "holds no gate on net X of ddcc"), ("no ngspice", "ngspice is not on PATH"),
     ("empty record", "lists no devices"), ("bad stack", "'stack' must be a whole number"),
 ])
 def test_predict_command_stops_with_one_line_and_writes_nothing(tmp_path, capsys, monkeypatch, which, message):
@@ -276,6 +311,63 @@ def benched(sizing):
                          "unity_gain": [value * 1e6 for value in bench_run.values(output, "unity_mhz")],
                          "phase_margin": bench_run.values(output, "phase_margin_deg")}
     return found
+
+
+# FINGERS
+def without(line_start):
+    """The committed netlist with the one instance line that starts with line_start taken out."""
+    lines = NETLIST.read_text().splitlines(keepends=True)
+    found = [line for line in lines if line.startswith(line_start + " ")]
+    assert len(found) == 1, line_start
+    return "".join(line for line in lines if line not in found)
+
+
+def test_committed_netlist_holds_every_finger_of_the_record(sizing):
+    _, data = sizing
+    predict.check_fingers(NETLIST.read_text(), data, NETLIST)
+
+
+@pytest.mark.parametrize("line_start, message", [
+    ("XMZN_2", "the finger count of MZN is 1 in the netlist and 2 in the prediction record"),
+    ("XMZC_3", "the finger count of MZC is 2 in the netlist and 3 in the prediction record"),
+    ("XMZD_2_3", "the finger count of MZD at level 2 is 2 in the netlist and 3 in the prediction record"),
+])
+def test_netlist_short_of_a_finger_stops(sizing, line_start, message):
+    _, data = sizing
+    with pytest.raises(predict.PredictionError, match=message):
+        predict.check_fingers(without(line_start), data, NETLIST)
+
+
+def test_netlist_with_a_finger_out_of_its_numbering_stops(sizing):
+    _, data = sizing
+    text = NETLIST.read_text().replace("XMZN_2 ", "XMZN_3 ")
+    with pytest.raises(predict.PredictionError, match="the fingers of MZN are numbered 1 3, not 1 to 2"):
+        predict.check_fingers(text, data, NETLIST)
+
+
+def test_netlist_with_a_level_too_many_stops(sizing):
+    _, data = sizing
+    text = NETLIST.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("XMXL_2_1 "))
+    text = text.replace(line, line + "\n" + line.replace("XMXL_2_1", "XMXL_3_1"))
+    with pytest.raises(predict.PredictionError, match="the stack of MXL is 3 high in the netlist and 2 in"):
+        predict.check_fingers(text, data, NETLIST)
+
+
+@pytest.mark.parametrize("line_start, device, counts", [("XMZN_2", "MZN", "1 in the netlist and 2"),
+                                                        ("XMZC_3", "MZC", "2 in the netlist and 3")])
+def test_predict_command_stops_on_a_missing_finger_before_any_run(tmp_path, capsys, monkeypatch, sizing, line_start,
+                                                                  device, counts):
+    monkeypatch.chdir(ROOT)
+    folder, _ = sizing
+    netlist = tmp_path / "ddcc.spice"
+    netlist.write_text(without(line_start))
+    run = tmp_path / "run"
+    code = cli.main(["predict", "--record", str(folder / "ddcc" / "sizes.json"), "--netlist", str(netlist),
+                     "--gm-cell", str(GM_CELL), "--folder", str(run)])
+    error = capsys.readouterr().err.strip().splitlines()
+    assert code == 2 and len(error) == 1 and f"the finger count of {device} is {counts}" in error[0], error
+    assert not run.exists()
 
 
 def test_every_device_and_loop_figure_agrees_with_ngspice(sized):

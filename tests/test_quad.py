@@ -31,6 +31,17 @@ def test_quad_refuses_an_island_too_narrow_for_its_lines():
         quad.quad(gdstk.Cell("q"), [small], 1)
 
 
+def test_islands_take_the_room_of_the_widest_device_wherever_it_stands():
+    devices = [sizes.Mos(f"M{index}", "nfet_01v8", 5.5 if index == 3 else 5.0, 1.0, 16, "P", f"Y{index}", f"S{index}", f"S{index}")
+               for index in range(1, 5)]
+    cell = gdstk.Cell("q")
+    drawn = quad.quad(cell, devices, 1)
+    assert sorted({round(route.height(box), 4) for box in boxes(cell, "diff")}) == [5.0, 5.5]
+    for box in boxes(cell, "diff") + boxes(cell, "poly"):
+        assert any(clear[0] <= box[0] and box[2] <= clear[2] and clear[1] <= box[1] and box[3] <= clear[3]
+                   for clear in (island.clear for island in drawn.well.islands)), box
+
+
 # TIED ROW
 
 

@@ -85,10 +85,12 @@ def variant(path, changes, section=""):
 
 
 def limits_text(corners, odd=None):
-    """Locked limits with the shipped rows, and vref 1.2 V at the odd corner and 1.1 V at the others."""
+    """Locked limits with the shipped rows, and vref 1.2 V at the odd corner and 1.1 V at the others. A corner whose
+    name is no process runs the typical one."""
     lines = []
     for name, vdd in corners:
-        lines += ["[[corner]]", f'name = "{name}"', f'process = "{name}"', f"vdd = {vdd}", "temp = 27",
+        process = name if name in ("tt", "ss", "ff", "sf", "fs") else "tt"
+        lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", "temp = 27",
                   f"params = {{vref = {1.2 if name == odd else 1.1}}}", ""]
     lines += ["[[spec]]", 'name = "offset"', "min = -6.0", "max = 6.0", "",
               "[[spec]]", 'name = "supply_current"', "max = 150.0", ""]

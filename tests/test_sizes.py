@@ -69,6 +69,27 @@ def test_resistor_segments_on_the_grid(tmp_path, resistor, squares, segments, ac
             sizes.load(path, GROUPS)
 
 
+def with_first_width(tmp_path, w):
+    path = write(tmp_path)
+    path.write_text(path.read_text().replace('{name = "MA", drain = "A"}', f'{{name = "MA", w = {w}, drain = "A"}}'))
+    return path
+
+
+def test_a_device_width_holds_for_that_device_alone(tmp_path):
+    first, second = sizes.load(with_first_width(tmp_path, "1.1"), GROUPS)["pair"].devices
+    assert (first.w, second.w) == (1.1, 1.0)
+
+
+@pytest.mark.parametrize("w,message", [
+    ("0", "'w' must be positive, not 0.0"), ("-1.1", "'w' must be positive, not -1.1"),
+    ('"1.1"', "'w' must be float, not '1.1'"), ("nan", "'w' must be a finite number, not nan"),
+    ("1.103", "w=1.103 is off the 0.005 um grid"),
+])
+def test_a_garbled_device_width_is_refused(tmp_path, w, message):
+    with pytest.raises(sizes.SizeError, match=rf"\[pair\]\.devices\[0\]: {message}"):
+        sizes.load(with_first_width(tmp_path, w), GROUPS)
+
+
 def test_body_given_for_the_group_is_kept(tmp_path):
     cell = sizes.load(write(tmp_path, extra='body = "VSS"'), GROUPS)
     assert {device.body for device in cell["pair"].devices} == {"VSS"}

@@ -66,8 +66,8 @@ def settled(args):
     nodes = state.settle(args.netlist, args.gm_cell, output / "run", kit=args.kit)
     state.check(nodes)
     source = f"{Path(args.netlist).as_posix()} and {Path(args.gm_cell).as_posix()}"
-    listed = state.node_list(nodes, source, Path(args.netlist).read_text())
-    for name, text in (("ddcc_state.inc", state.include(nodes, source)), ("ddcc_nodes.ctl", listed)):
+    nodes = state.kept(nodes, Path(args.netlist).read_text())
+    for name, text in (("ddcc_state.inc", state.include(nodes, source)), ("ddcc_nodes.ctl", state.node_list(nodes, source))):
         _write(output / name, lambda target, text=text: target.write_text(text))
 
 

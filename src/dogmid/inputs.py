@@ -3,6 +3,20 @@ import tomllib
 from pathlib import Path
 
 
+# LOCKED CORNERS
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("low", "high")
+# The supply and temperature bounds are those that dogmid size holds its headroom corner to.
+# Below 1.2 V two stacked thresholds of the 1.8 V devices leave no headroom.
+VDD_LOWEST = 1.2
+# Just above 1.98 V, the 1.8 V devices' highest supply of 1.8 V plus 10%.
+VDD_HIGHEST = 2.0
+# The cold end of the military range, far above absolute zero.
+TEMP_LOWEST = -55.0
+# The usual junction limit of a silicon die, past the 125 C of the ss corner.
+TEMP_HIGHEST = 150.0
+
+
 class InputError(ValueError):
     pass
 
@@ -56,13 +70,43 @@ def _named(table, key, path):
     return named
 
 
+def _corner(corner, name, path):
+    where = f"{path}: the locked corner {name}"
+    for key in ("process", "vdd", "temp"):
+        value = corner.get(key)
+        if not (isinstance(value, str) if key == "process" else number(value)):
+            found = f"no {key}" if value is None else f"{key} = {value!r}"
+            raise InputError(f"{where} lacks a process, a numeric vdd or a numeric temp ({found})")
+    process, vdd, temp = corner["process"], corner["vdd"], corner["temp"]
+    if process not in PROCESSES:
+        raise InputError(f"{where}'s process {process!r} is none of {', '.join(PROCESSES)}")
+    if not VDD_LOWEST <= vdd <= VDD_HIGHEST:
+        raise InputError(f"{where}'s vdd {vdd:g} V is outside {VDD_LOWEST:g} to {VDD_HIGHEST:g} V, the supplies "
+                         f"of the kit's 1.8 V devices")
+    if not TEMP_LOWEST <= temp <= TEMP_HIGHEST:
+        raise InputError(f"{where}'s temp {temp:g} C is outside {TEMP_LOWEST:g} to {TEMP_HIGHEST:g} C")
+    for key in ("res", "cap"):
+        if key in corner and corner[key] not in PASSIVES:
+            raise InputError(f"{where}'s {key} {corner[key]!r} is neither 'low' nor 'high'")
+    params = corner.get("params", {})
+    if not isinstance(params, dict):
+        raise InputError(f"{where}'s params {params!r} is not a table")
+    for key, value in params.items():
+        if not number(value):
+            kind = "finite" if isinstance(value, float) else "a number"
+            raise InputError(f"{where}'s {key} {value!r} is not {kind}")
+    vref = params.get("vref")
+    if vref is not None and not 0 < vref < vdd:
+        raise InputError(f"{where}'s vref {vref:g} V is not between 0 V and its vdd {vdd:g} V")
+
+
 def locked_limits(path):
-    """The corners and the rows of a locked limits file, each by name."""
+    """The corners and the rows of a locked limits file, each by name. A corner that no kit run could hold stops with
+    one error that names the file, the corner and the key."""
     table = read_toml(path, "locked limits file")
     corners, rows = _named(table, "corner", path), _named(table, "spec", path)
     for name, corner in corners.items():
-        if not (isinstance(corner.get("process"), str) and number(corner.get("vdd")) and number(corner.get("temp"))):
-            raise InputError(f"{path}: corner {name} lacks a process, a numeric vdd or a numeric temp")
+        _corner(corner, name, path)
     if not corners:
         raise InputError(f"{path} locks no corners")
     if not rows:

@@ -4,18 +4,22 @@ import re
 from pathlib import Path
 
 from . import inputs, lut, spice, state
+from . import netlist as netlists
+from .cells import ddcc_gm
 from .loop import stack_gm
+from .sizes import SizeError
 
 # Largest ratio between measured and predicted, either way, that still agrees. Each catches a factor of 2, and a
 # device wired into another branch, since the branch currents differ by 4 or more. The loop figures hold to 30%.
 TOLERANCE = {"current": 1.25, "gm": 1.3, "unity_gain": 1.3, "phase_margin": 1.3, "resistance": 1.3}
-GM_CELL_LINE = "Xgm Y1 Y2 Y3 X P N IBIAS VDD VSS ddcc_gm"
-SUBCKT_LINE = ".subckt ddcc Y1 Y2 Y3 X Z IBIAS VDD VSS"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+QUANTITIES = ("id", "gm", "gds", "gmbs")
 CORNERS = ("tt", "ss")
 # I(X) of the X resistance points, in uA into X, as sign times the spec's resistance_current.
 SIGNS = (-1, 1)
-BENCHES = Path(__file__).resolve().parents[2] / "benches"
+ROOT = Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "benches"
+GM_SPEC = ROOT / "specs" / "ddcc_gm.toml"
 
 
 class PredictionError(ValueError):
@@ -85,10 +89,42 @@ def load(path):
 
 
 # MEASUREMENT
-def device_name(part, level):
-    """ngspice's name of the first finger of one level of a device."""
-    suffix = f"{level}_1" if part["stack"] > 1 else "1"
+def device_name(part, level, finger=1):
+    """ngspice's name of one finger of one level of a device."""
+    suffix = f"{level}_{finger}" if part["stack"] > 1 else f"{finger}"
     return f"m.xdut.x{part['name'].lower()}_{suffix}.msky130_fd_pr__{part['model']}"
+
+
+def netlist_fingers(netlist_text, part):
+    """The finger numbers of each level of a device in the netlist, by level. A single device names its finger 2
+    XMZN_2, and a stack names finger 2 of its level 3 XMZD_3_2."""
+    name = re.escape(part["name"])
+    pattern = rf"^X{name}_(\d+)_(\d+)\s" if part["stack"] > 1 else rf"^X{name}_()(\d+)\s"
+    found = {}
+    for match in re.finditer(pattern, netlist_text, re.IGNORECASE | re.MULTILINE):
+        found.setdefault(int(match[1] or 1), []).append(int(match[2]))
+    return found
+
+
+def check_fingers(netlist_text, data, netlist):
+    """Stop unless the netlist holds each device of the record with the record's fingers, numbered from 1, at each
+    level of its stack. The deck names every finger from the record, so this keeps it to the fingers that exist."""
+    for name, part in data["devices"].items():
+        found = netlist_fingers(netlist_text, part)
+        levels = range(1, part["stack"] + 1)
+        extra = set(found) - set(levels)
+        if extra:
+            raise PredictionError(f"{netlist}: the stack of {name} is {max(extra)} high in the netlist and "
+                                  f"{part['stack']} in the prediction record")
+        for level in levels:
+            where = name if part["stack"] == 1 else f"{name} at level {level}"
+            numbers = sorted(found.get(level, []))
+            if len(numbers) != part["fingers"]:
+                raise PredictionError(f"{netlist}: the finger count of {where} is {len(numbers)} in the netlist and "
+                                      f"{part['fingers']} in the prediction record")
+            if numbers != list(range(1, part["fingers"] + 1)):
+                raise PredictionError(f"{netlist}: the fingers of {where} are numbered "
+                                      f"{' '.join(map(str, numbers))}, not 1 to {part['fingers']}")
 
 
 def corner_header(kit, corner):
@@ -111,11 +147,22 @@ def corner_header(kit, corner):
                                                                     f".param vdd={corner['vdd']}"]
 
 
-def cut(netlist_text, netlist):
-    """The netlist with the gate of M4 brought out as the port XF, where the loop is broken for its gain."""
-    if netlist_text.count(GM_CELL_LINE) != 1 or netlist_text.count(SUBCKT_LINE) != 1:
-        raise PredictionError(f"{netlist} does not hold the lines '{SUBCKT_LINE}' and '{GM_CELL_LINE}' once each")
-    return netlist_text.replace(SUBCKT_LINE, SUBCKT_LINE + " XF").replace(GM_CELL_LINE, GM_CELL_LINE.replace(" X P ", " XF P "))
+def transconductor_width(spec=GM_SPEC):
+    """The gate width in um that the gm cell puts on X, the gate of M4."""
+    try:
+        quad = ddcc_gm.load(spec)["quad"]
+    except SizeError as error:
+        raise PredictionError(str(error)) from None
+    return sum(device.w * device.fingers for device in quad.devices if device.gate == "X")
+
+
+def cut(netlist_text, netlist, width=None):
+    """The block and its gm cell with the gates of the transconductor on X brought out as the port XF of the block,
+    where the loop is broken for its gain. The same rule finds them on the schematic and on an extracted netlist."""
+    try:
+        return netlists.cut(netlist_text, netlist, "ddcc", "X", "XF", width or transconductor_width())
+    except netlists.CutError as error:
+        raise PredictionError(str(error)) from None
 
 
 def deck(corner, header, data, vref=1.1):
@@ -126,38 +173,38 @@ def deck(corner, header, data, vref=1.1):
     values = data["values"]
     current = values["resistance_current"]
     frequency = values["resistance_frequency"]
-    lines = [f"dogmid predict at {corner}", *header, ".include ddcc_gm.spice", ".include ddcc_cut.spice",
+    lines = [f"dogmid predict at {corner}", *header, ".include ddcc_cut.spice",
              ".include ddcc_state.inc", ".option reltol=1e-6 rshunt=1e12", "",
              "vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})", "ibias vdd ibias dc 5u pwl(0 0 10u 5u)",
              f"vy y 0 {vref}", f"vz z 0 {vref}", f"cl x 0 {values['load']:g}", "ix 0 x dc 0 ac 0",
              "vinj xf x dc 0 ac 0", "xdut y y y x z ibias vdd 0 xf ddcc", "", ".control",
              ".include ddcc_nodes.ctl", "set restarts = 0",
-             "* QUIESCENT POINT", "set hold = ( ix=0 )", f".include {BENCHES / 'operating_point.ctl'}",
-             "if $stray = 0", '  echo "vx = $&v(x)"']
+             "* QUIESCENT POINT", "set hold = ( ix=0 )", ".include operating_point.ctl", 'echo "vx = $&v(x)"']
     for part in data["devices"].values():
         for level in range(1, part["stack"] + 1):
-            name = device_name(part, level)
-            for quantity in ("id", "gm", "gds", "gmbs"):
-                lines.append(f'  echo "{part["name"]} {level} {quantity} = $&@{name}[{quantity}]"')
-    lines += ["  alter @vinj[acmag]=1", "  ac dec 100 1k 1g", "  let loop = -v(x)/v(xf)", "  let gain = db(loop)",
-              "  let phase = 180/pi*cph(loop)", "  meas ac unity when gain=0 fall=1",
-              "  meas ac lag find phase when gain=0 fall=1", '  echo "unity = $&unity"', '  echo "lag = $&lag"', "end"]
+            for finger in range(1, part["fingers"] + 1):
+                name = device_name(part, level, finger)
+                for quantity in QUANTITIES:
+                    lines.append(f'echo "{part["name"]} {level} {finger} {quantity} = $&@{name}[{quantity}]"')
+    lines += ["alter @vinj[acmag]=1", "ac dec 100 1k 1g", "let loop = -v(x)/v(xf)", "let gain = db(loop)",
+              "let phase = 180/pi*cph(loop)", "meas ac unity when gain=0 fall=1",
+              "meas ac lag find phase when gain=0 fall=1", 'echo "unity = $&unity"', 'echo "lag = $&lag"']
     lines += ["* X RESISTANCE", f"foreach sign {' '.join(map(str, SIGNS))}",
               f"  let forced = $sign*{current:g}", '  set forced = "$&forced"', "  set hold = ( ix=$forced )",
-              f"  .include {BENCHES / 'operating_point.ctl'}", "  if $stray = 0", "    alter @vinj[acmag]=0", "    alter @ix[acmag]=1",
-              f"    ac lin 1 {frequency:g} {frequency:g}", "    let resistance = abs(v(x))",
-              '    echo "resistance $sign = $&resistance"', "  end", "end",
+              "  .include operating_point.ctl", "  alter @vinj[acmag]=0", "  alter @ix[acmag]=1",
+              f"  ac lin 1 {frequency:g} {frequency:g}", "  let resistance = abs(v(x))",
+              '  echo "resistance $sign = $&resistance"', "end",
               'echo "restarts = $restarts"', ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def parse(log, data):
-    """Measured current and gm of every device, and the loop's figures."""
+    """Measured current and gm of every device, each level summed over its fingers, and the loop's figures."""
     values = {}
     for line in log.splitlines():
-        match = re.fullmatch(rf"\s*(\w+) (\d+) (id|gm|gds|gmbs) = ({NUMBER})\s*", line)
+        match = re.fullmatch(rf"\s*(\w+) (\d+) (\d+) (id|gm|gds|gmbs) = ({NUMBER})\s*", line)
         if match:
-            values[match[1], int(match[2]), match[3]] = float(match[4])
+            values[match[1], int(match[2]), int(match[3]), match[4]] = float(match[5])
             continue
         match = re.fullmatch(rf"\s*resistance (-?1) = ({NUMBER})\s*", line)
         if match:
@@ -170,11 +217,14 @@ def parse(log, data):
     for name, part in data["devices"].items():
         levels = []
         for level in range(1, part["stack"] + 1):
-            try:
-                levels.append({quantity: abs(values[name, level, quantity]) * part["fingers"]
-                               for quantity in ("id", "gm", "gds", "gmbs")})
-            except KeyError:
-                raise PredictionError(f"the run printed no operating point of {name}, level {level}") from None
+            total = dict.fromkeys(QUANTITIES, 0.0)
+            for finger in range(1, part["fingers"] + 1):
+                for quantity in QUANTITIES:
+                    if (name, level, finger, quantity) not in values:
+                        raise PredictionError(f"the run printed no operating point of {name}, level {level}, "
+                                              f"finger {finger}")
+                    total[quantity] += values[name, level, finger, quantity]
+            levels.append({quantity: abs(value) for quantity, value in total.items()})
         measured[name] = {"current": levels[0]["id"], "gm": stack_gm(levels)}
     for key in ("vx", "unity", "lag", "restarts", *(("resistance", str(sign)) for sign in SIGNS)):
         if key not in values:
@@ -185,15 +235,16 @@ def parse(log, data):
     return measured
 
 
-def check_inputs(netlist, gm_cell, limits="signoff/ddcc.limits.toml", kit="sky130A"):
-    """Everything that the runs read, before anything is written: the netlists as text, the corners and ngspice."""
+def check_inputs(netlist, gm_cell, data, limits="signoff/ddcc.limits.toml", kit="sky130A"):
+    """Everything that the runs read, before anything is written: the netlists as text, the corners, ngspice and the
+    fingers of each device of the record."""
     texts = {}
     for path in (netlist, gm_cell):
         try:
             texts[Path(path)] = inputs.read_text(path, "netlist")
         except inputs.InputError as error:
             raise PredictionError(str(error)) from None
-    cut(texts[Path(netlist)], netlist)
+    cut(texts[Path(gm_cell)] + texts[Path(netlist)], netlist)
     try:
         corners, _ = inputs.locked_limits(limits)
     except inputs.InputError as error:
@@ -208,26 +259,30 @@ def check_inputs(netlist, gm_cell, limits="signoff/ddcc.limits.toml", kit="sky13
         spice.ngspice()
     except (lut.LutError, spice.SpiceError) as error:
         raise PredictionError(str(error)) from None
+    check_fingers(texts[Path(netlist)], data, netlist)
     return texts, corners
 
 
 def measure(netlist, gm_cell, data, folder, limits="signoff/ddcc.limits.toml", kit="sky130A"):
     """Run the deck at tt and ss, each in its own folder, from the power-up state of this netlist."""
-    texts, corners = check_inputs(netlist, gm_cell, limits, kit)
+    texts, corners = check_inputs(netlist, gm_cell, data, limits, kit)
     folder = Path(folder)
     try:
         nodes = state.settle(netlist, gm_cell, folder / "state", kit=kit)
         state.check(nodes)
+        nodes = state.kept(nodes, texts[Path(netlist)])
     except state.StateError as error:
         raise PredictionError(str(error)) from None
     measured = {}
     for name in CORNERS:
         run = folder / name
         run.mkdir(parents=True, exist_ok=True)
-        (run / "ddcc_gm.spice").write_text(texts[Path(gm_cell)])
-        (run / "ddcc_cut.spice").write_text(cut(texts[Path(netlist)], netlist))
+        (run / "ddcc_cut.spice").write_text(cut(texts[Path(gm_cell)] + texts[Path(netlist)], netlist))
         (run / "ddcc_state.inc").write_text(state.include(nodes, netlist))
-        (run / "ddcc_nodes.ctl").write_text(state.node_list(nodes, netlist, texts[Path(netlist)]))
+        (run / "ddcc_nodes.ctl").write_text(state.node_list(nodes, netlist))
+        # signoff writes the project's path for $ROOT in what a deck includes, and so does this copy.
+        control = (BENCHES / "operating_point.ctl").read_text()
+        (run / "operating_point.ctl").write_text(control.replace("$ROOT", str(ROOT)))
         vref = corners[name].get("params", {}).get("vref", 1.1)
         (run / "predict.sp").write_text(deck(name, corner_header(kit, {"name": name, **corners[name]}), data, vref))
         status = spice.run(run / "predict.sp", run, separate=True)

@@ -142,8 +142,11 @@ def _mos_group(name, table, where, schema):
         here = f"{where}.devices[{index}]"
         if not isinstance(entry, dict):
             raise SizeError(f"{here}: must be a table")
-        if unknown := sorted(set(entry) - {"name", *MOS_NETS}):
+        if unknown := sorted(set(entry) - {"name", "w", *MOS_NETS}):
             raise SizeError(f"{here}: unknown keys {unknown}")
+        width = typed(entry, "w", float, here) if "w" in entry else w
+        if error := finger_width_error(width):
+            raise SizeError(f"{here}: {error}")
         nets = {}
         for key in MOS_NETS:
             value = entry.get(key, table.get(key))
@@ -152,7 +155,7 @@ def _mos_group(name, table, where, schema):
             if value is None:
                 raise SizeError(f"{here}: '{key}' net is missing")
             nets[key] = _net(value, key, here)
-        devices.append(Mos(typed(entry, "name", str, here), model, w, l, fingers, **nets))
+        devices.append(Mos(typed(entry, "name", str, here), model, width, l, fingers, **nets))
     return Group(name, model, tuple(devices), options)
 
 
@@ -187,8 +190,9 @@ def _resistor_group(name, table, where, schema):
 def load(path, groups):
     """Read a sizes file whose groups are given as {name: (models, {option: type})}.
 
-    A device's body is its source unless the device or its group names one, and an option of
-    type str names a net. Every fault stops here with one message that names the file and the key.
+    A device's body is its source unless the device or its group names one, a MOS device takes its
+    group's w unless it gives its own, and an option of type str names a net. Every fault stops here
+    with one message that names the file and the key.
     """
     path = Path(path)
     data = read_table(path, "sizes file")

@@ -70,8 +70,9 @@ def check(cell):
     fingers = quad_group.devices[0].fingers
     if fingers % 2:
         raise SizeError(f"{where} [quad]: {fingers} fingers do not split into 2 islands")
-    if error := quad.line_error(quad_group.devices[0], fingers // 2, quad_group.options["dummies"]):
-        raise SizeError(f"{where} [quad]: {error}")
+    for device in quad_group.devices:
+        if error := quad.line_error(device, fingers // 2, quad_group.options["dummies"]):
+            raise SizeError(f"{where} [quad]: {error}")
 
     first = sinks.devices[0]
     if any((device.gate, device.source, device.body) != (first.gate, first.source, first.source) for device in sinks.devices):

@@ -50,6 +50,7 @@ def quad(cell, devices, dummies, origin=(0.0, 0.0), well_net="VDD", reach=1.0):
     """Four matched devices, two islands each, in one deep n-well, in common centroid.
 
     Each island is an isolated p-well whose ring is the device's source, so the body follows the source.
+    Each device is drawn at its own width in the middle of its islands, which all take the room of the largest.
     Over every column run six met3 lines, gate, drain and source of the column's two devices. Gate and
     drain lines end reach above the nwell, source lines reach below it.
     """
@@ -57,10 +58,12 @@ def quad(cell, devices, dummies, origin=(0.0, 0.0), well_net="VDD", reach=1.0):
     by_name = {device.name: device for device in devices}
     rows = centroid.islands(names)
     count = devices[0].fingers // 2
-    if error := line_error(devices[0], count, dummies):
-        raise ValueError(error)
-    box = _footprint(devices[0], count, dummies)
-    clear = island_clear(box)
+    for device in devices:
+        if error := line_error(device, count, dummies):
+            raise ValueError(error)
+    boxes = {device.name: _footprint(device, count, dummies) for device in devices}
+    rooms = [island_clear(box) for box in boxes.values()]
+    clear = (max(width for width, _ in rooms), max(height for _, height in rooms))
     nets = [by_name[name].source for row in rows for name in row]
     deep = well.deep_well(cell, clear, nets, len(names), net=well_net, origin=origin)
     result = Quad(deep, deep.nwell)
@@ -69,7 +72,9 @@ def quad(cell, devices, dummies, origin=(0.0, 0.0), well_net="VDD", reach=1.0):
     for index, island in enumerate(deep.islands):
         row, column = divmod(index, len(names))
         device = by_name[rows[row][column]]
-        offset = (snap(island.clear[0] - box[0] + (route.width(island.clear) - route.width(box)) / 2), snap(island.clear[1] - box[1]))
+        box = boxes[device.name]
+        offset = (snap(island.clear[0] - box[0] + (route.width(island.clear) - route.width(box)) / 2),
+                  snap(island.clear[1] - box[1] + (route.height(island.clear) - route.height(box)) / 2))
         main, parts, bar = mos.row(cell, device.w, device.l, count, dummies, at=offset)
 
         # SOURCE TO THE RING

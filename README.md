@@ -86,7 +86,7 @@ Each bench is a `[[bench]]` of `signoff/ddcc.toml`, and `signoff run` measures e
 | `gain.sp` with `gain.py` | gain_error_y1, _y2, _y3 | each Y stepped alone, and case 1 of the second review with steps about it |
 | `offset.sp` | offset | V(X) - VREF with every Y at VREF, over 30 samples |
 | `supply.sp` | supply_current | I(VDD) plus IBIAS, at IBIAS and 1.2 times |
-| `xres.sp` | x_resistance | I(X) forced to -20, 0 and +20 uA, the largest abs(V(X)) for 1 A into X from 10 Hz to 100 kHz. It prints X and the currents of MXN and MZN at each point |
+| `xres.sp` | x_resistance | I(X) forced to -20, 0 and +20 uA, the largest abs(V(X)) for 1 A into X from 10 Hz to 100 kHz. It prints X at each point |
 | `zres.sp` | z_resistance | the same three currents, Z at VREF - 0.15, VREF and VREF + 0.15 V, and rz from a step of 10 mV either side |
 | `tracking.sp` | iz_ix_error | I(Z)/I(X) at +-1 to +-20 uA with Z at VREF, and with Y1 moving X to VREF - 0.3 V and VREF + 0.3 V (second review, case 2). It also prints the Z current at I(X) = 0 |
 | `bw.sp` | bandwidth (stretch) | the -3 dB point from each Y into 1 pF at X. It also prints how far the response rises above its low-frequency level (`peak_db`) |
@@ -96,9 +96,9 @@ Each bench is a `[[bench]]` of `signoff/ddcc.toml`, and `signoff run` measures e
 
 `doc/studies/ddcc_schematic.md` gives their figures, the crossings, the faults and the offset budget. The phase margin row is the plan's budget, which the locked table does not hold, so it lives in `signoff/ddcc.toml`. So does the ringing row. The loop through the compensation capacitor Cc, OS, MN4, O and MXN stays closed when the stability bench cuts the outer loop, and an AC run cannot show that a loop oscillates, so a transient must show that X settles (doc/studies/x_follower_loop.md).
 
-The stability bench is a command because ngspice cannot open a loop inside a subcircuit. It reads the netlist that signoff hands it, brings the gate of M4 out as a port with the same cut as `dogmid predict`, and puts a 0 V source with the test signal between X and that port, which keeps the loop's DC point. It runs in `.venv`, which `make setup` builds.
+The stability bench is a command because ngspice cannot open a loop inside a subcircuit. It reads the netlist that signoff hands it and moves the gates on X that belong to the transconductor to a new port, with the same cut as `dogmid predict`. It finds them through the gm cell's instance on the schematic and among the renumbered devices of an extracted netlist alike, and stops unless their width adds up to M4's in `specs/ddcc_gm.toml`. A 0 V source with the test signal sits between X and that port, which keeps the loop's DC point. The command exits 2 on a failed run and unless it has a margin at each of the three points. It runs in `.venv`, which `make setup` builds.
 
-Two parts of these benches read the schematic's own names, so they must change when the block has a layout and signoff hands them an extracted netlist. The stability bench finds the gm cell's instance line to cut, and stops with an error where that line is missing. The xres and zres benches add up the fingers of MXN and MZN by the names that `dogmid state ddcc` lists in `benches/ddcc_nodes.ctl`.
+Once the block is laid out, signoff runs every bench on the netlist that it extracts, which renumbers the devices and names some nets by their position. So no bench reads a device by name, and the nodesets name only nets that the extraction keeps. `tests/test_benches.py` runs every bench at tt on the committed schematic and on it with the gm cell that `signoff extract signoff/ddcc.toml ddcc_gm` writes, and holds the DC figures of the two together.
 
 ## Operating points of the benches
 
@@ -106,11 +106,12 @@ Every bench of the block finds its points through `benches/operating_point.ctl`,
 
 | file | what it holds |
 |---|---|
-| `benches/ddcc_state.inc` | a nodeset on every node of the block at its value after a power-up run at tt, written by `dogmid state ddcc` |
-| `benches/ddcc_nodes.ctl` | the same nodes as a list for the control script, written by the same command |
-| `benches/operating_point.ctl` | `op` from the nodesets, a check of every node against VSS - 0.1 V and VDD + 0.1 V, and one restart from a power-up ramp |
+| `benches/ddcc_state.inc` | a nodeset at its value after a power-up run at tt on each port that the block drives and each net of the DDCC+ itself, written by `dogmid state ddcc`. Nets inside the gm cell or a kit device and the joints of R_C's segments have none, since an extracted netlist renames them |
+| `benches/ddcc_nodes.ctl` | the same nodes as a list, through which a restart carries its state, written by the same command |
+| `benches/operating_point.ctl` | `op` from the nodesets, a check of every node of the block against VSS - 0.1 V and VDD + 0.1 V, and one restart from a power-up ramp |
+| `benches/rails.py` | the check itself, which reads every node inside the instance xdut, device nodes among them, from the op's raw file, whatever its name |
 
-A point that fails the check after its restart gives no figure, so signoff fails its row. Each deck prints `restarts`, the number of restarts of its run. ngspice's own transient fallback is off. `make views` copies the two written files next to the netlists, and signoff's `[[rebuilt]]` check holds them to the schematic.
+A failed op counts as a point that left the rails. A point that fails after its restart voids the whole run with `quit 1`, so that no row is judged on the points left. Each deck prints `restarts`, the number of restarts of its run. ngspice's own transient fallback is off. `make views` copies the two written files next to the netlists, and signoff's `[[rebuilt]]` check holds them to the schematic. The top cell must keep the names of the nets that the nodesets name, since ngspice stops on a parameter-valued nodeset on a missing node.
 
 ## Device tables
 

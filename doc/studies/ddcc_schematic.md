@@ -136,9 +136,40 @@ The stability bench cuts the loop at the gate of M4 in a copy of the netlist tha
 
 The thd bench lets four periods settle and transforms the next five, kept as 8192 samples, so that each harmonic falls in its own bin without a window. With two periods of settling the transform read 0.019% at tt, since X still moved by about 30 uV between 300 us and 400 us. In `signoff run` ngspice's own fourier of the last period, printed in the same log, gives 0.00177%, 0.00318% and 0.00115% at tt, ss and ff against the transform's 0.00179%, 0.00322% and 0.00115%. `tests/test_benches.py` holds the two within 20% at tt.
 
+## The benches on the extracted gm cell
+
+Once the block is laid out, signoff runs every bench on the netlist that it extracts. We ran every bench of `signoff/ddcc.toml` at the three locked corners on two copies of this tree, one as committed and one whose `cells/ddcc_gm.spice` is the gm cell that `signoff extract signoff/ddcc.toml ddcc_gm` writes from `build/gds/ddcc_gm.gds`. That netlist holds 162 renumbered devices, the end dummies and 34 resistor segments among them, with the joints of R_D's segments named by their position, and 183 wiring capacitors. Each copy ran
+
+    signoff sim signoff/ddcc.toml gain offset supply xres zres tracking bw thd ring stability --schematic -j 3
+
+| figure | tt schematic / extracted gm | ss schematic / extracted gm | ff schematic / extracted gm |
+|---|---|---|---|
+| gain error Y1 / Y2 / Y3, worst | 0.012 / 0.351 / 0.0076% and 0.013 / 0.351 / 0.0076% | 0.015 / 0.769 / 0.0111% and 0.015 / 0.769 / 0.0109% | 0.016 / 0.188 / 0.0070% and 0.016 / 0.188 / 0.0070% |
+| supply at IBIAS and 1.2 IBIAS | 120.38 / 144.96 uA, both | 120.69 / 144.31 uA, both | 120.17 / 144.81 uA, both |
+| X resistance, largest | 12.745 / 12.735 ohm | 21.056 / 21.040 ohm | 8.662 / 8.657 ohm |
+| Z resistance, smallest | 559.97 / 560.00 Mohm | 13.639 / 13.639 Mohm | 565.45 / 565.38 Mohm |
+| tracking error, worst | 0.0423 / 0.0423% | 0.1439 / 0.1439% | 0.0468 / 0.0468% |
+| Z current at I(X) = 0, range | -0.157 to 0.413 nA, both | -1.43 to 1.38 nA, both | -0.463 to 0.154 nA, both |
+| distortion | 0.00271 / 0.00263% | 0.00406 / 0.00399% | 0.00186 / 0.00179% |
+| phase margin, least | 67.1 / 78.0 deg | 73.8 / 83.0 deg | 60.6 / 73.5 deg |
+| unity-gain frequency at that point | 3.17 / 2.97 MHz | 2.61 / 2.47 MHz | 3.86 / 3.66 MHz |
+| bandwidth, smallest and largest of the three inputs | 4.46 to 5.38 / 4.23 to 7.35 MHz | 3.39 to 4.45 / 3.27 to 8.58 MHz | 5.80 to 6.52 / 5.53 to 8.16 MHz |
+| rise above the low-frequency gain, largest | 1.62 / 3.10 dB | 1.17 / 3.92 dB | 2.11 / 2.46 dB |
+| ringing | 0.0011 / 0.0008 uV | 0.0022 / 0.0032 uV | 0.0014 / 0.0008 uV |
+| restarts | 0 / 0 | 0 / 0 | 0 / 0 |
+
+The offset row, 30 samples at tt, reads -5.78 mV (sigma 1.84 mV) on the schematic and 5.40 mV (sigma 1.80 mV) with the extracted gm cell. The mean moves from -0.28 to 0.02 mV. The extracted devices are numbered otherwise, so each sample draws its mismatch in another order and the two runs are different sets of samples. Without mismatch the offset deck reads -0.1952 mV on both at tt.
+
+- Every run found its points with no restart, and no run was void.
+- The DC figures agree to the last digit or two that the benches print, since only the extracted junction areas differ. `tests/test_benches.py` runs every bench at tt on both netlists and holds the offset without mismatch and the supply to 0.01, the tracking errors to 1e-4 percentage points, the gain errors to 0.005, the Z resistance to 0.5% and the X resistance to 1%.
+- The loop moves. The extracted gm cell holds 74 fF between S1 and S2, 75 fF between S3 and S4 and 77 fF between S2 and S3, across R_D's 164 kohm, which adds a zero near 13 MHz to each pair's Gm (fourth review, L5). Its phase lead raises the least phase margin by 10 to 13 degrees at every corner, and the unity-gain frequency falls by 5 to 6%.
+- The same zero lifts the response from Y1 and Y3 near the loop's crossing, so their bandwidth rises and peaks by up to 3.9 dB at ss, while the bandwidth from Y2 falls, to 3.27 MHz at ss. The stretch row still misses at ss.
+
+The loop network of `dogmid size` and `dogmid predict` does not hold this capacitance yet. It comes with the top cell's layout, whose study measures the block after extraction.
+
 ## Faults
 
-`signoff/ddcc.toml` plants the specification's first two faults and one of our own, each a patch of `cells/ddcc.spice` in `tests/faults/`. The figures below are from the clean and the faulted copies of `signoff run signoff/ddcc.toml` with Cc at 122 fF, before Cc was raised to 155 fF.
+`signoff/ddcc.toml` plants the specification's first two faults and one of our own, each a patch of `cells/ddcc.spice` in `tests/faults/`, and the fault that unbalances the quad, below the table. The figures below are from the clean and the faulted copies of `signoff run signoff/ddcc.toml` with Cc at 122 fF, before Cc was raised to 155 fF.
 
 | fault | row | tt clean / faulted | ss clean / faulted | ff clean / faulted |
 |---|---|---|---|---|
@@ -150,6 +181,15 @@ The thd bench lets four periods settle and transforms the next five, kept as 819
 - Halving MXP halves I_Q, so at I(X) = -20 uA MXN runs out of current and the loop loses X. The row now passes clean at every corner, so signoff's faults check counts the catch.
 - With the amplifier's bias cut, ZG falls, MZC turns off and Z sources the whole of MZP's current. The PMOS cascode and the S2 follower then hold Z above 5 Mohm, so z_resistance passes with the fault, as review R8 foresaw. The case stays a listed miss, and the cascode was not weakened to catch it. The tracking entry catches the same patch at every corner.
 - Without CM the inner loop through Cc, OS, MN4, O and MXN oscillates with X unloaded (fifth review, F4). X then swings by 1.3 to 1.7 V peak to peak. `tests/test_benches.py` also runs the ring bench on the patched copy at tt and holds the ringing above 0.1 V there.
+
+The specification's last circuit fault, unbalance_quad, widens M1 by 10%, to 5.5 um a finger, in `specs/ddcc_gm.toml`, which both the schematic and the layout of the gm cell read. Its build is `make build views`, so that the faulted `cells/ddcc_gm.spice` is the one that signoff simulates, and the entry names the offset row's schematic item, since the row's layout item fails with or without a fault until the top cell is drawn. The faulted build changes only M1's 16 fingers in `cells/ddcc_gm.spice` and nothing in `cells/ddcc.spice`. `dogmid size` reads the quad's first device, M1, for the gm cell's slope, so its record moves a little (Cc from 155.19 to 155.24 fF, the same drawn side), and `make views` writes nodesets a few mV off.
+
+| run at tt, 30 samples | mean | sigma | mean - 3 sigma / mean + 3 sigma | offset row |
+|---|---|---|---|---|
+| clean copy | -0.275 mV | 1.836 mV | -5.783 / 5.234 mV | met |
+| copy with unbalance_quad | 4.261 mV | 1.829 mV | -1.225 / 9.747 mV | missed |
+
+The mean moves by 4.54 mV, against the plan's hand figure of 4.4 mV. Sample by sample on the same seeds the shift is 4.50 to 4.58 mV. Both runs were `signoff sim signoff/ddcc.toml offset --schematic --corner tt -j 2`, on copies of this tree before its bench changes, which move no DC figure. The faults check of `signoff run signoff/ddcc.toml --only faults -j 2` on a copy with the entry reported it caught by spec:offset/schematic at 9.747 mV.
 
 ## Crossings
 
@@ -209,15 +249,17 @@ Every run reaches Y1 - Y2 + Y3 within 0.3 mV, and none shows a second state. The
 
 Every bench of the block finds each point in the same way, through `benches/operating_point.ctl`.
 
-- Each deck includes `benches/ddcc_state.inc`, which `dogmid state ddcc` writes from a power-up run of the schematic at tt, 27 C and 1.8 V. It holds a nodeset on every node of the block, the inner nodes of the R_D strings included, at its value at the end of that run.
+- Each deck includes `benches/ddcc_state.inc`, which `dogmid state ddcc` writes from a power-up run of the schematic at tt, 27 C and 1.8 V. It holds a nodeset at its value at the end of that run on each net that an extracted netlist keeps by name: the ports X and IBIAS and 40 nets of the DDCC+ itself. The nets inside the gm cell and the kit's devices and the two joints of R_C's segments have none, since an extraction renumbers the devices and LVS merges series resistor segments, and ngspice stops on a parameter-valued nodeset on a missing net.
 - ngspice's `op` starts from those nodesets. Its own transient fallback is turned off.
-- The script then checks every node of the block against VSS - 0.1 V and VDD + 0.1 V. A point that fails restarts: the supply and IBIAS ramp from zero in 10 us, a 500 us transient runs from all nodes at zero, the nodesets take the values at its end, and `op` runs again.
-- A point that fails the check again voids its run. The gain deck prints it as void and `benches/gain.py` then fails, and the offset and supply decks print no figure, so signoff fails the row.
+- The script then checks every node of the block against VSS - 0.1 V and VDD + 0.1 V. `benches/rails.py` reads them from the op's raw file, every node inside the instance xdut whatever its name, device nodes among them. A failed op makes no plot and counts as a point outside the rails. Such a point restarts: the supply and IBIAS ramp from zero in 10 us, a 500 us transient runs from all nodes at zero, the nodesets take the values at its end, and `op` runs again.
+- A point that fails the check again voids the whole run, with `quit 1`, so that no row is judged on the points left. A rail check that cannot read the raw file voids it too.
 - Each deck prints `restarts`, the number of restarts of the run.
+
+We first tried ngspice's transient operating point as the restart, since it needs no names. With every source ramped over 10 us it landed on states within the rails that are not the block's, X at 0.70 V above Y after 100 us and 1.10 V below it after 200 us in the offset deck at tt, and a 500 us run took about four minutes. The restart therefore stays the deck's own power-up transient, and carries its state through the nodesets that every netlist keeps.
 
 The false states that earlier runs kept were the model's, not the circuit's. The kit writes the res_xhigh_po body as rbody (1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2)) with bp2 = -0.1228, so a 22.8 um segment's resistance turns negative once it carries about 150 V. Once Newton's iterations reach such a voltage, the negative segments hold the state up, and ngspice's transient operating point started from there kept it too. One offset sample of the third review (seed 12250069) sat with R_A's inner nodes at 4.7e8 V. The junction areas that every finger now carries are right, but they were not the cause. R_D is now drawn in res_high_po, a plain resistor, and the old offset bench at that seed keeps every node of the new block inside the rails, the highest at 1.75 V. No run of this note needed a restart.
 
-`tests/test_operating_point.py` rebuilds that state on the block as it stood with res_xhigh_po, kept in `tests/cases/operating_point/xhigh/`, with the offset deck as it stood before, plants its node values as the nodesets, and checks that the bench restarts once and reads the same offset, -1.00 mV, as the bench with its committed nodesets, which needs no restart. It also plants a node held outside the rails and checks that the run gives no figure.
+`tests/test_operating_point.py` rebuilds that state on the block as it stood with res_xhigh_po, kept in `tests/cases/operating_point/xhigh/`, with the offset deck as it stood before. It plants the state's values on the nodes that the nodesets now name, and checks that the bench restarts once and reads the same offset as the bench started from that block's power-up state, which needs no restart. It also plants a node just past either rail, named as an extraction names a net by its position, and checks that the whole run is void.
 
 Two options stay in each deck. With the nodesets so near the answer, ngspice's default reltol of 1e-3 stopped Newton up to 0.3 mV short of it, which read as 0.27% of gain error on Y1, so the decks solve to 1e-6. And a shunt of 1 Tohm on every node kept Newton's first steps away from the voltages where the same xhigh_po expression overflows. Without it one point of the gain run at ss and 0.8 IBIAS printed ngspice's overflow error, which voids the run, although the point then converged. We keep the shunt, which draws under 2 pA from any node, because the test above still runs the benches on the block with res_xhigh_po.
 
