@@ -172,11 +172,11 @@ The fourth review read the plan's layout and fault sections and tried each case 
    * - L1
      - The nodesets named every node of the block through a parameter, ``.nodeset v(xdut.xgm.ra_1)={state_scale*state29}`` among them. The extracted gm cell names the joints of R_D by their position, and ngspice stops on a parameter-valued nodeset on a missing node, so every bench run on an extracted netlist would be void.
      - ``dogmid state ddcc`` now writes nodesets only on the ports that the block drives and on the DDCC+'s own nets, without the nets inside the gm cell or a kit device and without the joints of R_C's segments. The restart carries the same nodes. The rail check no longer reads a list of names: ``benches/rails.py`` reads every node of the instance from the op's raw file. No bench reads a device by name. The top cell must keep the names of the nets that the nodesets name, by a label on each where a layout fault could lose it.
-     - ``tests/test_benches.py`` runs every bench at tt on the committed schematic and on it with the gm cell that ``signoff extract`` writes, and holds the DC figures of both together (``test_every_bench_runs_on_both_netlists``, ``test_dc_figures_agree_on_both_netlists``, ``test_gain_errors_agree_on_both_netlists``, ``test_rail_check_reads_the_nets_that_the_extraction_names_by_position``). ``tests/test_operating_point.py``: ``test_nodesets_name_only_nets_that_every_netlist_keeps``. The labels of the top cell are for the issue that draws it (the DDCC+ layout, part 2).
+     - ``tests/test_benches.py`` runs every bench at tt on the committed schematic and on it with the gm cell that ``signoff extract`` writes, and holds the DC figures of both together (``test_every_bench_runs_on_both_netlists``, ``test_dc_figures_agree_on_both_netlists``, ``test_gain_errors_agree_on_both_netlists``, ``test_rail_check_reads_the_nets_that_the_extraction_names_by_position``). ``test_a_netlist_without_a_net_that_the_nodesets_name_stops_the_run`` shows that such a netlist stops ngspice with a message that names the net. ``tests/test_operating_point.py``: ``test_nodesets_name_only_nets_that_every_netlist_keeps``. The labels of the top cell are for the issue that draws it (the DDCC+ layout, part 2).
    * - L2
      - A circuit fault that patches a spec and rebuilds only ``build/`` leaves ``cells/*.spice``, which signoff simulates, unchanged.
      - The unbalance_quad entry builds with ``make build views``, which remakes the committed schematics. The other circuit faults patch ``cells/ddcc.spice`` itself and have no build.
-     - The faults check of ``signoff run signoff/ddcc.toml`` on a copy with the entry, in which unbalance_quad turns the offset row's schematic item from pass to fail (``doc/studies/ddcc_schematic.md``). The swap of Y1 and Y2 comes with the top cell's issue.
+     - The faults check of ``signoff run signoff/ddcc.toml``, in which unbalance_quad turns the offset row's schematic item from pass to fail, -5.78 mV clean and 9.75 mV faulted (``doc/studies/ddcc_schematic.md``). The swap of Y1 and Y2 comes with the top cell's issue.
    * - L3
      - The quad could not be unbalanced: a width for M1 alone was refused, and every island was drawn from the first device.
      - A device of the quad may carry its own ``w``, which the schematic writes and the layout draws, each island sized for the widest device.

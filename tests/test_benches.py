@@ -338,3 +338,13 @@ def test_stability_cuts_the_extracted_gm_cell_at_the_gates_of_m4(extracted_logs)
     assert len(re.findall(r"(?m)^X\d+ \S+ XF \S+ \S+ sky130_fd_pr__nfet_01v8 ", inside)) == 16
     assert re.search(r"(?m)^Cw\d+ \S+ X \S+$|^Cw\d+ X \S+ \S+$", inside)
     assert len(values(extracted_logs["stability"], "phase_margin_deg")) == 3
+
+
+def test_a_netlist_without_a_net_that_the_nodesets_name_stops_the_run(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    shutil.copy(CELLS / "ddcc_gm.spice", cells / "ddcc_gm.spice")
+    text = (CELLS / "ddcc.spice").read_text()
+    (cells / "ddcc.spice").write_text(re.sub(r"\bOS\b", "SOURCE4", text))
+    status, log = bench_run.deck_run(tmp_path / "run", "offset", cells=cells)
+    assert status != 0 and "Nodeset on non-existent node - xdut.os" in log and "vos_mv" not in log

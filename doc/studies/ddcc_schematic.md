@@ -162,7 +162,7 @@ The offset row, 30 samples at tt, reads -5.78 mV (sigma 1.84 mV) on the schemati
 
 - Every run found its points with no restart, and no run was void.
 - The DC figures agree to the last digit or two that the benches print, since only the extracted junction areas differ. `tests/test_benches.py` runs every bench at tt on both netlists and holds the offset without mismatch and the supply to 0.01, the tracking errors to 1e-4 percentage points, the gain errors to 0.005, the Z resistance to 0.5% and the X resistance to 1%.
-- The loop moves. The extracted gm cell holds 74 fF between S1 and S2, 75 fF between S3 and S4 and 77 fF between S2 and S3, across R_D's 164 kohm, which adds a zero near 13 MHz to each pair's Gm (fourth review, L5). Its phase lead raises the least phase margin by 10 to 13 degrees at every corner, and the unity-gain frequency falls by 5 to 6%.
+- The loop moves. The extracted gm cell holds 74 fF between S1 and S2 and 75 fF between S3 and S4, across R_D's 164 kohm, which by hand puts a zero near 13 MHz in each pair's Gm (fourth review, L5). It also holds 77 fF between S2 and S3, which couples the two pairs. Its phase lead raises the least phase margin by 9 to 13 degrees at every corner, and the unity-gain frequency falls by 5 to 7%.
 - The same zero lifts the response from Y1 and Y3 near the loop's crossing, so their bandwidth rises and peaks by up to 3.9 dB at ss, while the bandwidth from Y2 falls, to 3.27 MHz at ss. The stretch row still misses at ss.
 
 The loop network of `dogmid size` and `dogmid predict` does not hold this capacitance yet. It comes with the top cell's layout, whose study measures the block after extraction.
@@ -189,7 +189,7 @@ The specification's last circuit fault, unbalance_quad, widens M1 by 10%, to 5.5
 | clean copy | -0.275 mV | 1.836 mV | -5.783 / 5.234 mV | met |
 | copy with unbalance_quad | 4.261 mV | 1.829 mV | -1.225 / 9.747 mV | missed |
 
-The mean moves by 4.54 mV, against the plan's hand figure of 4.4 mV. Sample by sample on the same seeds the shift is 4.50 to 4.58 mV. Both runs were `signoff sim signoff/ddcc.toml offset --schematic --corner tt -j 2`, on copies of this tree before its bench changes, which move no DC figure. The faults check of `signoff run signoff/ddcc.toml --only faults -j 2` on a copy with the entry reported it caught by spec:offset/schematic at 9.747 mV.
+The mean moves by 4.54 mV, against the plan's hand figure of 4.4 mV. Sample by sample on the same seeds the shift is 4.50 to 4.58 mV. Both runs were `signoff sim signoff/ddcc.toml offset --schematic --corner tt -j 2`, on copies of this tree before its bench changes, which move no DC figure. The faults check of `signoff run signoff/ddcc.toml`, run by `.ci/run` on a clean clone with the bench changes, reported it caught by spec:offset/schematic at 9.747 mV.
 
 ## Crossings
 
