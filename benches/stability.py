@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from dogmid.predict import NUMBER, PredictionError, cut, transconductor_width
+from dogmid.predict import NUMBER, PredictionError, cut, operating_point, transconductor_width
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
@@ -41,8 +41,7 @@ def main():
     for name in FILES:
         shutil.copy(BENCHES / name, folder / name)
     # signoff writes the project's path for $ROOT in a deck, but not in the files of a command.
-    control = folder / "operating_point.ctl"
-    control.write_text(control.read_text().replace("$ROOT", str(ROOT)))
+    (folder / "operating_point.ctl").write_text(operating_point(ROOT))
     # signoff gives a command its parameters in the environment, not in the header, so the crossings of IBIAS
     # reach the deck only through this line.
     scale = os.environ.get("SIGNOFF_IBIAS_SCALE")

@@ -23,7 +23,8 @@ xdut y y y x z ibias vdd 0 ddcc
 .control
 .include ddcc_nodes.ctl
 set restarts = 0
-* Each forced I(X) is its own operating point. X is printed at each, and the resistance is the largest abs(V(X)) for 1 A into X from 10 Hz to 100 kHz.
+* Each forced I(X) is its own operating point. X is printed at each, and the resistance is the largest abs(V(X))
+* for 1 A into X from 10 Hz to 100 kHz.
 foreach forced -20u 0 20u
   set hold = ( ix=$forced )
   .include operating_point.ctl

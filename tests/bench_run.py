@@ -31,8 +31,7 @@ def _prepare(folder, corner, cells):
     for name in SHARED:
         shutil.copy(BENCHES / name, folder / name)
     # signoff writes the project's path for $ROOT in a deck and what it includes.
-    control = folder / "operating_point.ctl"
-    control.write_text(control.read_text().replace("$ROOT", str(ROOT)))
+    (folder / "operating_point.ctl").write_text(predict.operating_point(ROOT))
     (folder / "cells.spice").write_text("".join((Path(cells) / f"{name}.spice").read_text()
                                                 for name in ("ddcc_gm", "ddcc")))
     # signoff's own start-up lines. ng_nomodcheck matters: the pfet bin of MBC, 1/20 um, fails the model check at ss.

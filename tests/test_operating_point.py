@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dogmid import lut, spice, state
+from dogmid import lut, predict, spice, state
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -48,8 +48,7 @@ def block_nodes(text):
 def bench_copy(folder, include=None, nodes=None):
     """The offset bench in folder, with include in place of ddcc_state.inc and nodes in place of ddcc_nodes.ctl."""
     shutil.copy(BENCHES / "offset.sp", folder / "offset.sp")
-    control = (BENCHES / "operating_point.ctl").read_text()
-    (folder / "operating_point.ctl").write_text(control.replace("$ROOT", str(ROOT)))
+    (folder / "operating_point.ctl").write_text(predict.operating_point(ROOT))
     (folder / "ddcc_state.inc").write_text(include or (BENCHES / "ddcc_state.inc").read_text())
     (folder / "ddcc_nodes.ctl").write_text(nodes or (BENCHES / "ddcc_nodes.ctl").read_text())
     return (folder / "offset.sp").read_text()
@@ -88,6 +87,8 @@ def test_guard_turns_off_the_transient_fallback_and_voids_a_failed_point():
     text = (BENCHES / "operating_point.ctl").read_text()
     assert re.search(r"(?m)^optran 1 1 1 0 ", text) and re.search(r"(?m)^    tran 1u 500u uic$", text)
     assert "quit 1" in text and "$ROOT/benches/rails.py" in text
+    written = predict.operating_point(ROOT)
+    assert "$ROOT" not in written and f"{ROOT}/benches/rails.py" in written
 
 
 def test_nodesets_name_only_nets_that_every_netlist_keeps():
@@ -308,7 +309,9 @@ def power_up(end, supply):
     (state.SETTLE, 1.8, None),
     (state.SETTLE * 0.999, 1.8, "stopped at 499.5 us"),
     (4e-6, 1.8, "stopped at 4 us"),
-    (state.SETTLE, 1.798, "ends with vdd at 1.798 V"),
+    (state.SETTLE, 1.7991, None),
+    (state.SETTLE, 1.7989, "ends with vdd at 1.799 V"),
+    (state.SETTLE, 1.8011, "ends with vdd at 1.801 V"),
 ])
 def test_power_up_run_must_reach_its_end(end, supply, message):
     vectors = power_up(end, supply)

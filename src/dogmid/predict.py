@@ -127,6 +127,11 @@ def check_fingers(netlist_text, data, netlist):
                                       f"{' '.join(map(str, numbers))}, not 1 to {part['fingers']}")
 
 
+def operating_point(root=ROOT):
+    """benches/operating_point.ctl of the tree at root, with root written for $ROOT as signoff writes it in a deck."""
+    return (root / "benches" / "operating_point.ctl").read_text().replace("$ROOT", str(root))
+
+
 def corner_header(kit, corner):
     """The kit's models at one locked corner, as the sign-off benches load them: the continuous models with the
     corner's process and passives."""
@@ -280,9 +285,7 @@ def measure(netlist, gm_cell, data, folder, limits="signoff/ddcc.limits.toml", k
         (run / "ddcc_cut.spice").write_text(cut(texts[Path(gm_cell)] + texts[Path(netlist)], netlist))
         (run / "ddcc_state.inc").write_text(state.include(nodes, netlist))
         (run / "ddcc_nodes.ctl").write_text(state.node_list(nodes, netlist))
-        # signoff writes the project's path for $ROOT in what a deck includes, and so does this copy.
-        control = (BENCHES / "operating_point.ctl").read_text()
-        (run / "operating_point.ctl").write_text(control.replace("$ROOT", str(ROOT)))
+        (run / "operating_point.ctl").write_text(operating_point())
         vref = corners[name].get("params", {}).get("vref", 1.1)
         (run / "predict.sp").write_text(deck(name, corner_header(kit, {"name": name, **corners[name]}), data, vref))
         status = spice.run(run / "predict.sp", run, separate=True)

@@ -109,7 +109,7 @@ Every bench of the block finds its points through `benches/operating_point.ctl`,
 | `benches/ddcc_state.inc` | a nodeset at its value after a power-up run at tt on each port that the block drives and each net of the DDCC+ itself, written by `dogmid state ddcc`. Nets inside the gm cell or a kit device and the joints of R_C's segments have none, since an extracted netlist renames them |
 | `benches/ddcc_nodes.ctl` | the same nodes as a list, through which a restart carries its state, written by the same command |
 | `benches/operating_point.ctl` | `op` from the nodesets, a check of every node of the block against VSS - 0.1 V and VDD + 0.1 V, and one restart from a power-up ramp |
-| `benches/rails.py` | the check itself, which reads every node inside the instance xdut, device nodes among them, from the op's raw file, whatever its name |
+| `benches/rails.py` | the check itself, which reads every node inside the instance xdut, device nodes among them, from the op's raw file, whatever its name. It runs under the `python3` on PATH with the project's raw reader, so that Python needs NumPy, which `.ci/run` installs where it is missing |
 
 A failed op counts as a point that left the rails. A point that fails after its restart voids the whole run with `quit 1`, so that no row is judged on the points left. Each deck prints `restarts`, the number of restarts of its run. ngspice's own transient fallback is off. `make views` copies the two written files next to the netlists, and signoff's `[[rebuilt]]` check holds them to the schematic. The top cell must keep the names of the nets that the nodesets name, since ngspice stops on a parameter-valued nodeset on a missing node.
 
