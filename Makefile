@@ -64,12 +64,14 @@ lut: $(TABLES)
 # SIGNOFF
 signoff: build
 	signoff run signoff/ddcc.toml
+	signoff run signoff/ddcc_crossings.toml
 
 test: setup $(TABLES) $(GDS)
 	$(PY) -m pytest -q
 
 check: test build
 	signoff run signoff/ddcc.toml
+	signoff run signoff/ddcc_crossings.toml
 	signoff run signoff/tsense.toml
 
 pending:

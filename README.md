@@ -52,8 +52,8 @@ The sinks and R_D differ from the plan's, for cases 1 and 4 of the second review
 
 On a fresh machine of the `chip` kind, from a clone of this repository:
 
-    make            # sets up .venv, builds every layout and netlist, runs signoff run signoff/ddcc.toml
-    make check      # the tests: pytest, the build, and signoff on both configurations
+    make            # sets up .venv, builds every layout and netlist, runs signoff on signoff/ddcc.toml and signoff/ddcc_crossings.toml
+    make check      # the tests: pytest, the build, and signoff on all three configurations
 
 `.ci/run` installs what these need and calls `make check`.
 
@@ -95,6 +95,8 @@ Each bench is a `[[bench]]` of `signoff/ddcc.toml`, and `signoff run` measures e
 | `ring.sp` | ringing (our own row, 100 uV) | X unloaded, a kick of 1 uA for 20 ns into X, and the peak-to-peak of X from 2 to 3 us after it |
 
 `doc/studies/ddcc_schematic.md` gives their figures, the crossings, the faults and the offset budget. The phase margin row is the plan's budget, which the locked table does not hold, so it lives in `signoff/ddcc.toml`. So does the ringing row. The loop through the compensation capacitor Cc, OS, MN4, O and MXN stays closed when the stability bench cuts the outer loop, and an AC run cannot show that a loop oscillates, so a transient must show that X settles (doc/studies/x_follower_loop.md).
+
+The locked offset row runs at tt. `signoff/ddcc_crossings.toml` runs the same offset bench over 200 mismatch samples at ff devices with high passives and at ss devices, both at -40 C, where the sinks' share of the offset is largest. Corners in `signoff/ddcc.toml` would apply to every locked row, and a row's `at` cannot set the passives, so the crossings have a configuration of their own, with the locked row's limit.
 
 The stability bench is a command because ngspice cannot open a loop inside a subcircuit. It reads the netlist that signoff hands it and moves the gates on X that belong to the transconductor to a new port, with the same cut as `dogmid predict`. It finds them through the gm cell's instance on the schematic and among the renumbered devices of an extracted netlist alike, and stops unless their width adds up to M4's in `specs/ddcc_gm.toml`. A 0 V source with the test signal sits between X and that port, which keeps the loop's DC point. The command exits 2 on a failed run and unless it has a margin at each of the three points. It runs in `.venv`, which `make setup` builds.
 
