@@ -34,7 +34,7 @@ First review of the plan
      - The offset budget left out the fold PMOS sources.
      - binding row offset
      - Contributor table with 1.26 mV one sigma and the sizes that give it.
-     - ``dogmid size ddcc`` redoes the table with the built gm cell and the fold, and gives 1.60 mV one sigma with stacked fold sources of 7800 um2 each (``build/ddcc/predictions.md``). The offset row of ``signoff run signoff/ddcc.toml`` meets it on the schematic at -5.48 mV, mean - 3 sigma of 30 samples, with a sigma of 1.76 mV, and 100 samples at seed 1228 give -4.83 mV with a sigma of 1.59 mV. The comparison with a 200-sample run does not exist yet.
+     - ``dogmid size ddcc`` holds the contributor table to 1.76 mV at tt and at ff devices with high passives and -40 C. The row of ``signoff/ddcc_crossings.toml`` meets 6 mV there over 200 samples, worst -5.59 mV.
    * - R5
      - A voltage source on X opens the loop, so the Z and X resistance benches measured at an uncontrolled bias.
      - binding row z_resistance

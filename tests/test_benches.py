@@ -190,7 +190,7 @@ def test_stability_prints_a_margin_and_unity_gain_at_each_point(tmp_path):
     assert all(0 < margin < 90 for margin in margins) and all(0.5 < one < 50 for one in unity)
     text = (tmp_path / "ddcc_cut.spice").read_text()
     assert text.count("Xgm Y1 Y2 Y3 X P N IBIAS VDD VSS XF ddcc_gm_cut") == 1
-    assert len(re.findall(r"(?m)^XM4_\d+ N XF S4 ", text)) == 16
+    assert len(re.findall(r"(?m)^XM4_\d+ N XF S4 ", text)) == 8
 
 
 # PLANTED FAULTS
@@ -303,7 +303,7 @@ def test_rail_check_reads_the_nets_that_the_extraction_names_by_position(extract
     folder = extracted_logs["folder"] / "offset"
     block = rails.block(rails.read(folder / "rails.raw"))
     assert any(name.startswith("xdut.xgm.net_") for name in block)
-    assert any(name.startswith("m.xdut.xgm.x0.") for name in block)
+    assert any(re.match(r"m\.xdut\.xgm\.x\d+\.", name) for name in block)
 
 
 # DC figures move only by the extracted junctions, so they agree to within a few digits of the printed figure.
@@ -335,7 +335,7 @@ def test_stability_cuts_the_extracted_gm_cell_at_the_gates_of_m4(extracted_logs)
     text = (folder / "ddcc_cut.spice").read_text()
     inside = text[text.index(".subckt ddcc_gm_cut "):]
     inside = inside[:inside.index(".ends")]
-    assert len(re.findall(r"(?m)^X\d+ \S+ XF \S+ \S+ sky130_fd_pr__nfet_01v8 ", inside)) == 16
+    assert len(re.findall(r"(?m)^X\d+ \S+ XF \S+ \S+ sky130_fd_pr__nfet_01v8 ", inside)) == 8
     assert re.search(r"(?m)^Cw\d+ \S+ X \S+$|^Cw\d+ X \S+ \S+$", inside)
     assert len(values(extracted_logs["stability"], "phase_margin_deg")) == 3
 

@@ -157,10 +157,10 @@ def test_cut_stops_on_a_garbled_netlist(text, message):
         cut(text)
 
 
-def test_cut_of_the_committed_block_takes_the_sixteen_fingers_of_m4():
+def test_cut_of_the_committed_block_takes_the_eight_fingers_of_m4():
     from dogmid import netlist
     text = (ROOT / "cells" / "ddcc_gm.spice").read_text() + (ROOT / "cells" / "ddcc.spice").read_text()
     lines = netlist.cut(text, "cells", "ddcc", "X", "XF", 80.0).splitlines()
     inside = lines[next(index for index, line in enumerate(lines) if line.startswith(".subckt ddcc_gm_cut ")):]
-    assert len([line for line in inside if re.match(r"XM4_\d+ N XF S4 ", line)]) == 16
+    assert len([line for line in inside if re.match(r"XM4_\d+ N XF S4 ", line)]) == 8
     assert any(line.startswith("Xgm Y1 Y2 Y3 X P N IBIAS VDD VSS XF ddcc_gm_cut") for line in lines)

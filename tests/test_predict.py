@@ -241,7 +241,7 @@ def test_cut_refuses_a_netlist_without_the_gates_of_the_transconductor():
 
 
 def test_cut_takes_the_width_of_m4_from_the_gm_cell():
-    assert predict.transconductor_width() == pytest.approx(16 * 5.0)
+    assert predict.transconductor_width() == pytest.approx(8 * 10.0)
 
 
 def predict_files(tmp_path):

@@ -38,7 +38,7 @@ SPEC_CASES = [
     ("ports_out_of_order", "ports must be Y1 Y2 Y3 X Z IBIAS VDD VSS in that order"),
     ("other_cell", "sizes cell 'ddcc_gm', not ddcc"),
     ("negative_current", "the top level: 'ibias' must be positive, not -5.0"),
-    ("partial_bias_finger", "VBP sink of 1.3 uA is not a whole number of 0.625 uA bias fingers"),
+    ("partial_bias_finger", "VBP sink of 0.5 uA is not a whole number of 0.625 uA bias fingers"),
     ("tiny_output_miller", "Cm of 1.0 fF is narrower than the 1 um that capm.1 allows"),
     ("diode_unlike_sink", "the IBIAS diode of [bias] is not built like the input sinks"),
 ]
@@ -354,45 +354,95 @@ def test_gm_cell_slope_by_hand(record, specs):
     assert values["slope"] == pytest.approx(2 / (resistance + 2 / values["gm_input"]), rel=1e-9)
 
 
-def test_offset_table_by_hand(record, specs):
+def gm_over_id(table, l, density, vds):
+    # VGS from the current density on the table's VGS axis, then gm/ID there.
+    vgs = float(np.interp(density, table.curve("id", l, vds), table.axes["vgs"]))
+    return table.at("gm", l, vgs, vds) / table.at("id", l, vgs, vds)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_highpass"])
+def test_offset_table_by_hand(record, specs, corner):
     spec, gm_cell = specs
-    rows, values = record["by_contributor"], record["values"]
+    # The crossing runs the ff tables, which the locked ff corner draws at -40 C, with R_D at its high sheet there.
+    process, sheet = ("tt", spec["sheet_resistance"]) if corner == "tt" else ("ff", spec["offset"]["sheet_resistance"])
+    nfet = lut.Table.load(TABLES / f"nfet_01v8_{process}.npz")
+    pfet = lut.Table.load(TABLES / f"pfet_01v8_{process}.npz")
+    rows = {name: row["sigma_mv"][corner] for name, row in record["by_contributor"].items()}
     ibias = spec["ibias"] * 1e-6
-    resistance = gm_cell["degeneration"]["squares"] * spec["sheet_resistance"]
+    resistance = gm_cell["degeneration"]["squares"] * sheet
+    quad = gm_cell["quad"]
+    gm = gm_over_id(nfet, quad["l"], ibias / (quad["w"] * quad["fingers"]), 0.5) * ibias
+    slope = 2 / (resistance + 2 / gm)
 
     # FOLD SOURCES
     source = record["by_name"]["MF1"]
     area = source["w"] * source["fingers"] * source["l"] * source["stack"]
-    error = source["prediction"]["gm_id"] * PFET_MISMATCH / math.sqrt(area) * source["current"]
-    assert rows["fold sources MF1, MF2"]["area_um2"] == pytest.approx(area)
-    assert rows["fold sources MF1, MF2"]["sigma_mv"] == pytest.approx(math.sqrt(2) * error / values["slope"] * 1e3, rel=0.01)
+    ratio = gm_over_id(pfet, source["l"], source["stack"] * source["current"] / (source["w"] * source["fingers"]),
+                       spec["fold"]["source_vsd"])
+    error = ratio * PFET_MISMATCH / math.sqrt(area) * source["current"]
+    assert record["by_contributor"]["fold sources MF1, MF2"]["area_um2"] == pytest.approx(area)
+    assert rows["fold sources MF1, MF2"] == pytest.approx(math.sqrt(2) * error / slope * 1e3, rel=0.01)
+
+    # FOLD MIRROR
+    mirror = record["by_name"]["MN1"]
+    area = mirror["w"] * mirror["fingers"] * mirror["l"] * mirror["stack"]
+    ratio = gm_over_id(nfet, mirror["l"], mirror["stack"] * mirror["current"] / (mirror["w"] * mirror["fingers"]),
+                       spec["fold"]["mirror_vds"])
+    error = ratio * NFET_MISMATCH * nfet_factor(mirror["w"], mirror["l"]) / math.sqrt(area) * mirror["current"]
+    assert rows["fold mirror MN1, MN2"] == pytest.approx(math.sqrt(2) * error / slope * 1e3, rel=0.01)
 
     # INPUT SINKS
-    # MSIN is built like one input sink and carries IBIAS, so its gm/ID is the sinks' own.
+    # MSIN is built like one input sink and carries IBIAS.
     sink, diode = gm_cell["sinks"], record["by_name"]["MSIN"]
     assert (diode["w"], diode["l"], diode["fingers"]) == (sink["w"], sink["l"], sink["fingers"])
     assert diode["current"] == pytest.approx(ibias)
     area = sink["w"] * sink["l"] * sink["fingers"]
-    error = diode["prediction"]["gm_id"] * NFET_MISMATCH * nfet_factor(sink["w"], sink["l"]) / math.sqrt(area) * ibias
-    assert rows["input sinks MB1 to MB4"]["sigma_mv"] == pytest.approx(2 * error * resistance / 2 * 1e3, rel=0.01)
+    ratio = gm_over_id(nfet, sink["l"], ibias / (sink["w"] * sink["fingers"]), 0.3)
+    error = ratio * NFET_MISMATCH * nfet_factor(sink["w"], sink["l"]) / math.sqrt(area) * ibias
+    assert rows["input sinks MB1 to MB4"] == pytest.approx(2 * error * resistance / 2 * 1e3, rel=0.01)
 
     # INPUT QUAD
-    quad = gm_cell["quad"]
     area = quad["w"] * quad["l"] * quad["fingers"]
     threshold = NFET_MISMATCH * nfet_factor(quad["w"], quad["l"]) / math.sqrt(area)
-    assert rows["input quad M1 to M4"]["sigma_mv"] == pytest.approx(2 * threshold * 1e3, rel=0.01)
+    assert rows["input quad M1 to M4"] == pytest.approx(2 * threshold * 1e3, rel=0.01)
 
-    assert record["offset_total_mv"] == pytest.approx(math.sqrt(sum(row["sigma_mv"] ** 2 for row in rows.values())))
+    assert record["offset_total_mv"][corner] == pytest.approx(math.sqrt(sum(sigma ** 2 for sigma in rows.values())))
 
 
-def test_fold_mirror_offset_by_hand(record):
-    mirror = record["by_name"]["MN1"]
-    area = mirror["w"] * mirror["fingers"] * mirror["l"] * mirror["stack"]
-    threshold = NFET_MISMATCH * nfet_factor(mirror["w"], mirror["l"]) / math.sqrt(area)
-    error = mirror["prediction"]["gm_id"] * threshold * mirror["current"]
-    row = record["by_contributor"]["fold mirror MN1, MN2"]
-    assert row["area_um2"] == pytest.approx(area, rel=1e-12)
-    assert row["sigma_mv"] == pytest.approx(math.sqrt(2) * error / record["values"]["slope"] * 1e3, rel=1e-9)
+def test_offset_is_sized_at_the_worse_corner(record, specs):
+    spec, _ = specs
+    totals = record["offset_total_mv"]
+    assert record["offset_worst"] == max(totals, key=totals.get) == "ff_highpass"
+    assert totals["ff_highpass"] > totals["tt"]
+    assert totals["ff_highpass"] <= spec["offset_sigma"]
+
+
+def test_fold_sources_are_whole_copies_of_their_diode_under_like_cascodes(record, specs):
+    spec, _ = specs
+    parts = record["by_name"]
+    diode, cascode = parts["MBP"], parts["MC2"]
+    ratio = round((2 * spec["ibias"] + spec["fold"]["branch"]) / spec["fold"]["source_diode"])
+    for name in ("MF1", "MF2"):
+        source = parts[name]
+        assert (source["w"], source["l"], source["stack"]) == (diode["w"], diode["l"], diode["stack"])
+        assert source["fingers"] == ratio * diode["fingers"]
+    # Each cascode runs at MC2's current per finger, so its source, the diode's drain, sits where P and N do.
+    for name, feed in (("MBPC", "MBP"), ("MBNPC", "MBNP")):
+        part = parts[name]
+        assert (part["w"], part["l"]) == (cascode["w"], cascode["l"])
+        assert part["current"] / part["fingers"] == pytest.approx(cascode["current"] / cascode["fingers"])
+        assert (part["gate"], part["source"], part["body"]) == ("VCP", parts[feed]["drain"], parts[feed]["drain"])
+    assert parts["MBP"]["gate"] == parts["MBPC"]["drain"] == "VBP"
+
+
+@pytest.mark.parametrize("diode, stops", [(1.25, False), (1.875, True)])
+def test_fold_diode_current_that_does_not_divide_the_sources_stops(capsys, tmp_path, diode, stops):
+    # 12.5 uA is ten diodes of 1.25 uA, and six and two thirds of 1.875 uA.
+    code, error, output = size_into(capsys, tmp_path, variant(tmp_path / "ddcc.toml", {"source_diode": diode}, "fold"))
+    if stops:
+        assert_stopped(code, error, output, "the fold sources' 12.5 uA is not a whole number of the 1.875 uA of their diode")
+    else:
+        assert code == 0, error
 
 
 def test_capacitors_by_hand(record):
@@ -500,19 +550,19 @@ def fold_area(source, mirror):
     return 2 * source.w * source.fingers * source.l * source.stack + 2 * mirror.w * mirror.fingers * mirror.l * mirror.stack
 
 
-# The search runs sources before mirrors. The shipped spec makes (1, 3) the smaller, found first, and a mirror gm/ID
-# of 15 makes (2, 1) the smaller, found second. Every other pair sits just past the target.
-@pytest.mark.parametrize("mirror_gm_id,least", [(None, (1, 3)), (15.0, (2, 1))])
+# The search runs sources before mirrors. The shipped spec makes (1, 4) the smaller, found first, and a mirror gm/ID
+# of 15 makes (3, 1) the smaller, found second. Every other pair sits just past the target.
+@pytest.mark.parametrize("mirror_gm_id,least", [(None, (1, 4)), (15.0, (3, 1))])
 def test_stack_search_takes_the_least_area_that_meets_the_target(monkeypatch, inputs, mirror_gm_id, least):
     spec, tables, chosen = inputs
     spec = copy.deepcopy(spec)
     if mirror_gm_id:
         spec["fold"]["mirror_gm_id"] = mirror_gm_id
     target = spec["top"]["offset_sigma"] * 1e-3
-    meeting = {(1, 3), (2, 1)}
+    meeting = {(1, 4), (3, 1)}
     areas = {}
 
-    def synthetic(cell, spec, slope, resistance, source, mirror, tt):
+    def synthetic(cell, spec, slope, resistance, source, mirror, corner_tables):
         stacks = (source.stack, mirror.stack)
         areas[stacks] = fold_area(source, mirror)
         return [("synthetic", 1, 1.0, target if stacks in meeting else math.nextafter(target, math.inf))]
@@ -529,9 +579,12 @@ def test_stack_search_with_the_kit_terms(monkeypatch, inputs):
     real = size.offset_terms
     seen = {}
 
-    def spy(cell, spec, slope, resistance, source, mirror, tt):
-        terms = real(cell, spec, slope, resistance, source, mirror, tt)
-        seen[source.stack, mirror.stack] = (fold_area(source, mirror), math.sqrt(sum(term[3] ** 2 for term in terms)))
+    def spy(cell, spec, slope, resistance, source, mirror, corner_tables):
+        terms = real(cell, spec, slope, resistance, source, mirror, corner_tables)
+        # Each pair is judged at tt and at the crossing, so keep the larger total.
+        _, before = seen.get((source.stack, mirror.stack), (0.0, 0.0))
+        sigma = math.sqrt(sum(term[3] ** 2 for term in terms))
+        seen[source.stack, mirror.stack] = (fold_area(source, mirror), max(before, sigma))
         return terms
 
     monkeypatch.setattr(size, "offset_terms", spy)
@@ -539,6 +592,43 @@ def test_stack_search_with_the_kit_terms(monkeypatch, inputs):
     assert len(seen) == spec["fold"]["stack_limit"] ** 2
     least = min((stacks for stacks, (_, sigma) in seen.items() if sigma <= target), key=lambda stacks: seen[stacks][0])
     assert (design.values["source_stack"], design.values["mirror_stack"]) == least
+
+
+# One corner meets the target and the other sits just past it, in both orders, so no pair of stacks is taken.
+@pytest.mark.parametrize("passing", ["tt", "crossing"])
+def test_stack_search_takes_the_worse_of_the_two_corners(monkeypatch, inputs, passing):
+    spec, tables, chosen = inputs
+    target = spec["top"]["offset_sigma"] * 1e-3
+
+    def synthetic(cell, spec, slope, resistance, source, mirror, corner_tables):
+        corner = "tt" if corner_tables["nfet_01v8"] is tables["tt", "nfet_01v8"] else "crossing"
+        return [("synthetic", 1, 1.0, target if corner == passing else math.nextafter(target, math.inf))]
+
+    monkeypatch.setattr(size, "offset_terms", synthetic)
+    with pytest.raises(size.SpecError, match="no stack of up to 4 fold sources and mirror devices gives 1.76 mV"):
+        size.size(spec, tables, chosen)
+
+
+@pytest.mark.parametrize("first, second", [(1e-3, 2e-3), (2e-3, 1e-3)])
+def test_worst_takes_the_larger_total(first, second):
+    terms = {"a": [("part", 1, 1.0, first)], "b": [("part", 1, 1.0, second)]}
+    assert size.worst(terms) == ("a" if first > second else "b")
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"process": "sf"}, "the offset corner's process 'sf' is not a locked one"),
+    ({"name": "ss"}, "the [offset] crossing is named ss, like a locked corner"),
+])
+def test_offset_crossing_that_contradicts_the_locked_corners_stops(capsys, tmp_path, changes, message):
+    assert_stopped(*size_into(capsys, tmp_path, variant(tmp_path / "ddcc.toml", changes, "offset")), message)
+
+
+def test_offset_crossing_without_its_table_stops(capsys, tmp_path):
+    # The ss tables exist at 125 C and -40 C only.
+    spec = variant(tmp_path / "ddcc.toml", {"process": "ss", "temp": 0.0}, "offset")
+    code, error, output = size_into(capsys, tmp_path, spec)
+    assert code != 0 and "nfet_01v8_ss_0C.npz" in error
+    assert not output.exists()
 
 
 # DRAWING LIMITS

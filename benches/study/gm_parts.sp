@@ -21,6 +21,17 @@ xf15 d g s s sky130_fd_pr__nfet_01v8 w=5 l=1
 xf16 d g s s sky130_fd_pr__nfet_01v8 w=5 l=1
 .ends
 
+.subckt in80x2 d g s
+xf1 d g s s sky130_fd_pr__nfet_01v8 w=10 l=2
+xf2 d g s s sky130_fd_pr__nfet_01v8 w=10 l=2
+xf3 d g s s sky130_fd_pr__nfet_01v8 w=10 l=2
+xf4 d g s s sky130_fd_pr__nfet_01v8 w=10 l=2
+xf5 d g s s sky130_fd_pr__nfet_01v8 w=10 l=2
+xf6 d g s s sky130_fd_pr__nfet_01v8 w=10 l=2
+xf7 d g s s sky130_fd_pr__nfet_01v8 w=10 l=2
+xf8 d g s s sky130_fd_pr__nfet_01v8 w=10 l=2
+.ends
+
 .subckt in40x2 d g s
 xf1 d g s s sky130_fd_pr__nfet_01v8 w=5 l=2
 xf2 d g s s sky130_fd_pr__nfet_01v8 w=5 l=2

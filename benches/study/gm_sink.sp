@@ -9,9 +9,11 @@ vcur cur 0 5u
 xa p g sa in80x1
 xb p g sb in40x2
 xc p g sc in160x05
+xq p g sq in80x2
 ga sa 0 cur 0 1
 gb sb 0 cur 0 1
 gc sc 0 cur 0 1
+gq sq 0 cur 0 1
 
 * SINKS ALONE
 * Each sink has its own diode-connected copy fed with I_B, and a swept drain.
@@ -69,7 +71,8 @@ foreach i 1.8u 5u 10u
   let vgs_a = v(g)-v(sa)
   let vgs_b = v(g)-v(sb)
   let vgs_c = v(g)-v(sc)
-  echo "vgs at $i: 80/1 = $&vgs_a  40/2 = $&vgs_b  160/0.5 = $&vgs_c"
+  let vgs_q = v(g)-v(sq)
+  echo "vgs at $i: 80/1 = $&vgs_a  40/2 = $&vgs_b  160/0.5 = $&vgs_c  80/2 = $&vgs_q"
 end
 
 * SINK OPERATING POINT

@@ -49,7 +49,7 @@ DEVICES = {
 # SWEEP GRID
 # Every table is drawn at one finger width, since the kit's models are binned by width.
 WIDTH = 5.0
-LENGTHS = (0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 20.0)
+LENGTHS = (0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 20.0)
 VGS = (0.0, 1.8, 0.01)
 VDS = (0.025, 1.8, 0.025)
 VSB = (0.0, 0.2, 0.4, 0.6)

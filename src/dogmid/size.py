@@ -34,6 +34,7 @@ SCHEMA = {
          "sheet_resistance": float},
     "devices": {"nmos": str, "pmos": str},
     "headroom": {"process": str, "temp": float, "vdd": float},
+    "offset": {"name": str, "process": str, "temp": float, "sheet_resistance": float},
     "bias": {"finger_w": float, "finger_l": float, "diode_fingers": int},
     "fold": {"branch": float, "finger_w": float, "source_l": float, "source_sink_vds": float, "source_vsd": float,
              "source_diode": float, "cascode_l": float, "cascode_gm_id": float, "cascode_vds": float,
@@ -60,6 +61,7 @@ RANGES = {
          "offset_sigma": (0.01, 30.0, "mV"), "supply_limit": (1.0, 10000.0, "uA"),
          "sheet_resistance": (100.0, 5000.0, "ohm per square")},
     "headroom": {"temp": (-55.0, 150.0, "C"), "vdd": (1.2, 2.0, "V")},
+    "offset": {"temp": (-55.0, 150.0, "C"), "sheet_resistance": (100.0, 5000.0, "ohm per square")},
     "bias": {"finger_w": LENGTH, "finger_l": LENGTH, "diode_fingers": (1, 64, "fingers")},
     # The stack search tries every pair of counts up to stack_limit, so its run time grows as the square of it.
     "fold": {"branch": CURRENT, "finger_w": LENGTH, "source_l": LENGTH, "source_sink_vds": VOLTAGE,
@@ -129,9 +131,12 @@ def _contradictions(spec, path):
     if top["ports"] != PORTS:
         raise SpecError(f"{path}: ports must be {' '.join(PORTS)} in that order, not {' '.join(map(str, top['ports']))}")
     corners, rows = locked(top["limits"])
-    if "headroom" in corners:
-        raise SpecError(f"{top['limits']} locks a corner named headroom, a name that dogmid size keeps for the "
-                        f"[headroom] corner of {path}")
+    for name in ("headroom", "offset"):
+        if name in corners:
+            raise SpecError(f"{top['limits']} locks a corner named {name}, a name that dogmid size keeps for the "
+                            f"[{name}] corner of {path}")
+    if spec["offset"]["name"] in corners:
+        raise SpecError(f"{path}: the [offset] crossing is named {spec['offset']['name']}, like a locked corner")
     for name, corner in corners.items():
         params = corner.get("params")
         vref = params.get("vref") if isinstance(params, dict) else None
@@ -151,8 +156,9 @@ def _contradictions(spec, path):
     if not math.isclose(spec["headroom"]["vdd"], lowest, abs_tol=1e-9):
         raise SpecError(f"{path}: the headroom corner's vdd {spec['headroom']['vdd']:g} V is not the lowest "
                         f"locked supply {lowest:g} V")
-    if spec["headroom"]["process"] not in {corner["process"] for corner in corners.values()}:
-        raise SpecError(f"{path}: the headroom corner's process '{spec['headroom']['process']}' is not a locked one")
+    for name in ("headroom", "offset"):
+        if spec[name]["process"] not in {corner["process"] for corner in corners.values()}:
+            raise SpecError(f"{path}: the {name} corner's process '{spec[name]['process']}' is not a locked one")
     for name in ("bias", "fold", "output"):
         step = spec[name]["finger_w"] / WIDTH_STEP
         if abs(step - round(step)) > 1e-9:
@@ -180,7 +186,7 @@ class Corner:
     name: str
     process: str
     temp: float
-    vdd: float
+    vdd: float = None
 
     def table_name(self, model, locked_temp):
         suffix = "" if math.isclose(self.temp, locked_temp) else lut.temp_suffix(self.temp)
@@ -193,6 +199,7 @@ def corners(spec):
               for name, entry in locked_corners.items()}
     room = spec["headroom"]
     chosen["headroom"] = Corner("headroom", room["process"], room["temp"], room["vdd"])
+    chosen["offset"] = Corner("offset", spec["offset"]["process"], spec["offset"]["temp"])
     own = {entry["process"]: float(entry["temp"]) for entry in locked_corners.values()}
     return chosen, own
 
@@ -202,7 +209,7 @@ def load_tables(spec, report=print):
     chosen, own = corners(spec)
     folder = Path(spec["top"]["tables"])
     tables = {}
-    for name in ("tt", "ss", "ff", "headroom"):
+    for name in ("tt", "ss", "ff", "headroom", "offset"):
         if name not in chosen:
             raise SpecError(f"the locked limits have no corner {name}")
         corner = chosen[name]
@@ -305,7 +312,7 @@ def device(name, model, width, l, finger_w, nets, stack=1, **extra):
 class Design:
     devices: list
     values: dict
-    offset: list
+    offset: dict  # contributor terms keyed by corner
     damping: sizes.Resistor = None
 
 
@@ -320,12 +327,13 @@ def damping_resistor(cell, squares):
     return sizes.Resistor("RC", degeneration.model, squares, segments, ("OS", "CC"), degeneration.body)
 
 
-def gm_cell_slope(cell, table, spec):
+def gm_cell_slope(cell, table, spec, sheet_resistance=None):
     """Transconductance of the gm cell from X to I(P) - I(N), with the degeneration resistance R_D and the gm of one
     quad device at IBIAS. X drives one degenerated pair alone. A volt on X moves 1/(R_D + 2/gm) of current from one
     of that pair's drains to the other, so I(P) - I(N) moves by 2/(R_D + 2/gm)."""
     quad = cell["quad"]
-    resistance = cell["degeneration"].devices[0].squares * spec["top"]["sheet_resistance"]
+    sheet_resistance = sheet_resistance or spec["top"]["sheet_resistance"]
+    resistance = cell["degeneration"].devices[0].squares * sheet_resistance
     per_width = spec["top"]["ibias"] * MICRO / (quad.devices[0].w * quad.devices[0].fingers)
     gm = gm_over_id(table, quad.devices[0].l, per_width, 0.5)[0] * spec["top"]["ibias"] * MICRO
     return 2 / (resistance + 2 / gm), resistance, gm
@@ -346,8 +354,9 @@ def width_for(table, l, gm_id, current, vds, vsb=0.0):
     return current / point["id"], point["vgs"]
 
 
-def offset_terms(cell, spec, slope, resistance, fold_source, mirror, tt):
-    """Each random source referred to X, as (name, devices, gate area of one device, one sigma in V)."""
+def offset_terms(cell, spec, slope, resistance, fold_source, mirror, tables):
+    """Each random source referred to X at one corner, whose device tables are given, as (name, devices, gate area
+    of one device, one sigma in V). Every device keeps its tt current, which the bias tree mirrors at each corner."""
     terms = []
     quad = cell["quad"].devices[0]
     area = quad.w * quad.l * quad.fingers
@@ -355,13 +364,13 @@ def offset_terms(cell, spec, slope, resistance, fold_source, mirror, tt):
     terms.append(("input quad M1 to M4", 4, area, 2 * sigma))
     sink = cell["sinks"].devices[0]
     area = sink.w * sink.l * sink.fingers
-    ratio, _ = gm_over_id(tt[sink.model], sink.l, spec["top"]["ibias"] * MICRO / (sink.w * sink.fingers), 0.3)
+    ratio, _ = gm_over_id(tables[sink.model], sink.l, spec["top"]["ibias"] * MICRO / (sink.w * sink.fingers), 0.3)
     relative = ratio * PELGROM[sink.model] * size_factor(sink.model, sink.w, sink.l) / math.sqrt(area)
     # A sink's error splits between its pair's two devices and reaches P - N as R_D / (R_D + 2/gm) of itself.
     terms.append(("input sinks MB1 to MB4", 4, area, 2 * relative * spec["top"]["ibias"] * MICRO * resistance / 2))
     for name, part in (("fold sources MF1, MF2", fold_source), ("fold mirror MN1, MN2", mirror)):
-        relative = part.prediction["gm_id"] * PELGROM[part.model] * size_factor(part.model, part.w, part.l) \
-            / math.sqrt(part.area)
+        ratio, _ = gm_over_id(tables[part.model], part.l, part.stack * part.current / part.width, part.vds, part.vsb)
+        relative = ratio * PELGROM[part.model] * size_factor(part.model, part.w, part.l) / math.sqrt(part.area)
         terms.append((name, 2, part.area, math.sqrt(2) * relative * part.current / slope))
     return terms
 
@@ -370,12 +379,18 @@ def total(terms):
     return math.sqrt(sum(term[3] ** 2 for term in terms))
 
 
+def worst(tables):
+    """The corner whose contributor table has the largest total, of tables keyed by corner."""
+    return max(tables, key=lambda name: total(tables[name]))
+
+
 def size(spec, tables, chosen):
     fold, out, bias, top = spec["fold"], spec["output"], spec["bias"], spec["top"]
     n, p = spec["devices"]["nmos"], spec["devices"]["pmos"]
     tt = {model: tables["tt", model] for model in spec["devices"].values()}
     ss = {model: tables["ss", model] for model in spec["devices"].values()}
     room = {model: tables["headroom", model] for model in spec["devices"].values()}
+    crossing = {model: tables["offset", model] for model in spec["devices"].values()}
     vdd = chosen["tt"].vdd
     cell = ddcc_gm.load(top["gm_cell"])
     if {part.model for part in (cell["quad"].devices[0], cell["sinks"].devices[0])} != {n}:
@@ -385,6 +400,8 @@ def size(spec, tables, chosen):
         raise SpecError(f"the IBIAS diode of [bias] is not built like the input sinks of {top['gm_cell']} "
                         f"({sink.fingers} fingers of {sink.w:g}/{sink.l:g} um), so they would not carry IBIAS")
     slope, resistance, gm_input = gm_cell_slope(cell, tt[n], spec)
+    slope_crossing, resistance_crossing, _ = gm_cell_slope(cell, crossing[n], spec,
+                                                           spec["offset"]["sheet_resistance"])
     ibias = top["ibias"] * MICRO
     leg = ibias / bias["diode_fingers"]
     branch = fold["branch"] * MICRO
@@ -412,7 +429,13 @@ def size(spec, tables, chosen):
         return stack * branch / mirror_point["id"]
 
     # STACKS FROM THE OFFSET
-    # The least gate area whose contributor table meets offset_sigma, over every pair of stack counts.
+    # The least gate area whose contributor table meets offset_sigma at tt and at the [offset] crossing, over every
+    # pair of stack counts.
+    def offset_tables(source, mirror):
+        return {"tt": offset_terms(cell, spec, slope, resistance, source, mirror, tt),
+                spec["offset"]["name"]: offset_terms(cell, spec, slope_crossing, resistance_crossing, source, mirror,
+                                                     crossing)}
+
     def fold_parts(source_stack, mirror_stack):
         source = _fold_source_device(fold, fold_source(source_stack), source_stack, source_current, tt[p], vsd, "P")
         mirror = device("MN1", n, mirror_width(mirror_stack), fold["mirror_l"], fold["finger_w"],
@@ -426,7 +449,8 @@ def size(spec, tables, chosen):
         for mirror_stack in range(1, fold["stack_limit"] + 1):
             source, mirror = fold_parts(source_stack, mirror_stack)
             area = 2 * source.area + 2 * mirror.area
-            if total(offset_terms(cell, spec, slope, resistance, source, mirror, tt)) <= top["offset_sigma"] * 1e-3 \
+            terms = offset_tables(source, mirror)
+            if total(terms[worst(terms)]) <= top["offset_sigma"] * 1e-3 \
                     and (best is None or area < best[0]):
                 best = (area, source_stack, mirror_stack)
     if best is None:
@@ -436,16 +460,23 @@ def size(spec, tables, chosen):
 
     devices = []
     add = devices.append
-    source_width = fold_source(source_stack)
-    for name, drain in (("MF1", "P"), ("MF2", "N")):
-        add(_fold_source_device(fold, source_width, source_stack, source_current, tt[p], vsd, drain, name))
-    source_vsg = devices[0].prediction["vgs"]
-    # The diode runs at VSD = VSG, where the sources see only source_vsd, so its width carries the table's ratio.
-    clm = density(tt[p], fold["source_l"], source_vsg, vsd) / density(tt[p], fold["source_l"], source_vsg, source_vsg)
+    # The diode MBP is a whole number of the sources' fingers and sits under a cascode like theirs, so that it sees
+    # their VSD. The sources sit near the edge of saturation, and a diode at VSD = VSG would set their current only
+    # as well as the tables hold that edge, which the branch then takes five times over.
     diode = fold["source_diode"] * MICRO
-    fold_bias = device("MBP", p, source_width * diode / source_current * clm, fold["source_l"], fold["finger_w"],
-                       ("VBP", "VBP", "VDD", "VDD"), source_stack, current=diode, role="bias of the fold sources",
-                       vds=source_vsg)
+    ratio = source_current / diode
+    if abs(ratio - round(ratio)) > 1e-6:
+        raise SpecError(f"the fold sources' {source_current / MICRO:g} uA is not a whole number of the "
+                        f"{diode / MICRO:g} uA of their diode")
+    # Both take one finger width, since a narrower finger falls in another bin of the models.
+    share = fold_source(source_stack) / round(ratio)
+    finger = min(fold["finger_w"], max(WIDTH_STEP, round(share / WIDTH_STEP) * WIDTH_STEP))
+    fold_bias = Device("MBP", p, finger, fold["source_l"], max(1, round(share / finger)), source_stack, "BP", "VBP",
+                       "VDD", "VDD", current=diode, role="bias of the fold sources", vds=vsd)
+    for name, drain in (("MF1", "P"), ("MF2", "N")):
+        source = copy_of(fold_bias, name, (drain, "VBP", "VDD", "VDD"), source_current, role="fold source", vds=vsd)
+        _predict(source, tables)
+        add(source)
     add(fold_bias)
 
     # FOLD CASCODES
@@ -457,6 +488,10 @@ def size(spec, tables, chosen):
                current=branch, role="fold cascode", vds=fold["cascode_vds"]))
     add(device("MC2", p, cascode_width, fold["cascode_l"], fold["finger_w"], ("DN", "VCP", "N", "N"),
                current=branch, role="fold cascode", vds=fold["cascode_vds"]))
+    fold_cascode = devices[-1]
+    source_vsg = devices[0].prediction["vgs"]
+    add(copy_of(fold_cascode, "MBPC", ("VBP", "VCP", "BP", "BP"), diode, role="cascode of the fold sources' diode",
+                vds=source_vsg - vsd))
     # VCP sits source_vsd plus the cascode's VSG below VDD at tt.
     cascode_diode = fold["cascode_diode"] * MICRO
     diode_vsg = vsd + cascode_vsg
@@ -484,8 +519,10 @@ def size(spec, tables, chosen):
     vcn_current = fold["mirror_cascode_diode"] * MICRO
     add(device("MBN", n, vcn_current / density(tt[n], bias["finger_l"], vcn, vcn), bias["finger_l"], fold["finger_w"],
                ("VCN", "VCN", "VSS", "VSS"), current=vcn_current, role="bias of the mirror cascodes", vds=vcn))
-    add(copy_of(fold_bias, "MBNP", ("VCN", "VBP", "VDD", "VDD"), vcn_current, role="feed of the VCN diode",
-                vds=vdd - vcn))
+    add(copy_of(fold_bias, "MBNP", ("BNP", "VBP", "VDD", "VDD"), vcn_current, role="feed of the VCN diode",
+                vds=vsd))
+    add(copy_of(fold_cascode, "MBNPC", ("VCN", "VCP", "BNP", "BNP"), vcn_current, role="cascode of the VCN feed",
+                vds=vdd - vsd - vcn))
 
     # X FOLLOWER AND Z COPIES
     quiescent = out["quiescent"] * MICRO
@@ -578,7 +615,7 @@ def size(spec, tables, chosen):
               "resistance_frequency": loop["resistance_frequency"] * 1e6}
     for part in devices:
         _predict(part, tables)
-    terms = offset_terms(cell, spec, slope, resistance, devices[0], next(d for d in devices if d.name == "MN1"), tt)
+    terms = offset_tables(devices[0], next(part for part in devices if part.name == "MN1"))
     return Design(devices, values, terms, damping)
 
 
@@ -718,9 +755,11 @@ def record(design, spec, tables, kit="sky130A"):
         "values": design.values,
         "loop": figures,
         "supply": {"1.0": supply(design), "1.2": supply(design, 1.2)},
-        "offset": [{"contributor": name, "devices": count, "area_um2": area, "sigma_mv": sigma * 1e3}
-                   for name, count, area, sigma in design.offset],
-        "offset_total_mv": total(design.offset) * 1e3,
+        "offset": [{"contributor": name, "devices": count, "area_um2": area,
+                    "sigma_mv": {corner: terms[index][3] * 1e3 for corner, terms in design.offset.items()}}
+                   for index, (name, count, area, _) in enumerate(design.offset["tt"])],
+        "offset_total_mv": {corner: total(terms) * 1e3 for corner, terms in design.offset.items()},
+        "offset_worst": worst(design.offset),
         "gate_area_um2": sum(part.area for part in design.devices) + design.values["gm_cell_area"],
         "compensation_area_um2": (design.values["compensation_side"] + MIM_GROWTH) ** 2
         + (design.values["output_miller_side"] + MIM_GROWTH) ** 2,
@@ -759,11 +798,15 @@ def table(data):
     lines += ["", "## Supply", "", "| IBIAS | I(VDD) + IBIAS |", "|---|---|",
               f"| 1.0 times | {data['supply']['1.0'] * 1e6:.1f} uA |",
               f"| 1.2 times | {data['supply']['1.2'] * 1e6:.1f} uA |",
-              "", "## Offset at X, one sigma", "", "| contributor | devices | gate area each (um2) | sigma (mV) |",
-              "|---|---|---|---|"]
+              "", "## Offset at X, one sigma", "",
+              f"In mV at each corner. The sizing holds the worst, {data['offset_worst']}, to offset_sigma.", "",
+              "| contributor | devices | gate area each (um2) | " + " | ".join(data["offset_total_mv"]) + " |",
+              "|---|---|---|" + "---|" * len(data["offset_total_mv"])]
     for row in data["offset"]:
-        lines.append(f"| {row['contributor']} | {row['devices']} | {row['area_um2']:.0f} | {row['sigma_mv']:.3f} |")
-    lines.append(f"| total, root sum of squares | | | {data['offset_total_mv']:.3f} |")
+        lines.append(f"| {row['contributor']} | {row['devices']} | {row['area_um2']:.0f} | "
+                     + " | ".join(f"{sigma:.3f}" for sigma in row["sigma_mv"].values()) + " |")
+    lines.append("| total, root sum of squares | | | "
+                 + " | ".join(f"{sigma:.3f}" for sigma in data["offset_total_mv"].values()) + " |")
     lines += ["", "## Area", "", "| part | area (um2) |", "|---|---|",
               f"| gate area of every device, the gm cell's included | {data['gate_area_um2']:.0f} |",
               f"| capacitors Cc and Cm | {data['compensation_area_um2']:.0f} |"]

@@ -319,7 +319,9 @@ def route_pins(top, cell, blocks, trunk_x):
     order = [*roles["outputs"], roles["ground"], *roles["inputs"]]
     base = max(line[3] for line in every_line)
     bus_y = {net: snap(base + MARGIN + LEVEL / 2 + index * LEVEL_PITCH) for index, net in enumerate(order)}
-    edge = snap(max(bus_y.values()) + LEVEL / 2 + MARGIN + PIN_LENGTH)
+    # The pins stand above the sinks where those are the taller block, so that the VBN trunk reaches every row.
+    sinks_top = shift(blocks.sinks.box, *blocks.offsets["sinks"])[3]
+    edge = snap(max(max(bus_y.values()) + LEVEL / 2, sinks_top) + MARGIN + PIN_LENGTH)
 
     # PIN PLACES
     quad_ring = shift(blocks.quad_ring.tap, quad_dx, quad_dy)

@@ -29,6 +29,13 @@ process = "ss"
 temp = -40.0
 vdd = 1.62
 
+# OFFSET CROSSING
+[offset]
+name = "ff_highpass"
+process = "ff"
+temp = -40.0
+sheet_resistance = 385.2
+
 # BIAS TREE
 # IBIAS enters a diode of eight fingers like one input sink, so each sink finger carries IBIAS / 8.
 [bias]

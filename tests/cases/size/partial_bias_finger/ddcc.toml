@@ -29,10 +29,17 @@ process = "ss"
 temp = -40.0
 vdd = 1.62
 
+# OFFSET CROSSING
+[offset]
+name = "ff_highpass"
+process = "ff"
+temp = -40.0
+sheet_resistance = 385.2
+
 # BIAS TREE
 # IBIAS enters a diode of eight fingers like one input sink, so each sink finger carries IBIAS / 8.
 [bias]
-finger_w = 5.0
+finger_w = 10.0
 finger_l = 20.0
 diode_fingers = 8
 
@@ -44,7 +51,7 @@ source_l = 20.0
 # The bias diode of the PMOS sources sits this far above VSS at the headroom corner, which sets their gm/ID.
 source_sink_vds = 0.1
 source_vsd = 0.45
-source_diode = 1.3
+source_diode = 0.5
 cascode_l = 1.0
 cascode_gm_id = 14.0
 cascode_vds = 0.6

@@ -29,10 +29,17 @@ process = "ss"
 temp = -40.0
 vdd = 1.62
 
+# OFFSET CROSSING
+[offset]
+name = "ff_highpass"
+process = "ff"
+temp = -40.0
+sheet_resistance = 385.2
+
 # BIAS TREE
 # IBIAS enters a diode of eight fingers like one input sink, so each sink finger carries IBIAS / 8.
 [bias]
-finger_w = 5.0
+finger_w = 10.0
 finger_l = 20.0
 diode_fingers = 8
 

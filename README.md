@@ -32,21 +32,21 @@ The sizes live in `specs/ddcc_gm.toml`, and both the schematic and the layout ar
 
 | devices | what | size |
 |---|---|---|
-| M1 to M4 | input quad, each in its own isolated p-well | 16 fingers of W/L = 5/1 um, 80 um2 a device |
-| MB1 to MB4 | 5 uA sinks, common centroid in 8 rows of two units | 8 fingers of W/L = 5/20 um, 800 um2 a device |
+| M1 to M4 | input quad, each in its own isolated p-well | 8 fingers of W/L = 10/2 um, 160 um2 a device |
+| MB1 to MB4 | 5 uA sinks, common centroid in 8 rows of two units | 8 fingers of W/L = 10/20 um, 1600 um2 a device |
 | RA, RB | degeneration R_D, interleaved | 480 squares of res_high_po_0p69 in 16 segments |
 
 ## Layout of ddcc_gm
 
-The cell is 164.6 x 59.5 um, 9795 um2 in signoff's run. The sinks stand at the left, a routing channel holds the met3 trunks of VBN and the four source nets, and a column at the right holds the resistors under the quad.
+The cell is 168.1 x 96.7 um, 16260 um2 in signoff's run. The sinks stand at the left, a routing channel holds the met3 trunks of VBN and the four source nets, and a column at the right holds the resistors under the quad.
 
 - The sinks lie in 8 rows of two units, each row on one diffusion between two dummy fingers of 1 um tied to VSS, with a p tap under every source bar. Every device has four units, one in each of four rows, all at a row end, with the same centroid and spread as the others.
 - RA and RB share one row of 32 segments in the order ABAABBABBABABBAABABBAABAABABAABB, in which both have the same centroid, second moment and mean distance from the centre. No three segments of one resistor stand side by side. The resistor primitive also draws res_xhigh_po_2p85, the first builds' R_D, which differs in width and implant.
 - The quad keeps its eight isolated p-wells in one deep n-well, with a VSS p-tap ring round the well.
-- Every pin lies on the top edge, in the order VBN, Y1, Y2, Y3, X, VSS, P, N, VDD. The VSS pin and a VSS bus level shield the outputs from the inputs.
+- Every pin lies on the top edge, in the order VBN, Y1, Y2, Y3, X, VSS, P, N, VDD. The VSS pin and a VSS bus level shield the outputs from the inputs. The sinks are taller than the column, so the pins rise above the sinks' top row, and the VBN trunk reaches every row.
 - VSS straps join the rings of the three blocks, and a prBoundary covers the cell.
 
-The sinks and R_D differ from the plan's, for cases 1 and 4 of the second review. `doc/studies/gm_cell.md` gives the runs behind them, from the decks in `benches/study/`, and `doc/design_review.rst` keeps both reviews' cases.
+The sinks and R_D differ from the plan's, for cases 1 and 4 of the second review, and the sinks and the quad are sized for the offset at the cold crossings. `doc/studies/gm_cell.md` gives the runs behind them, from the decks in `benches/study/`, and `doc/design_review.rst` keeps the reviews' cases.
 
 ## Commands
 
@@ -65,7 +65,7 @@ Other steps are `make build` (netlists and GDS into `build/`, the DDCC+ schemati
 
     dogmid size ddcc --spec specs/ddcc.toml
 
-It loads each corner's table once, derives every width from its current, gm/ID and length, and writes `build/ddcc/sizes.json`, the schematic `build/netlist/ddcc.spice` and a prediction table `build/ddcc/predictions.md`. The table gives the current and gm of every device, the loop's unity-gain frequency and phase margin, the X resistance, the supply current at 1.0 and 1.2 times IBIAS, the offset contributors and the gate area. A missing, garbled or contradicting spec file, an unknown device, a missing table and a kit that is not under `PDK_ROOT` each stop it with one error and nothing written. `make views` copies the schematic to `cells/ddcc.spice`.
+It loads each corner's table once, derives every width from its current, gm/ID and length, and writes `build/ddcc/sizes.json`, the schematic `build/netlist/ddcc.spice` and a prediction table `build/ddcc/predictions.md`. The table gives the current and gm of every device, the loop's unity-gain frequency and phase margin, the X resistance, the supply current at 1.0 and 1.2 times IBIAS, the offset contributors and the gate area. The offset contributors stand at tt and at the crossing of the spec's `[offset]` section, ff devices with high passives at -40 C, and the fold's stacks are searched for the least gate area that holds `offset_sigma` at the worse of the two. A missing, garbled or contradicting spec file, an unknown device, a missing table and a kit that is not under `PDK_ROOT` each stop it with one error and nothing written. `make views` copies the schematic to `cells/ddcc.spice`.
 
 | port | description |
 |---|---|
@@ -123,11 +123,11 @@ Sizing by gm/ID reads tables of the kit's devices, which one command makes:
 
 `make lut` also runs `dogmid lut nfet_01v8 pfet_01v8 --corners ss --temp -40`, the worst headroom that `dogmid size` reads. Each corner is one ngspice process with one thread, in its own folder under `build/lut/run/`, so the models load once a corner. The corners run side by side, one a core, and the command prints each corner's progress. A locked corner of `signoff/ddcc.limits.toml` runs at its own temperature (tt at 27 C, ss at 125 C, ff at -40 C), another section of the kit at 27 C, and `--temp` sets one temperature for all of them and adds it to the file name, as in `nfet_01v8_tt_90C.npz`.
 
-Every length is an instance of the same deck, at a finger width of 5 um, since the models are binned by width.
+Every length is an instance of the same deck, at a finger width of 5 um, since the models are binned by width. The 10 um fingers of the quad, the input sinks and the bias tree's NMOS fall in the next bin. `dogmid predict` holds the bias tree's currents and gm to ngspice's, and the quad and the sinks only through the loop's figures.
 
 | axis | values |
 |---|---|
-| L | 0.15, 0.25, 0.5, 1, 2, 4, 8 and 20 um |
+| L | 0.15, 0.25, 0.5, 1, 2, 4, 8, 16 and 20 um |
 | VGS | 0 to 1.8 V in 10 mV steps |
 | VDS | 25 mV to 1.8 V in 25 mV steps |
 | VSB | 0, 0.2, 0.4 and 0.6 V |

@@ -2,7 +2,7 @@
 
 We sized the degeneration and the sinks of `ddcc_gm` against cases 1 and 4 of the second review of the plan. This note gives the runs and their figures, and what the choice costs in offset and area.
 
-The cell as built has the input quad at 16 fingers of 5/1 um each (80 um2 a device), the sinks MB1 to MB4 at 8 fingers of 5/20 um each (800 um2 a device) and two R_D of 480 squares of res_high_po_0p69 in 16 segments each, 164 kohm at tt. The plan had sinks of 256 um2 at gm/ID near 4 /V and R_D of 40 squares of res_xhigh_po. The first builds drew R_D as 80 squares of res_xhigh_po_2p85, also 164 kohm at tt, and the section on the resistor gives why it changed.
+The cell as built has the input quad at 8 fingers of 10/2 um each (160 um2 a device), the sinks MB1 to MB4 at 8 fingers of 10/20 um each (1600 um2 a device) and two R_D of 480 squares of res_high_po_0p69 in 16 segments each, 164 kohm at tt. The first sizing had a quad of 16 fingers of 5/1 um and sinks of 8 fingers of 5/20 um, and the sections on cases 1 and 4 and on mismatch were run on it. The last section gives why the quad and the sinks grew. The plan had sinks of 256 um2 at gm/ID near 4 /V and R_D of 40 squares of res_xhigh_po. The first builds drew R_D as 80 squares of res_xhigh_po_2p85, also 164 kohm at tt, and the section on the resistor gives why it changed.
 
 ## How the runs were made
 
@@ -21,8 +21,9 @@ Some figures are hand arithmetic on the kit's models rather than deck output. Th
 | ff | ff | low | 1.98 V | -40 C | yes |
 | ff_hot | ff | low | 1.62 V | 125 C | no |
 | ss_cold | ss | high | 1.62 V | -40 C | no |
+| ff_highpass | ff | high | 1.98 V | -40 C | no |
 
-The two extra corners are the ones the review names. ff_hot gives the lowest R_D with the fastest devices, and ss_cold gives the least headroom under the sinks.
+The first two extra corners are the ones the review names. ff_hot gives the lowest R_D with the fastest devices, and ss_cold gives the least headroom under the sinks. ff_highpass is where the offset at X is largest, and `offset_sensitivity.py` runs the whole DDCC+ from `cells/` at any of these corners.
 
 The study's ss and ff pair the devices with high and low resistors. The kit's own sections tt, ss and ff all carry typical resistors, so a figure at the kit's ss is not one at the study's ss.
 
@@ -152,5 +153,28 @@ R_D sets the sigma, and the new resistor lowers it by 14%. The runs read about 1
 ## What the choice costs
 
 - Doubling R_D doubles every current-source term of the plan's offset table. The sinks alone now give about 1.38 mV by hand against the plan's 0.41 mV, although their gate area is three times the plan's. The fold sources and mirrors will double likewise, and case 4 also lowers their gm/ID headroom. The plan's total of 1.26 mV cannot hold, and the offset budget must be redone with the fold. This stands on `signoff/pending`.
-- The cell is 9795 um2 in its signoff run, against 20000 um2 of stretch area for the whole DDCC+. The sinks take 87 x 55 um of it. With R_D in res_xhigh_po_2p85 it was 10141 um2, and the first build, with the sinks in 4 rows, was 16746 um2.
+- The cell is 16260 um2 in its signoff run, 168.1 x 96.7 um, against 20000 um2 of stretch area for the whole DDCC+. The first sizing's cell was 9795 um2, and our floorplan's budget of 11500 um2 no longer holds (`tests/test_ddcc_gm_layout.py`, a listed miss).
 - A larger R_D would keep more of case 1 at ff and 0.8 IBIAS (96 squares of res_xhigh_po_2p85 kept 0.87 with R_D flat), and would raise the sink term in step with it. We kept 164 kohm because the offset is the tighter of the two.
+
+## Sizing for the offset at the cold crossings
+
+The offset at X misses 6 mV at 3 sigma with ff devices, high passives and -40 C on the first sizing, -6.08 mV over 200 samples (`signoff/ddcc_crossings.toml`). There R_D is 12% higher and the sinks run at a higher gm/ID, and the sinks hold about three quarters of the variance (`doc/studies/ddcc_schematic.md`, Offset). A sink's share is gm/ID times its threshold sigma, and in strong inversion that falls only with the length, which the models end at 20 um. So the sinks took the width instead: 10/20 um fingers run nearer weak inversion, where gm/ID grows more slowly than the area.
+
+| sink, 8 fingers | gm/ID at tt | 1% knee at ss_cold | I/Isat at 0.21 V, ss_cold | 1% knee at ss |
+|---|---|---|---|---|
+| 5/20 um (first sizing) | 12.8 | 0.181 V | 0.994 | 0.245 V |
+| 10/20 um (built) | 16.1 | 0.157 V | 0.996 | 0.204 V |
+
+These are from `sink_choice.py --only w5l20x8,w10l20x8`, run at tt, ss_cold and ss. The wider sink also keeps its current to a lower drain voltage. By hand and without the size factor, its share of the offset falls by 11%, from gm/ID x 3.356 mV um / sqrt(800 um2) to the same at 1600 um2.
+
+The quad took a gate of 2 um at half its W/L, 8 fingers of 10/2 um, which doubles its area and cuts its share by 29%. `gm_sink.sp` gives the VGS of the quad as built at 5 uA:
+
+| corner | VGS, 80/1 um (first sizing) | VGS, 80/2 um as 8 x 10/2 um (built) | left to the sink, built |
+|---|---|---|---|
+| tt | 0.517 V | 0.524 V | 0.276 V |
+| ss | 0.453 V | 0.458 V | 0.342 V |
+| ff | 0.558 V | 0.567 V | 0.233 V |
+| ss_cold | 0.591 V | 0.598 V | 0.202 V |
+
+At ss_cold the sink keeps 45 mV above its knee. A quad of 16 fingers of 10/2 um, at the first W/L, would have quartered its share. With it Y2's gain error read 1.15% at ff, 125 C and 1.62 V, and the phase margin 58.5 degrees there, against 0.37% and 70.6 degrees as built (`doc/studies/ddcc_schematic.md`, Crossings). Its lower VGS leaves M4 less VDS with X at the top of the window, and its gates load the loop more.
+
