@@ -235,23 +235,23 @@ Every miss stands on `signoff/pending`.
 
 ## Power-up from 0 V
 
-These runs were made on the block before its sizing for the offset at the cold crossings, with sinks of 5/20 um and fold sources of three 20 um devices, and have not been repeated since. `dogmid state ddcc` powers the block as sized now up at tt in every build, and stops unless the run reaches 500 us with VDD at 1.8 V. Each corner and crossing was powered up once from 0 V, outside CI, in a deck of its own with the same models and start-up lines as signoff's runs: VDD and IBIAS ramp from 0 in 10 us, Y1 = VREF + 0.2 V, Y2 = VREF - 0.1 V, Y3 = VREF, Z held at VREF, X unloaded, no nodesets, `tran 1u 800u 0 1u uic`. The error is V(X) - (V(Y1) - V(Y2) + V(Y3)), averaged from 750 to 800 us.
+Each corner and crossing was powered up from 0 V, outside CI, by `benches/study/power_up.sp`, run from `benches/study` as `ngspice -b corner_CORNER.sp power_up.sp`. VDD and IBIAS ramp from 0 in 10 us, Y1 = VREF + 0.2 V, Y2 = VREF - 0.1 V, Y3 = VREF, Z is held at VREF, X is unloaded, and no nodeset is given, with `tran 1u 800u 0 1u uic`. The deck runs once at each IBIAS scale and once with every Y at VREF. The error is V(X) - (V(Y1) - V(Y2) + V(Y3)), averaged from 750 to 800 us.
 
-| condition | error | last time X was more than 1 mV from its level |
-|---|---|---|
-| tt | -0.16 mV | 202 us |
-| ss | 0.09 mV | 202 us |
-| ff | -0.17 mV | 208 us |
-| ss, -40 C, 1.62 V | 0.06 mV | 191 us |
-| ff, 125 C, 1.62 V | 0.27 mV | 184 us |
-| tt / ss / ff, 0.8 IBIAS | -0.17 / 0.05 / -0.19 mV | 244 / 233 / 225 us |
-| tt / ss / ff, 1.2 IBIAS | -0.18 / 0.17 / -0.16 mV | 187 / 176 / 176 us |
-| ss devices, low passives | 0.07 mV | 197 us |
-| ff devices, high passives | -0.13 mV | 225 us |
-| tt, every Y at VREF | -0.20 mV | 203 us |
-| ss, -40 C, 1.62 V, every Y at VREF | -0.03 mV | 193 us |
+| condition | error | last time X was more than 1 mV from its level | largest distance from its level after 300 us |
+|---|---|---|---|
+| tt | -0.16 mV | 696 us | 5.8 mV |
+| ss | 0.14 mV | 309 us | 1.2 mV |
+| ff | -0.20 mV | 419 us | 2.6 mV |
+| ss, -40 C, 1.62 V | -0.02 mV | 406 us | 1.0 mV |
+| ff, 125 C, 1.62 V | 0.23 mV | 400 us | 1.1 mV |
+| tt / ss / ff, 0.8 IBIAS | -0.22 / 0.02 / -0.27 mV | 667 / 295 / 575 us | 4.7 / 0.8 / 3.6 mV |
+| tt / ss / ff, 1.2 IBIAS | -0.12 / 0.17 / -0.14 mV | 620 / 247 / 664 us | 4.5 / 0.7 / 4.4 mV |
+| ss devices, low passives | 0.10 mV | 214 us | 0.5 mV |
+| ff devices, high passives | -0.13 mV | 521 us | 2.0 mV |
+| tt, every Y at VREF | -0.14 mV | 463 us | 2.5 mV |
+| ss, -40 C, 1.62 V, every Y at VREF | 0.03 mV | 402 us | 1.1 mV |
 
-Every run reaches Y1 - Y2 + Y3 within 0.3 mV, and none shows a second state. The fold sources' 20 um gates, charged from the 0.625 uA of their bias diode, set the start-up time. The trapezoidal integration of ngspice leaves an alternation of up to 0.2 mV between steps in the last 50 us at ff. A rerun at tt and ff with `method=gear` on the first build of this design removed it without moving the mean.
+Every run reaches Y1 - Y2 + Y3 within 0.3 mV, and none shows a second state. X first comes near its level at about 150 us. It then swings slowly, by up to 5.8 mV at tt, and comes within 1 mV of its level by 700 us at worst. The same deck on the earlier sizing, with sinks of 5/20 um and fold sources of three 20 um devices, came within 1 mV by 217 us at tt, and stayed within 0.4 mV after 300 us. We have not found which node sets the slow swing. With MBPC and MBNPC left out of a copy of the netlist, the largest distance after 300 us at tt falls to 3.2 mV, and X still comes within 1 mV only at 610 us.
 
 ## Operating points
 

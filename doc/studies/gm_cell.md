@@ -22,8 +22,9 @@ Some figures are hand arithmetic on the kit's models rather than deck output. Th
 | ff_hot | ff | low | 1.62 V | 125 C | no |
 | ss_cold | ss | high | 1.62 V | -40 C | no |
 | ff_highpass | ff | high | 1.98 V | -40 C | no |
+| ss_lowpass | ss | low | 1.62 V | 125 C | no |
 
-The first two extra corners are the ones the review names. ff_hot gives the lowest R_D with the fastest devices, and ss_cold gives the least headroom under the sinks. ff_highpass is where the offset at X is largest, and `offset_sensitivity.py` runs the whole DDCC+ from `cells/` at any of these corners.
+The first two extra corners are the ones the review names. ff_hot gives the lowest R_D with the fastest devices, and ss_cold gives the least headroom under the sinks. ff_highpass is where the offset at X is largest. `offset_sensitivity.py` and `power_up.sp` run the whole DDCC+ from `cells/` at any of these corners (`doc/studies/ddcc_schematic.md`).
 
 The study's ss and ff pair the devices with high and low resistors. The kit's own sections tt, ss and ff all carry typical resistors, so a figure at the kit's ss is not one at the study's ss.
 
