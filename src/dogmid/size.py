@@ -422,6 +422,30 @@ def size(spec, tables, chosen):
         per_width = stack_density(room[p], fold["source_l"], stack, vsg_room, vsd)
         return source_current / per_width
 
+    # The diode MBP is a whole number of the sources' fingers and sits under a cascode like theirs, so that it sees
+    # their VSD. The sources sit near the edge of saturation, and a diode at VSD = VSG would set their current only
+    # as well as the tables hold that edge, which the branch then takes five times over.
+    diode = fold["source_diode"] * MICRO
+    ratio = source_current / diode
+    if abs(ratio - round(ratio)) > 1e-6:
+        raise SpecError(f"the fold sources' {source_current / MICRO:g} uA is not a whole number of the "
+                        f"{diode / MICRO:g} uA of their diode")
+
+    def fold_diode(stack):
+        """MBP for a stack count. The sources copy its finger, since a narrower finger falls in another bin of the
+        models."""
+        share = fold_source(stack) / round(ratio)
+        finger = min(fold["finger_w"], max(WIDTH_STEP, round(share / WIDTH_STEP) * WIDTH_STEP))
+        return Device("MBP", p, finger, fold["source_l"], max(1, round(share / finger)), stack, "BP", "VBP", "VDD",
+                      "VDD", current=diode, role="bias of the fold sources", vds=vsd)
+
+    def fold_sources(fold_bias):
+        sources = [copy_of(fold_bias, name, (drain, "VBP", "VDD", "VDD"), source_current, role="fold source",
+                           vds=vsd) for name, drain in (("MF1", "P"), ("MF2", "N"))]
+        for source in sources:
+            _predict(source, tables)
+        return sources
+
     # FOLD MIRROR
     mirror_point = tt[n].bias(fold["mirror_gm_id"], fold["mirror_l"], fold["mirror_vds"])
 
@@ -437,7 +461,7 @@ def size(spec, tables, chosen):
                                                      crossing)}
 
     def fold_parts(source_stack, mirror_stack):
-        source = _fold_source_device(fold, fold_source(source_stack), source_stack, source_current, tt[p], vsd, "P")
+        source = fold_sources(fold_diode(source_stack))[0]
         mirror = device("MN1", n, mirror_width(mirror_stack), fold["mirror_l"], fold["finger_w"],
                         ("DS", "DN", "VSS", "VSS"), mirror_stack, current=branch, role="fold mirror",
                         vds=fold["mirror_vds"])
@@ -460,22 +484,8 @@ def size(spec, tables, chosen):
 
     devices = []
     add = devices.append
-    # The diode MBP is a whole number of the sources' fingers and sits under a cascode like theirs, so that it sees
-    # their VSD. The sources sit near the edge of saturation, and a diode at VSD = VSG would set their current only
-    # as well as the tables hold that edge, which the branch then takes five times over.
-    diode = fold["source_diode"] * MICRO
-    ratio = source_current / diode
-    if abs(ratio - round(ratio)) > 1e-6:
-        raise SpecError(f"the fold sources' {source_current / MICRO:g} uA is not a whole number of the "
-                        f"{diode / MICRO:g} uA of their diode")
-    # Both take one finger width, since a narrower finger falls in another bin of the models.
-    share = fold_source(source_stack) / round(ratio)
-    finger = min(fold["finger_w"], max(WIDTH_STEP, round(share / WIDTH_STEP) * WIDTH_STEP))
-    fold_bias = Device("MBP", p, finger, fold["source_l"], max(1, round(share / finger)), source_stack, "BP", "VBP",
-                       "VDD", "VDD", current=diode, role="bias of the fold sources", vds=vsd)
-    for name, drain in (("MF1", "P"), ("MF2", "N")):
-        source = copy_of(fold_bias, name, (drain, "VBP", "VDD", "VDD"), source_current, role="fold source", vds=vsd)
-        _predict(source, tables)
+    fold_bias = fold_diode(source_stack)
+    for source in fold_sources(fold_bias):
         add(source)
     add(fold_bias)
 
@@ -617,14 +627,6 @@ def size(spec, tables, chosen):
         _predict(part, tables)
     terms = offset_tables(devices[0], next(part for part in devices if part.name == "MN1"))
     return Design(devices, values, terms, damping)
-
-
-def _fold_source_device(fold, width, stack, current, table, vsd, drain, name="MF1"):
-    part = device(name, table.device, width, fold["source_l"], fold["finger_w"], (drain, "VBP", "VDD", "VDD"), stack,
-                  current=current, role="fold source", vds=vsd)
-    ratio, vgs = gm_over_id(table, part.l, stack * current / part.width, vsd)
-    part.prediction.update(gm_id=ratio, vgs=vgs)
-    return part
 
 
 def _predict(part, tables):
