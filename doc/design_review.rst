@@ -59,7 +59,7 @@ First review of the plan
      - Class A X and Z copies miss 2% tracking at 1 uA on most parts once mismatch is counted.
      - binding requirement on silicon
      - The figure is measured over 200 samples and listed while it misses.
-     - Not built yet. The mismatch characterisation does not exist yet.
+     - The built block misses the row on mismatch samples. The calibration is not built.
    * - R10
      - Forty squares of xhigh_po_0p69 mismatch by 1.5% a pair, so many parts exceed 1% gain error.
      - binding requirement on silicon

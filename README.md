@@ -83,7 +83,7 @@ Each bench is a `[[bench]]` of `signoff/ddcc.toml`, and `signoff run` measures e
 
 | bench | row | what it does |
 |---|---|---|
-| `gain.sp` with `gain.py` | gain_error_y1, _y2, _y3 | each Y stepped alone, and case 1 of the second review with steps about it |
+| `gain.sp` with `gain.py` | gain_error_y1, _y2, _y3 | each Y stepped alone, and case 1 of the second review with steps about it. The gain error is the change of X over a step of the input between two points inside the window, a large-signal gain. The small-signal gain at one bias point near the window's ends, from Y2 in particular, is further from unity and is not held to 1%. |
 | `offset.sp` | offset | V(X) - VREF with every Y at VREF, over 30 samples |
 | `supply.sp` | supply_current | I(VDD) plus IBIAS, at IBIAS and 1.2 times |
 | `xres.sp` | x_resistance | I(X) forced to -20, 0 and +20 uA, the largest abs(V(X)) for 1 A into X from 10 Hz to 100 kHz. It prints X at each point |

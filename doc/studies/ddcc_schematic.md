@@ -100,6 +100,8 @@ The bench counts I(VDD) plus IBIAS, since IBIAS is fed from the same supply. The
 
 ## Gain error at the locked corners
 
+The gain error is the change of X over a step of the input between two points inside the window, a large-signal gain. The small-signal gain at one bias point near the window's ends, from Y2 in particular, is further from unity and is not held to 1%.
+
 The gain bench steps each Y alone by -0.3 to +0.3 V. It also steps Y1 and Y2 by 0.1 V toward VREF about case 1 of the review (Y1 = 1.4 V, Y2 = Y3 = 0.8 V) and about its mirror. Y3 takes no step about those points, since X then sits on the edge of its window and any step of Y3 inside the input window takes X past VREF +- 0.3 V. The deck prints X and the inputs in mV from VREF, and `benches/gain.py` checks every printed input against the plan before it takes the errors.
 
 | row | tt | ss | ff |
@@ -225,7 +227,7 @@ signoff cannot set the passives with `--at`, so for ss devices with low passives
 | ff devices, high passives | 13.0 / 7.86 / 6.05 ohm | 560 Mohm | 0.05% | -0.253 / 0.121 / -0.498 nA | 74.0 deg, 2.71 MHz | 3.48 MHz, 1.5 dB | 0.00065 uV | 0.009 / 0.34 / 0.008% | 119.9 / 144.2 uA | 0 |
 
 - The X resistance meets the plan's 25 ohm at every crossing but ss at 0.8 IBIAS, where MXN keeps 12 uA at I(X) = -20 uA and reads 36.1 ohm. The row's 50 ohm holds everywhere.
-- The Z current at I(X) = 0 stays under 10 nA at every crossing and every level of X, 4.95 nA at worst at ss, -40 C and 1.62 V with X at VREF - 0.3 V. Tracking holds 2% at every crossing.
+- The Z current at I(X) = 0 stays under 10 nA at every crossing and every level of X, 4.95 nA at worst at ss, -40 C and 1.62 V with X at VREF - 0.3 V. Tracking holds 2% at every crossing without mismatch.
 - The phase margin meets 60 degrees at every crossing, 65.3 degrees at worst at ff and 0.8 IBIAS.
 - The bandwidth misses the 5 MHz stretch row at five crossings, 3.48 MHz at worst with ff devices and high passives.
 - Y2's gain error holds 1% at every crossing, 0.98% at worst at ss and 1.2 IBIAS, at the steps of Y2 about case 1 and its mirror.
