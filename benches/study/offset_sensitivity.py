@@ -5,11 +5,11 @@ import pathlib
 import re
 import subprocess
 
+from dogmid.size import PELGROM
+
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 SHIFT = 1e-3
-# Threshold mismatch in V um from the kit's models_global.spice, without the nfet card's size factor.
-PELGROM = {"nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3}
 # Device, the subcircuit that holds it, and how many like it reach X with the same weight.
 DEVICES = [("MB1", "ddcc_gm", 4), ("M1", "ddcc_gm", 4), ("MF1", "ddcc", 2), ("MN1", "ddcc", 2)]
 
@@ -80,6 +80,7 @@ def main():
             moved = dict(cells, **{cell: shifted(cells[cell], device)})
             slope = (offset(output / corner / device, corner, moved) - base) / SHIFT
             gate_area, model = area(cells[cell], device)
+            # Threshold mismatch without the nfet card's size factor.
             variance += count * (slope * PELGROM[model] / math.sqrt(gate_area)) ** 2
             row.append(f"{slope:.2f}")
         print(f"| {corner} | " + " | ".join(row) + f" | {math.sqrt(variance) * 1e3:.2f} |")

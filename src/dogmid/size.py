@@ -440,11 +440,8 @@ def size(spec, tables, chosen):
                       "VDD", current=diode, role="bias of the fold sources", vds=vsd)
 
     def fold_sources(fold_bias):
-        sources = [copy_of(fold_bias, name, (drain, "VBP", "VDD", "VDD"), source_current, role="fold source",
-                           vds=vsd) for name, drain in (("MF1", "P"), ("MF2", "N"))]
-        for source in sources:
-            _predict(source, tables)
-        return sources
+        return [copy_of(fold_bias, name, (drain, "VBP", "VDD", "VDD"), source_current, role="fold source", vds=vsd)
+                for name, drain in (("MF1", "P"), ("MF2", "N"))]
 
     # FOLD MIRROR
     mirror_point = tt[n].bias(fold["mirror_gm_id"], fold["mirror_l"], fold["mirror_vds"])
@@ -465,7 +462,6 @@ def size(spec, tables, chosen):
         mirror = device("MN1", n, mirror_width(mirror_stack), fold["mirror_l"], fold["finger_w"],
                         ("DS", "DN", "VSS", "VSS"), mirror_stack, current=branch, role="fold mirror",
                         vds=fold["mirror_vds"])
-        _predict(mirror, tables)
         return source, mirror
 
     best = None
@@ -499,6 +495,7 @@ def size(spec, tables, chosen):
     add(device("MC2", p, cascode_width, fold["cascode_l"], fold["finger_w"], ("DN", "VCP", "N", "N"),
                current=branch, role="fold cascode", vds=fold["cascode_vds"]))
     fold_cascode = devices[-1]
+    _predict(devices[0], tables)
     source_vsg = devices[0].prediction["vgs"]
     add(copy_of(fold_cascode, "MBPC", ("VBP", "VCP", "BP", "BP"), diode, role="cascode of the fold sources' diode",
                 vds=source_vsg - vsd))
